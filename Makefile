@@ -9,9 +9,14 @@ PYTHON   ?= python3
 LEAVES   := transmission_gate mirror_unit preamp strongarm_latch sr_latch
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists test pytest signoff clean
+RTL      := rtl/sensor_controller.sv rtl/clock_gate.sv
+COSIM    := build/cosim/sensor_controller_cosim.so
+GATES    := build/synth/sensor_controller.v build/synth/sensor_controller.spice
+LIBERTY  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-all: netlists
+.PHONY: all netlists cosim synth test pytest signoff clean
+
+all: netlists cosim synth
 
 # ---------------------------------------------------------------- xschem netlists
 # xschem 3.4 comments out the top .subckt line; it is restored here so that the
@@ -27,6 +32,26 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
 	    $(@D)/$*.raw.spice > $@
 	grep -q '^\.subckt $* ' $@
+
+# ---------------------------------------------------------------- d_cosim library
+# vlnggen names its library after the first source ending in .v, so a
+# SystemVerilog-only build comes out as ".so" and is renamed here.
+cosim: $(COSIM)
+
+$(COSIM): rtl/sensor_controller_cosim.sv $(RTL)
+	rm -rf $(@D) && mkdir -p $(@D)
+	cd $(@D) && ngspice vlnggen -- $(abspath $^) -Wno-fatal > vlnggen.log 2>&1 || (tail -30 vlnggen.log; false)
+	cd $(@D) && if [ -f .so ]; then mv .so $(@F); fi
+	test -s $@
+	grep -q 'outputs_1,31,0' $(@D)/_obj_dir/outputs.h
+	grep -q 'outputs_2,20,0' $(@D)/_obj_dir/outputs.h
+
+# ---------------------------------------------------------------- synthesized controller
+synth: $(GATES)
+
+$(GATES) &: $(RTL) flow/synth.tcl
+	@mkdir -p build/synth
+	TMPDIR=/tmp LIBERTY=$(LIBERTY) yosys -q -l build/synth/yosys.log -c flow/synth.tcl
 
 clean:
 	rm -rf build

@@ -1,0 +1,15 @@
+# ============================================================================
+# synth.tcl    controller onto sg13g2_stdcell for the supply bench
+# ============================================================================
+
+yosys read_liberty -lib $::env(LIBERTY)
+yosys read_slang -D SYNTHESIS rtl/clock_gate.sv rtl/sensor_controller.sv --top sensor_controller
+yosys hierarchy -check -top sensor_controller
+yosys synth -top sensor_controller -flatten
+yosys dfflibmap -liberty $::env(LIBERTY)
+yosys abc -liberty $::env(LIBERTY)
+yosys hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
+yosys opt_clean -purge
+yosys stat -liberty $::env(LIBERTY)
+yosys write_verilog -noattr -noexpr build/synth/sensor_controller.v
+yosys write_spice -big_endian -pos VDD -neg VSS build/synth/sensor_controller.spice
