@@ -1,0 +1,140 @@
+* mirror_block: sensor_front warm-up, current steps and steering leakage
+* ============================================================================
+* mirror_block.sp    sensor_front warm-up, steps and leakage
+* ============================================================================
+
+.include $ROOT/spice/sensor_front.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+.param tedge = 2n
+
+* ---------------------------------------------------------------- supply and references
+VDD      vdd    0  {vdd}
+VSS      vss    0  0
+VCM      vcm    0  0.8
+VMID     vmid   0  0.2
+
+* ---------------------------------------------------------------- bias sink
+* The ideal 0.5 uA only feeds the diode, so the ibias pin sees a kit NMOS drain.
+* Both run in strong inversion at 0.3/20 um, since a 2/2 um pair gave 10 % more
+* current with its drain near 0.7 V.
+IBIAS    vdd       nbias  0.5u
+XMB1     nbias     nbias  vss  vss  sg13_lv_nmos  w=0.3u  l=20u
+XMB2     ibias     nbias  vss  vss  sg13_lv_nmos  w=0.3u  l=20u
+
+* ---------------------------------------------------------------- controls
+* enable at 0, 1x until 20 us, 16x until 30 us, 1x hold until 70 us, 16x hold until 110 us
+VENABLE  enable_s  0  pwl(0 0  {tedge} {vdd})
+VHIGH    high_s    0  pwl(0 0  20u 0  {20u+tedge} {vdd}  30u {vdd}  {30u+tedge} 0
++                             70u 0  {70u+tedge} {vdd})
+* Array A is on sense from enable and leaves at the 16x step. It rejoins from
+* vmid at 29 us, one cycle before the 1x step and while the current is still
+* 16x, as the controller joins the second array in conversion 2.
+VCONA    cona_s    0  pwl(0 0  50n 0  {50n+tedge} {vdd}  20u {vdd}  {20u+tedge} 0
++                             29u 0  {29u+tedge} {vdd})
+VMIDA    mida_s    0  pwl(0 {vdd}  {tedge} 0  20.5u 0  {20.5u+tedge} {vdd}
++                             28.9u {vdd}  {28.9u+tedge} 0)
+* array B joins from vmid at the 16x step and leaves at the 1x step
+VCONB    conb_s    0  pwl(0 0  20u 0  {20u+tedge} {vdd}  30u {vdd}  {30u+tedge} 0)
+VMIDB    midb_s    0  pwl(0 {vdd}  19.9u {vdd}  {19.9u+tedge} 0  30.5u 0  {30.5u+tedge} {vdd})
+
+XBENABLE enable    enable_s  vdd  vss  sg13g2_buf_2
+XBHIGH   high      high_s    vdd  vss  sg13g2_buf_2
+XBCONA   connect_a cona_s    vdd  vss  sg13g2_buf_2
+XBMIDA   mid_a     mida_s    vdd  vss  sg13g2_buf_2
+XBCONB   connect_b conb_s    vdd  vss  sg13g2_buf_2
+XBMIDB   mid_b     midb_s    vdd  vss  sg13g2_buf_2
+
+* ---------------------------------------------------------------- device under test
+XDUT     vdd  vss  ibias  enable  high  sense  bias_p  sensor_front
+
+* ---------------------------------------------------------------- preamp tail load
+* Three unit-size tail gates of the comparator, drains at vdd as when the preamp
+* is off, which gives the largest gate capacitance during warm-up.
+XMTAIL1  vdd  bias_p  vdd  vdd  sg13_lv_pmos  w=7u  l=4.5u
+XMTAIL2  vdd  bias_p  vdd  vdd  sg13_lv_pmos  w=7u  l=4.5u
+XMTAIL3  vdd  bias_p  vdd  vdd  sg13_lv_pmos  w=7u  l=4.5u
+
+* ---------------------------------------------------------------- array stand-ins
+* 47 x 47 um cap_cmim, about 3.3 pF, as one array of 512 units
+* switches are the transmission_gate leaf, as in the sampling path
+XTGA     sense  bus_a  connect_a  vdd  vss  transmission_gate
+XTMA     bus_a  vmid   mid_a      vdd  vss  transmission_gate
+XCA      vcm    bus_a  cap_cmim   w=47u  l=47u
+XTGB     sense  bus_b  connect_b  vdd  vss  transmission_gate
+XTMB     bus_b  vmid   mid_b      vdd  vss  transmission_gate
+XCB      vcm    bus_b  cap_cmim   w=47u  l=47u
+
+.control
+set num_threads=1
+
+* ---------------------------------------------------------------- transient
+save v(sense) v(xdut.xu0.drain)
+save @n.xdut.xu0.xm1.nsg13_lv_pmos[ide]
+foreach unit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  save @n.xdut.xu{$unit}.xm2.nsg13_lv_pmos[ide]
+end
+tran 10n 110u
+
+* ---------------------------------------------------------------- final values
+* Held 40 us after the last step, so these stand for the settled 1x and 16x VBE
+meas tran vsense_1x  find v(sense) at=70u
+meas tran vsense_16x find v(sense) at=110u
+
+* ---------------------------------------------------------------- settling
+* Errors are read from the difference waveform, because meas keeps only seven
+* digits of an absolute node voltage.
+let error_1x  = 1000*(v(sense) - vsense_1x)
+let error_16x = 1000*(v(sense) - vsense_16x)
+meas tran base_1x    find error_1x  at=70u
+meas tran base_16x   find error_16x at=110u
+meas tran warm_1x    find error_1x  at=19.99u
+meas tran up_16x     find error_16x at=24u
+meas tran down_1x    find error_1x  at=34u
+meas tran hold_1x    find error_1x  at=60u
+meas tran hold_16x   find error_16x at=100u
+
+* ---------------------------------------------------------------- sense currents
+* ide is the current leaving a drain, and every sense switch has its drain on
+* the sensing node.
+let isense = @n.xdut.xu0.xm2.nsg13_lv_pmos[ide]
+let leak   = 0*isense
+foreach unit 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let leak = leak + @n.xdut.xu{$unit}.xm2.nsg13_lv_pmos[ide]
+end
+let isense = isense + leak
+let iunit = @n.xdut.xu0.xm1.nsg13_lv_pmos[ide]
+let drop  = v(xdut.xu0.drain) - v(sense)
+meas tran isense_1x  find isense at=70u
+meas tran isense_16x find isense at=110u
+meas tran iunit_1x   find iunit  at=70u
+meas tran iunit_16x  find iunit  at=110u
+meas tran drop_1x    find drop   at=70u
+meas tran leak_1x    find leak   at=70u
+
+* ---------------------------------------------------------------- figures
+let dvbe_mv               = 1000*(vsense_16x - vsense_1x)
+let warmup_error_mv       = warm_1x - base_1x
+let step_up_error_mv      = up_16x - base_16x
+let step_down_error_mv    = down_1x - base_1x
+let hold_drift_mv         = max(abs(hold_1x - base_1x), abs(hold_16x - base_16x))
+let sense_current_1x_ua   = 1e6*isense_1x
+let ratio_error_pct       = 100*(isense_16x/(16*isense_1x) - 1)
+let drain_ratio_error_pct = 100*(iunit_16x/iunit_1x - 1)
+let switch_drop_mv        = 1000*drop_1x
+let leak_na               = 1e9*leak_1x
+echo "vbe_1x_v = $&vsense_1x"
+echo "vbe_16x_v = $&vsense_16x"
+echo "dvbe_mv = $&dvbe_mv"
+echo "warmup_error_mv = $&warmup_error_mv"
+echo "step_up_error_mv = $&step_up_error_mv"
+echo "step_down_error_mv = $&step_down_error_mv"
+echo "hold_drift_mv = $&hold_drift_mv"
+echo "sense_current_1x_ua = $&sense_current_1x_ua"
+echo "ratio_error_pct = $&ratio_error_pct"
+echo "drain_ratio_error_pct = $&drain_ratio_error_pct"
+echo "switch_drop_mv = $&switch_drop_mv"
+echo "leak_na = $&leak_na"
+.endc
+
+.end

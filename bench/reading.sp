@@ -1,0 +1,79 @@
+* reading.sp    one reading from idle on transistors, controller in d_cosim
+
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $ROOT/spice/sensor_front.spice
+.include $ROOT/spice/comparator.spice
+.include $ROOT/spice/tsense_core.spice
+.include $ROOT/spice/control_buffers.spice
+
+.param bias_current = 0.5u
+.param ramp         = 0.5u
+.param reset_time   = 1u
+.param start_time   = 1.3u
+
+* ---------------------------------------------------------------- clock
+* 1 MHz, rising edges at 0.5 us + k us, through the chip's clock driver impedance
+vclock  clock_source 0 pulse(0 {vdd} 0.5u 2n 2n 0.498u 1u)
+rclock  clock_source clk 100
+
+.include $ROOT/bench/sensor_harness.spice
+
+.control
+set num_threads=1
+save v(clk) v(xcore.sense) v(top_a) v(top_b) v(result10) v(result9) v(result8) v(result7)
++ v(result6) v(result5) v(result4) v(result3) v(result2) v(result1) v(result0)
++ v(valid) v(error) v(busy) i(vsupply)
+tran 100n 72.5u
+
+* sampling instants: a top-plate switch opening
+meas tran sample_a1 when v(top_a)=0.5 fall=1
+meas tran sample_b1 when v(top_b)=0.5 fall=1
+meas tran sample_a2 when v(top_a)=0.5 fall=2
+meas tran sample_b2 when v(top_b)=0.5 fall=2
+meas tran sense_a1 find v(xcore.sense) at=sample_a1
+meas tran sense_b1 find v(xcore.sense) at=sample_b1
+meas tran sense_a2 find v(xcore.sense) at=sample_a2
+meas tran sense_b2 find v(xcore.sense) at=sample_b2
+
+* result after the reading
+meas tran done when v(busy)=0.5 fall=1
+let finish = done + 0.5u
+meas tran bit10 find v(result10) at=finish
+meas tran bit9  find v(result9)  at=finish
+meas tran bit8  find v(result8)  at=finish
+meas tran bit7  find v(result7)  at=finish
+meas tran bit6  find v(result6)  at=finish
+meas tran bit5  find v(result5)  at=finish
+meas tran bit4  find v(result4)  at=finish
+meas tran bit3  find v(result3)  at=finish
+meas tran bit2  find v(result2)  at=finish
+meas tran bit1  find v(result1)  at=finish
+meas tran bit0  find v(result0)  at=finish
+meas tran valid_level find v(valid) at=finish
+meas tran error_level find v(error) at=finish
+
+let code = 1024 * (bit10 gt 0.5) + 512 * (bit9 gt 0.5) + 256 * (bit8 gt 0.5) + 128 * (bit7 gt 0.5)
++ + 64 * (bit6 gt 0.5) + 32 * (bit5 gt 0.5) + 16 * (bit4 gt 0.5) + 8 * (bit3 gt 0.5)
++ + 4 * (bit2 gt 0.5) + 2 * (bit1 gt 0.5) + (bit0 gt 0.5)
+let lsb = (0.264 - 0.136) / 512
+let sensed_1 = sense_b1 - sense_a1
+let sensed_2 = sense_a2 - sense_b2
+let sensed = (sensed_1 + sensed_2) / 2
+let reading_lsb = code / 2
+let error_lsb = reading_lsb - sensed / lsb
+let valid_flag = valid_level gt 0.5
+let error_flag = error_level gt 0.5
+let sensed_1_mv = 1000 * sensed_1
+let sensed_2_mv = 1000 * sensed_2
+let sensed_mv = 1000 * sensed
+
+echo "result_code = $&code"
+echo "reading_lsb = $&reading_lsb"
+echo "valid = $&valid_flag"
+echo "error_flag = $&error_flag"
+echo "dvbe_conversion1_mv = $&sensed_1_mv"
+echo "dvbe_conversion2_mv = $&sensed_2_mv"
+echo "dvbe_sensed_mv = $&sensed_mv"
+echo "conversion_error_lsb = $&error_lsb"
+.endc
+.end
