@@ -14,7 +14,9 @@ COSIM    := build/cosim/sensor_controller_cosim.so
 GATES    := build/synth/sensor_controller.v build/synth/sensor_controller.spice
 LIBERTY  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-.PHONY: all netlists cosim synth test pytest signoff clean
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all netlists cosim synth fit reading test pytest signoff clean
 
 all: netlists cosim synth
 
@@ -49,9 +51,36 @@ $(COSIM): rtl/sensor_controller_cosim.sv $(RTL)
 # ---------------------------------------------------------------- synthesized controller
 synth: $(GATES)
 
-$(GATES) &: $(RTL) flow/synth.tcl
+# Yosys's write_spice drops the supplies and orders pins by Liberty, so the
+# SPICE view is written from the gate netlist in the kit's own pin order.
+STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+$(GATES) &: $(RTL) flow/synth.tcl flow/gates_to_spice.py
 	@mkdir -p build/synth
 	TMPDIR=/tmp LIBERTY=$(LIBERTY) yosys -q -l build/synth/yosys.log -c flow/synth.tcl
+	$(PYTHON) flow/gates_to_spice.py build/synth/sensor_controller.v $(STDCELL_SPICE) \
+	    build/synth/sensor_controller.spice --subckt sensor_controller_cells --rename short_bus=short
+
+# ---------------------------------------------------------------- fit, reading, tests
+# The ideality fit rewrites tsense/constants.py, which is committed.
+fit:
+	$(PYTHON) -m tsense.fit
+
+reading: all
+	signoff sim signoff/autoswapthermometer.toml reading --corner tt --samples 0 | tee build/reading.log
+	@grep -E '^reading tt:' build/reading.log > /dev/null
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@echo "---- signoff/pending"; cat signoff/pending
+	@status=0; for config in $(SIGNOFF_CONFIGS); do \
+	    echo "---- signoff run $$config"; \
+	    signoff run $$config || status=1; \
+	done; exit $$status
+
+test: pytest signoff
 
 clean:
 	rm -rf build

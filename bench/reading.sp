@@ -17,6 +17,7 @@ vclock  clock_source 0 pulse(0 {vdd} 0.5u 2n 2n 0.498u 1u)
 rclock  clock_source clk 100
 
 .include $ROOT/bench/sensor_harness.spice
+.include $ROOT/bench/cosim_controller.spice
 
 .control
 set num_threads=1

@@ -8,6 +8,7 @@ from tsense.settling_post import settling_errors, worst_absolute
 
 FIGURES = {
     "sense_warm_v":       0.71002,
+    "sense_warm_final_v": 0.71000,
     "sense_up_v":         0.77401,
     "sense_down_v":       0.71012,
     "sense_high_final_v": 0.77400,

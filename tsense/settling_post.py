@@ -8,7 +8,8 @@ import sys
 
 from .logfile import FigureError, read_figures
 
-NAMES = ["sense_warm_v", "sense_up_v", "sense_down_v", "sense_high_final_v", "sense_unit_final_v"]
+NAMES = ["sense_warm_v", "sense_warm_final_v", "sense_up_v", "sense_high_final_v",
+         "sense_down_v", "sense_unit_final_v"]
 
 
 def worst_absolute(errors):
@@ -21,10 +22,10 @@ def worst_absolute(errors):
 def settling_errors(figures):
     """Errors in mV: the 16x value after the 1x-to-16x step and the 1x value
     after the 16x-to-1x step, each 4 us after its step, and the warm-up error
-    at the first sample, each against the settled value of the same current."""
+    at the first sample, each against the value settled in the same phase."""
     step_up   = 1e3 * (figures["sense_up_v"] - figures["sense_high_final_v"])
     step_down = 1e3 * (figures["sense_down_v"] - figures["sense_unit_final_v"])
-    warm_up   = 1e3 * (figures["sense_warm_v"] - figures["sense_unit_final_v"])
+    warm_up   = 1e3 * (figures["sense_warm_v"] - figures["sense_warm_final_v"])
     return step_up, step_down, warm_up
 
 

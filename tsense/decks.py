@@ -1,0 +1,74 @@
+# ============================================================================
+# decks.py    reading decks for command benches
+# ============================================================================
+
+import os
+import pathlib
+import re
+import subprocess
+
+from .logfile import read_figures
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+
+
+def spiceinit():
+    osdi = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    lines += [f"osdi {osdi / name}" for name in OSDI]
+    return "\n".join(lines) + "\n"
+
+
+def expand(text):
+    """Substitute $ROOT and $PDK_ROOT, and inline the project's own includes,
+    which ngspice alone would not expand."""
+    text = text.replace("$ROOT", str(ROOT)).replace("$PDK_ROOT", os.environ["PDK_ROOT"])
+    lines = []
+    for line in text.splitlines():
+        match = re.match(r"^\.include\s+(\S+)\s*$", line)
+        if match and match.group(1).startswith(str(ROOT)):
+            lines.append(expand(pathlib.Path(match.group(1)).read_text()))
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
+def reading_deck(header, netlist, celsius, volts, bias_current="0.5u"):
+    """bench/reading.sp at another temperature and supply, for a command bench
+    that has included the corner's header and the cells' netlist."""
+    text = expand((ROOT / "bench" / "reading.sp").read_text())
+    title, body = text.split("\n", 1)
+    body = re.sub(r"^\.param bias_current\s*=.*$", f".param bias_current = {bias_current}",
+                  body, count=1, flags=re.M)
+    body = body.replace("set num_threads=1\n",
+                        f"set num_threads=1\noption temp = {celsius}\n"
+                        f"alterparam vdd = {volts}\nreset\n", 1)
+    return f"{title}\n.include {header}\n.include {netlist}\n{body}"
+
+
+def run_decks(decks, work):
+    """Run each deck in its own folder, all at once, one thread each."""
+    running = []
+    for name, deck in decks.items():
+        folder = pathlib.Path(work) / name
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / ".spiceinit").write_text(spiceinit())
+        (folder / "run.sp").write_text(deck)
+        log = open(folder / "run.log", "w")
+        running.append((name, folder, log,
+                        subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder,
+                                         stdout=log, stderr=subprocess.STDOUT)))
+    logs = {}
+    for name, folder, log, process in running:
+        status = process.wait()
+        log.close()
+        text = (folder / "run.log").read_text(errors="replace")
+        if status != 0:
+            raise RuntimeError(f"ngspice failed on {folder / 'run.sp'} (exit {status})")
+        logs[name] = text
+    return logs
+
+
+def reading_figures(log):
+    return read_figures(log, ["reading_lsb", "valid", "conversion_error_lsb"])
