@@ -123,7 +123,10 @@ module sensor_controller (
     enable_d    = busy_d;
     high_d      = second_d ? in_stages(stage_d, Reenter, JoinB)
                            : in_stages(stage_d, JoinB, IdleCycle);
-    preamp_on_d = in_stages(stage_d, ToMid, LastBit);
+    // The preamp stays biased through the whole reading. Switched off at the
+    // idle cycle, its source node floats and drifts for tens of microseconds,
+    // which couples onto plate A alone while A holds and B samples.
+    preamp_on_d = busy_d;
     top_a_d     = !busy_d || in_stages(stage_d, 0, HoldA - 1) || stage_d[IdleCycle];
     top_b_d     = !busy_d || in_stages(stage_d, 0, HoldB - 1) || stage_d[IdleCycle];
     sample_a_d  = in_stages(stage_d, 0, ShortBus);

@@ -1,0 +1,121 @@
+=====================================
+autoswapthermometer datasheet
+=====================================
+
+1 Description
+=============
+
+autoswapthermometer is a die-temperature sensor for a power-management chip
+on IHP SG13G2. A switched PMOS mirror forces 0.5 uA and then 8 uA into one
+diode-connected npn13G2 (QS). Two binary cap_cmim arrays sample the two
+base-emitter voltages on their bottom plates and subtract them by passive
+correlated double sampling: shorting the two sets of bottom plates leaves the
+top plates at vcm plus and minus half of dVBE, and driving every bottom plate
+to vmid then moves only the common mode. A 10-bit SAR with vcm-based
+switching converts the difference at 1 MHz with an LSB of 0.25 mV. Each
+reading is two conversions with the order of the currents swapped, and half
+the difference of the two codes cancels the comparator offset.
+
+The sensor reads -40 C to 125 C and targets an error within 3 C after a
+one-point gain trim at 27 C, at most 2 uA of average supply current at one
+reading per millisecond, and 1.08 V to 1.32 V of supply.
+
+2 Blocks
+========
+
+The IP contains one analog core and one controller. The blocks are listed in
+the following table.
+
+===================  ===============  =================================================
+Block                View             Content
+===================  ===============  =================================================
+transmission_gate    xschem leaf      NMOS and PMOS switch with its own inverter
+mirror_unit          xschem leaf      7 um by 4.5 um PMOS unit, two PMOS steering switches
+preamp               xschem leaf      PMOS-input preamplifier, NMOS loads, enable
+strongarm_latch      xschem leaf      StrongARM latch, reset while strobe is low
+sr_latch             xschem leaf      NAND latch holding the decision
+sensor_front         SPICE            bias reference, 16 units, QS, QD, enable switches
+capacitor_dac        SPICE            two 512-unit arrays, switches, buses
+comparator           SPICE            preamp, latches, top-plate switches to vcm
+tsense_core          SPICE            sensor_front, capacitor_dac and comparator
+control_buffers      SPICE            one kit sg13g2_buf_2 per control line
+sensor_controller    SystemVerilog    shift register, code register, swap and average
+===================  ===============  =================================================
+
+3 Ports
+=======
+
+The ports of the IP are given in the next table. Every input is fed through
+a real source impedance by the testbench.
+
+==============================  =========  ====================================================
+Port                            Direction  Description
+==============================  =========  ====================================================
+vdd, vss                        supply     1.08 V to 1.32 V
+clk                             input      1 MHz clock
+rst_n                           input      asynchronous reset, active low
+start                           input      requests one reading on its rising edge, ignored while busy
+ibias                           input      0.5 uA sunk from the IP while it draws it
+vcm, vmid, vrefp, vrefn         input      0.800 V, 0.200 V, 0.264 V, 0.136 V
+result[10:0]                    output     c1 - c2, dVBE in units of 0.125 mV
+valid                           output     result holds a reading that passed the range check
+error                           output     the last reading failed the range check
+busy                            output     a reading is under way
+==============================  =========  ====================================================
+
+4 Operation
+===========
+
+A reading takes 68 clock cycles from the first gated clock edge. The
+controller's one-hot register steps through the stages below, and
+conversion 2 re-enters the register at stage 14, so it reuses the phases of
+conversion 1 without the warm-up.
+
+=============  =============  ============================================================
+Conversion 1   Conversion 2   Phase
+=============  =============  ============================================================
+0 to 19        41 to 46       sample A on bus A (conversion 1 starts with enable, 1x)
+20             47             hold A: top_a opens while bus A still sees the sensor
+21 to 26       48 to 53       sample B: bus A leaves, bus B joins
+27             54             hold B: top_b opens
+28             55             short: bus A to bus B
+29             56             every bit to vmid, preamp on
+30 to 39       57 to 66       bit cycles: MSB from the first strobe, then bits 8 to 0
+40             67             idle cycle (conversion 1) or result (conversion 2)
+=============  =============  ============================================================
+
+The current steps from 1x to 16x when bus B joins in conversion 1 (cycle
+21). In conversion 2 bus B joins while the current is still 16x (cycle 48)
+and the current steps back to 1x one cycle later (cycle 49). The 16x current
+thus precharges array B from vmid, and the node has 5 us to settle before
+top_b opens. The comparator strobes in the second half of each bit cycle
+through a kit clock gate on the inverted clock.
+
+Between readings enable is low, the top plates stay at vcm, every bottom
+plate stays at vmid, and every register but the start synchroniser sits
+behind a kit clock gate. The range check requires c1 above 512, c2 below 512
+and a result from 400 to 850 (50 mV to 106 mV). A reading that fails it
+leaves valid low and raises error, so a missing bias current cannot look like
+a cold die.
+
+5 Conversion and trim
+=====================
+
+The reading D = (c1 - c2)/2 LSB is converted by solving
+
+    D * LSB = g * n(T) * (k/q) * ln(16) * T,    n(T) = n0 * (1 + alpha * (T - 300.15 K))
+
+for T. n0 and alpha come from npn13G2 alone at the typical corner with ideal
+0.5 uA and 8 uA currents at -40, 27 and 125 C (`make fit`, which rewrites
+tsense/constants.py): n0 = 1.024429 and alpha = 1.65092e-4 per kelvin, from
+dVBE of 56.439, 73.455 and 99.033 mV. Untrimmed, g is 1. The one-point trim
+reads the part at 27 C and 1.2 V and sets g so that this reading converts to
+27 C.
+
+6 Results
+=========
+
+The results of the last sign-off run are in the README, each marked with its
+source. Every figure so far comes from the schematic. No layout is drawn yet,
+and the real-number model does not exist yet, so no figure comes from the
+extracted layout or the model.

@@ -1,0 +1,124 @@
+=====================================
+autoswapthermometer design review
+=====================================
+
+1 Findings
+==========
+
+The plan was reviewed before design work by reviewers who read only the
+specification and the plan and worked concrete cases through it by hand. A
+second review of the plan added two cases. The table below gives each
+finding, the fix taken in the design, and the bench, row or pending item
+that covers it in this project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - After enable only the 0.5 uA bias slews the mirror gate line, so the
+       first 1x sample 6 us after enable is up to 2 % low in current and
+       moves D by up to 1 LSB, uncancelled by the swap.
+     - high
+     - Conversion 1 samples A for 20 cycles from enable (warm-up).
+     - settling bench from idle, which prints warmup_error_mv beside the
+       locked figure at every corner; reading bench starts from idle.
+   * - R2
+     - At ss, 1.08 V, -40 C a transmission gate near mid-rail has both
+       devices near threshold, so bit 8 does not settle in half a cycle and
+       a thick-oxide top-plate switch does not turn on.
+     - high
+     - References near the rails (vrefn, vmid, vrefp = 0.136, 0.200,
+       0.264 V, vcm = 0.800 V); low-voltage devices only.
+     - own row switch_settling (switch_block at every corner);
+       function_corners at ss_cold.
+   * - R3
+     - The error budget had no noise term; with it the 3 sigma sum reached
+       3.9 C.
+     - high
+     - Comparator designed for 50 uV; trim on the mean of 64 readings.
+     - comparator_noise row; the accuracy table from the model with noise
+       is pending with the model (model_inl).
+   * - R4
+     - Units in weak inversion mismatch by 1.2 % and leave 1.15 C (3 sigma)
+       at 125 C after trim.
+     - medium
+     - Units of 7 um by 4.5 um (31.5 um2), gm/Id near 15 per volt.
+     - untrimmed_sigma row (20 mismatch samples); the model run with unit
+       mismatch over temperature is pending with the model.
+   * - R5
+     - Transmission-gate steering leaks 1 nA to several nA into the sensing
+       node at ff, 125 C.
+     - medium
+     - PMOS-only steering; idle units steered into the dummy diode QD;
+       steering switches narrowed to 0.3 um.
+     - own row steering_leakage (mirror_block leak_na); trim_error_125 at
+       ff_hot. The capacitor DAC's own switch junctions still leak 3.65 nA
+       at ff_hot, which stays open (see section 2).
+   * - R6
+     - A missing bias current gives a valid reading near 0 K, so an
+       overheating shutdown never trips.
+     - medium
+     - Range check in the controller: c1 above 512, c2 below 512, result
+       from 400 to 850; otherwise valid stays low and error rises.
+     - own row missing_bias (a transistor reading with no bias current);
+       the logic bench case is pending with logic_bench.
+   * - R7
+     - The npn13G2 self-heating network stalls ngspice at zero current and
+       in the cold.
+     - medium
+     - QS and QD with selft = 0; the 0.02 K that this leaves out is stated.
+     - every reading starts from idle at ss_cold; the tt reading with
+       selft = 1 has not been run and stands in signoff/pending
+       (selft_reading).
+   * - R8
+     - Conversion 2 started from a stale DAC state, so top-plate coupling
+       differed between the conversions.
+     - medium
+     - One idle cycle between the conversions with the tops at vcm and
+       every bit at vmid.
+     - reading bench; function rows.
+   * - R9
+     - Free-running flip-flops draw 0.83 uA of clock power against 0.15 uA.
+     - medium
+     - Every register behind a kit clock gate (sg13g2_lgcp_1); only the
+       start synchroniser sees the clock.
+     - supply bench with the controller as kit cells.
+   * - R10
+     - CI time did not close (about 200 CPU minutes).
+     - medium
+     - One temperature run per corner; a reading within 2 CPU minutes.
+     - reading CPU time and CI wall time in the README.
+   * - S1
+     - The INL row runs on capacitors without mismatch, so it cannot fail
+       for mismatch; the step beside mid-scale has a sigma of about
+       0.24 LSB for a 1.5 % unit sigma.
+     - medium
+     - The model must take each bit capacitance of both arrays from
+       capacitor_dac block runs with the kit's mismatch on, over fixed
+       seeds at each corner, and report the worst signed INL.
+     - not built yet: model_inl in signoff/pending carries the rule.
+   * - S2
+     - After the 16x-to-1x step of conversion 2, array B joins from vmid at
+       0.5 uA and must slew 0.42 V across 4 pF, about 4.3 us against 4 us.
+     - high
+     - Array B joins one cycle before the step, while the current is still
+       16x (controller stage 21 of conversion 2), so the 16x current
+       precharges it.
+     - settling bench, which runs the controller's own sequence in d_cosim
+       with stretched clock cycles and reports the larger absolute error
+       of the two steps.
+
+2 Open items
+============
+
+The capacitor DAC's mid, up and down switches keep their PMOS, whose drain
+junctions leak 3.65 nA into the sensing node at ff, 125 C while an array
+samples (dac_block at ff_hot), against the 0.5 nA leakage budget of the
+sensing node. The fix, a reference switch with a minimum-width PMOS, is
+left to the work that closes the corners.
