@@ -41,9 +41,10 @@ def reading_deck(header, netlist, celsius, volts, bias_current="0.5u"):
     title, body = text.split("\n", 1)
     body = re.sub(r"^\.param bias_current\s*=.*$", f".param bias_current = {bias_current}",
                   body, count=1, flags=re.M)
+    # reset restores the header's temperature, so the new one is set after it
     body = body.replace("set num_threads=1\n",
-                        f"set num_threads=1\noption temp = {celsius}\n"
-                        f"alterparam vdd = {volts}\nreset\n", 1)
+                        f"set num_threads=1\nalterparam vdd = {volts}\nreset\n"
+                        f"option temp = {celsius}\n", 1)
     return f"{title}\n.include {header}\n.include {netlist}\n{body}"
 
 
