@@ -76,5 +76,6 @@ echo "dvbe_conversion1_mv = $&sensed_1_mv"
 echo "dvbe_conversion2_mv = $&sensed_2_mv"
 echo "dvbe_sensed_mv = $&sensed_mv"
 echo "conversion_error_lsb = $&error_lsb"
+rusage time
 .endc
 .end

@@ -1,0 +1,39 @@
+# ============================================================================
+# test_results.py    README results table from signoff's table
+# ============================================================================
+
+import pytest
+
+from tsense.results import source_of, table_rows
+
+TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| error at 125 C | at least -3, at most 3 | -1.2285 | degC | tt | -1.2285 | -1.2285 | met on the schematic |
+| model code at 27 C | at least -1, at most 1 |  | LSB |  |  |  | not measured |
+"""
+
+
+def test_rows_keep_their_figures_and_source():
+    rows = table_rows(TABLE)
+    assert rows[0] == ["error at 125 C", "at least -3, at most 3", "-1.2285", "degC", "tt",
+                       "met on the schematic", "schematic"]
+    assert rows[1][-1] == "none"
+
+
+@pytest.mark.parametrize("status, source", [
+    ("met on the extracted layout", "extracted layout"),
+    ("missed on the model", "model"),
+    ("met on the schematic (stretch)", "schematic"),
+])
+def test_source_words(status, source):
+    assert source_of(status) == source
+
+
+def test_empty_table_fails():
+    with pytest.raises(ValueError):
+        table_rows("no table here")
+
+
+def test_garbled_line_fails():
+    with pytest.raises(ValueError):
+        table_rows(TABLE + "| only | two |\n")

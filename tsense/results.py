@@ -1,0 +1,93 @@
+# ============================================================================
+# results.py    README results table from a sign-off run
+# ============================================================================
+
+import argparse
+import json
+import pathlib
+import re
+import sys
+
+ROOT   = pathlib.Path(__file__).resolve().parent.parent
+BEGIN  = "<!-- results begin -->"
+END    = "<!-- results end -->"
+SOURCE = (("extracted", "extracted layout"), ("model", "model"), ("schematic", "schematic"))
+
+_TIME = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)\s*$", re.M)
+
+
+def source_of(status):
+    for word, source in SOURCE:
+        if word in status:
+            return source
+    return "none"
+
+
+def table_rows(table_text):
+    """Rows of signoff's spec/table.md, as lists of cells."""
+    rows = [line for line in table_text.splitlines() if line.startswith("|")]
+    if len(rows) < 3:
+        raise ValueError("spec/table.md holds no rows")
+    header = [cell.strip() for cell in rows[0].strip("|").split("|")]
+    wanted = ["Row", "Limit", "Worst", "Unit", "Where", "Status"]
+    missing = [name for name in wanted if name not in header]
+    if missing:
+        raise ValueError(f"spec/table.md lacks the columns {missing}")
+    result = []
+    for line in rows[2:]:
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if len(cells) != len(header):
+            raise ValueError(f"garbled table line: {line}")
+        row = dict(zip(header, cells))
+        result.append([row[name] for name in wanted] + [source_of(row["Status"])])
+    return result
+
+
+def reading_seconds(run_folder):
+    log = run_folder / "spec" / "reading" / "tt" / "run.log"
+    match = _TIME.search(log.read_text(errors="replace")) if log.exists() else None
+    if not match:
+        raise ValueError(f"no analysis time in {log}")
+    return float(match.group(1))
+
+
+def section(run_folder, label, wall_seconds):
+    report = json.loads((run_folder / "report.json").read_text())
+    rows = table_rows((run_folder / "spec" / "table.md").read_text())
+    lines = [f"Run: {label}. Verdict: SIGNOFF {report['verdict']}.", ""]
+    lines += ["| Row | Limit | Worst | Unit | Where | Status | Source |",
+              "|---|---|---|---|---|---|---|"]
+    lines += ["| " + " | ".join(row) + " |" for row in rows]
+    lines += ["", f"One reading on transistors with the controller in d_cosim took "
+              f"{reading_seconds(run_folder):.0f} s of analysis time at tt (ngspice rusage)."]
+    if wall_seconds is not None:
+        lines += [f"The whole CI run took {wall_seconds / 60:.1f} minutes of wall time."]
+    return "\n".join(lines)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("label", help="names the run, for example the commit and date")
+    parser.add_argument("--run", default=str(ROOT / "build" / "signoff" / "autoswapthermometer"))
+    parser.add_argument("--wall-seconds", type=float)
+    parser.add_argument("--write", action="store_true", help="replace the README section")
+    options = parser.parse_args()
+
+    try:
+        text = section(pathlib.Path(options.run), options.label, options.wall_seconds)
+    except (OSError, ValueError, KeyError) as problem:
+        sys.exit(f"results: {problem}")
+    if not options.write:
+        print(text)
+        return
+    readme = ROOT / "README.md"
+    old = readme.read_text()
+    if BEGIN not in old or END not in old:
+        sys.exit("results: README.md has no results markers")
+    head, rest = old.split(BEGIN, 1)
+    _, tail = rest.split(END, 1)
+    readme.write_text(f"{head}{BEGIN}\n{text}\n{END}{tail}")
+
+
+if __name__ == "__main__":
+    main()
