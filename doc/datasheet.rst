@@ -89,7 +89,12 @@ The current steps from 1x to 16x when bus B joins in conversion 1 (cycle
 and the current steps back to 1x one cycle later (cycle 49). The 16x current
 thus precharges array B from vmid, and the node has 5 us to settle before
 top_b opens. The comparator strobes in the second half of each bit cycle
-through a kit clock gate on the inverted clock.
+through a kit clock gate on the inverted clock. Its preamp is biased through
+the whole reading, because a preamp switched off at the idle cycle leaves its
+source node floating, and the drift of that node couples onto plate A alone
+while A holds and B samples in conversion 2. The start synchroniser takes
+the falling clock edge, so that its output is steady around the rising edge
+at which the registers behind the clock gate load it.
 
 Between readings enable is low, the top plates stay at vcm, every bottom
 plate stays at vmid, and every register but the start synchroniser sits

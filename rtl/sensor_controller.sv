@@ -48,11 +48,13 @@ module sensor_controller (
   localparam int         HighEnd = 850;
 
   // ---------------------------------------------------------------- start synchroniser
-  // The only registers on the free-running clock.
+  // The only registers on the free-running clock. They take the falling edge,
+  // so that start_go is steady half a cycle around the rising edge at which
+  // the registers behind the clock gate, whose clock comes later, load it.
   logic [2:0] start_sync;
   logic       start_go;
 
-  always_ff @(posedge clk or negedge rst_n)
+  always_ff @(negedge clk or negedge rst_n)
     if (!rst_n) start_sync <= '0;
     else        start_sync <= {start_sync[1:0], start};
 
