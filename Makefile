@@ -16,7 +16,7 @@ LIBERTY  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_ty
 
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists cosim synth fit reading test pytest signoff clean
+.PHONY: all netlists cosim synth fit setup reading test pytest signoff clean
 
 all: netlists cosim synth
 
@@ -66,14 +66,23 @@ $(GATES) &: $(RTL) flow/synth.tcl flow/gates_to_spice.py
 fit:
 	$(PYTHON) -m tsense.fit
 
-reading: all
-	signoff sim signoff/autoswapthermometer.toml reading --corner tt --samples 0 | tee build/reading.log
-	@grep -E '^reading tt:' build/reading.log > /dev/null
+# xschem needs a .xschem folder in HOME, and the tests need pytest.
+setup:
+	@mkdir -p $(HOME)/.xschem
+	@$(PYTHON) -c 'import pytest, numpy' 2> /dev/null || \
+	    $(PYTHON) -m pip install -q --disable-pip-version-check pytest numpy
 
-pytest:
+READING_RUN := build/signoff/autoswapthermometer.sim.reading/spec/reading/tt
+
+reading: setup all
+	signoff sim signoff/autoswapthermometer.toml reading --corner tt --samples 0 > build/reading.log
+	@grep -E '^(result_code|reading_lsb|valid|error_flag|dvbe_sensed_mv|conversion_error_lsb) = ' $(READING_RUN)/run.log
+	@SIGNOFF_DIR=$(READING_RUN) $(PYTHON) -m tsense.reading_post
+
+pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
+signoff: setup all
 	@echo "---- signoff/pending"; cat signoff/pending
 	@status=0; for config in $(SIGNOFF_CONFIGS); do \
 	    echo "---- signoff run $$config"; \

@@ -9,7 +9,14 @@ yosys synth -top sensor_controller -flatten
 yosys dfflibmap -liberty $::env(LIBERTY)
 yosys abc -liberty $::env(LIBERTY)
 yosys hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
+
+# ---------------------------------------------------------------- plain net list
+# Two outputs can share one driver (enable and busy are the same register), and
+# a SPICE subcircuit cannot join two ports, so every remaining alias gets a kit
+# buffer of its own.
+yosys splitnets
 yosys opt_clean -purge
+yosys insbuf -buf sg13g2_buf_1 A X
+yosys check -assert
 yosys stat -liberty $::env(LIBERTY)
 yosys write_verilog -noattr -noexpr build/synth/sensor_controller.v
-yosys write_spice -big_endian -pos VDD -neg VSS build/synth/sensor_controller.spice
