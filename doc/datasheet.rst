@@ -117,7 +117,32 @@ dVBE of 56.439, 73.455 and 99.033 mV. Untrimmed, g is 1. The one-point trim
 reads the part at 27 C and 1.2 V and sets g so that this reading converts to
 27 C.
 
-6 Results
+6 Supply current
+================
+
+The average supply current at 1.2 V, 27 C, typical process and one reading
+per millisecond is split as in the next table. The sensor's share comes from
+the transistor reading deck, the controller's from a gate-level simulation
+of its kit-cell netlist priced with the kit's typical Liberty. Both come from
+the supply bench at tt (``python3 -m tsense.supply_bench``).
+
+=====================================  ===========  ===========
+Consumer                               Budget (uA)  Run (uA)
+=====================================  ===========  ===========
+sensor, comparator, control buffers    0.67         0.854
+controller                             0.15         0.665
+total                                  0.82         1.519
+=====================================  ===========  ===========
+
+The total meets the specification's 2 uA, but both shares exceed their
+budgets. The preamp is biased for the whole reading (1.5 uA for 68 us, about
+0.10 uA against 0.04 uA budgeted). The controller's 115 flip-flops draw
+5.7 uA while a reading runs, and the start synchroniser and the two clock
+gates, which see the clock between readings, draw 265 nA. The controller's
+budget is therefore changed to the measured 0.67 uA until its register count
+or the clock of its synchroniser is reduced.
+
+7 Results
 =========
 
 The results of the last sign-off run are in the README, each marked with its

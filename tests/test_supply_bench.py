@@ -4,7 +4,8 @@
 
 import pytest
 
-from tsense.supply_bench import average_current, decision_points
+from tsense import FigureError
+from tsense.supply_bench import average_current, decision_file, power_watts
 
 
 def test_known_average():
@@ -22,8 +23,29 @@ def test_window_outside_the_period_fails(window):
         average_current(60.0, window, 0.04, 20.0)
 
 
-def test_decisions_hold_between_edges_in_order():
-    points = decision_points([1.2, 0.0, 1.1], 1.2).split()
-    assert points[:4] == ["3.100u", "0.0", "3.102u", "1.2"]
-    assert points[4:8] == ["4.100u", "1.2", "4.102u", "0.0"]
-    assert points[8:] == ["5.100u", "0.0", "5.102u", "1.2"]
+def test_decisions_become_levels_in_order():
+    assert decision_file([1.2, 0.0, 0.7, 0.5], 1.2) == "1\n0\n1\n0\n"
+    assert decision_file([0.0, 1.2], 1.2) == "0\n1\n"
+
+
+REPORT = """Group                  Internal  Switching    Leakage      Total
+                          Power      Power      Power      Power (Watts)
+----------------------------------------------------------------
+Sequential             6.04e-06   1.63e-08   5.68e-08   6.12e-06  89.7%
+----------------------------------------------------------------
+Total                  6.16e-06   5.69e-07   9.03e-08   6.82e-06 100.0%
+"""
+
+
+def test_total_power_is_the_last_column():
+    assert power_watts(REPORT) == pytest.approx(6.82e-06)
+
+
+def test_missing_total_fails():
+    with pytest.raises(FigureError):
+        power_watts(REPORT.replace("Total ", "Sum "))
+
+
+def test_zero_power_fails():
+    with pytest.raises(FigureError):
+        power_watts(REPORT.replace("6.82e-06 100.0%", "0.00e+00 100.0%"))

@@ -2,10 +2,17 @@
 # supply_bench.py    average supply current at one reading per millisecond
 # ============================================================================
 
+# The sensor, its kit control buffers and the comparator run on transistors
+# in the reading deck. The synthesized controller's share comes from its
+# kit-cell netlist: on transistors it took 7.5 CPU minutes for the first
+# 17.5 us and then stopped with 'timestep too small' on the clock net, so
+# its activity is simulated at gate level and priced by the kit's Liberty.
+
 import os
 import pathlib
 import re
 import resource
+import subprocess
 import sys
 
 from .decks import ROOT, expand, run_decks
@@ -42,66 +49,6 @@ let simulated_us = 1e6 * time[length(time) - 1]
 print reading_pc idle_pc window_us reading_us simulated_us
 """
 
-# ---------------------------------------------------------------- controller alone
-# The synthesized controller on its own supply, driving the kit control
-# buffers of the sensor as its load, with the decisions that the sensor gave
-# in the reading deck at the same clock edges.
-CONTROLLER = """\
-* supply_controller    controller as kit cells with its load
-.include {header}
-.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include $ROOT/spice/control_buffers.spice
-.include $ROOT/build/synth/sensor_controller.spice
-
-.param reset_time = 1u
-.param start_time = 1.3u
-
-* The supplies start at full value, because the reset alone sets every
-* register at the operating point. Supplies ramped from zero stopped with
-* 'timestep too small' on the clock net.
-vcontroller controller_supply 0 {{vdd}}
-vbuffers    vdd               0 {{vdd}}
-vground     vss               0 0
-vclock      clock_source 0 pulse(0 {{vdd}} 0.5u 2n 2n 0.498u 1u)
-rclock      clock_source clk 100
-vreset      reset_source 0 pwl(0 0 {{reset_time}} 0 {{reset_time + 2n}} {{vdd}})
-rreset      reset_source rst_n 1k
-vstart      start_source 0 pwl(0 0 {{start_time}} 0 {{start_time + 2n}} {{vdd}} {{start_time + 1.5u}} {{vdd}} {{start_time + 1.502u}} 0)
-rstart      start_source start 1k
-vdecision   decision_source 0 pwl(0 0 {decisions})
-rdecision   decision_source decision_buffered 1k
-
-xcontroller clk rst_n start decision_buffered
-+ enable_l high_l preamp_on_l top_a_l top_b_l sample_a_l sample_b_l connect_a_l connect_b_l short_l
-+ mid9_l mid8_l mid7_l mid6_l mid5_l mid4_l mid3_l mid2_l mid1_l mid0_l
-+ up8_l up7_l up6_l up5_l up4_l up3_l up2_l up1_l up0_l
-+ down8_l down7_l down6_l down5_l down4_l down3_l down2_l down1_l down0_l strobe_l
-+ result10 result9 result8 result7 result6 result5 result4 result3 result2 result1 result0
-+ valid error busy controller_supply vss sensor_controller_cells
-
-xbuffers vdd vss
-+ enable_l high_l preamp_on_l top_a_l top_b_l sample_a_l sample_b_l connect_a_l connect_b_l short_l
-+ mid9_l mid8_l mid7_l mid6_l mid5_l mid4_l mid3_l mid2_l mid1_l mid0_l
-+ up8_l up7_l up6_l up5_l up4_l up3_l up2_l up1_l up0_l
-+ down8_l down7_l down6_l down5_l down4_l down3_l down2_l down1_l down0_l strobe_l
-+ enable high preamp_on top_a top_b sample_a sample_b connect_a connect_b short
-+ mid9 mid8 mid7 mid6 mid5 mid4 mid3 mid2 mid1 mid0
-+ up8 up7 up6 up5 up4 up3 up2 up1 up0
-+ down8 down7 down6 down5 down4 down3 down2 down1 down0 strobe
-+ control_buffers
-
-.control
-set num_threads=1
-save i(vcontroller) v(busy) v(result10) v(result0) v(valid)
-tran 100n {stop}u
-{windows}
-meas tran valid_level find v(valid) at=idle_end
-let valid = valid_level gt 0.5
-print valid
-.endc
-.end
-"""
-
 FIGURES = ["reading_pc", "idle_pc", "window_us", "reading_us", "simulated_us"]
 
 
@@ -121,24 +68,6 @@ def sensor_deck(header, netlist):
     body = body.replace("save v(clk)", "save v(decision_buffered) v(clk)", 1)
     body = body.replace(".endc", window_lines("vsupply") + samples + ".endc", 1)
     return f"{title}\n.include {header}\n.include {netlist}\n{body}"
-
-
-def decision_points(levels, volts):
-    """PWL points that hold each sampled decision from 0.4 us before its edge."""
-    points = []
-    previous = 0.0
-    for k, level in enumerate(levels):
-        value = volts if level > volts / 2 else 0.0
-        start = FIRST_EDGE + k * CLOCK_US - 0.4
-        points.append(f"{start:.3f}u {previous} {start + 0.002:.3f}u {value}")
-        previous = value
-    return " ".join(points)
-
-
-def controller_deck(header, levels, volts):
-    text = CONTROLLER.format(header=header, decisions=decision_points(levels, volts),
-                             stop=STOP_US, windows=window_lines("vcontroller"))
-    return expand(text)
 
 
 def average_current(reading_charge_pc, window_us, idle_charge_pc, idle_us, period_us=PERIOD_US):
@@ -161,13 +90,67 @@ def checked(log, names):
     return figures
 
 
+def decision_file(levels, volts):
+    """One logic level a line for $readmemb, from the sampled decision volts."""
+    return "".join("1\n" if level > volts / 2 else "0\n" for level in levels)
+
+
+def power_watts(report):
+    """Total power from OpenSTA's report_power."""
+    match = re.search(r"^Total\s+\S+\s+\S+\s+\S+\s+(\S+)\s", report, flags=re.M)
+    if not match:
+        raise FigureError("report_power printed no Total line")
+    watts = float(match.group(1))
+    if not watts > 0.0:
+        raise FigureError(f"report_power gave a total of {watts} W")
+    return watts
+
+
+def controller_power(levels, volts, window_start_us, window_end_us, idle_end_us, work):
+    """Mean power of the synthesized controller in the reading window and in
+    the idle window: an Icarus run of the kit-cell netlist with the kit's
+    Verilog models dumps the activity, and OpenSTA prices it with the kit's
+    typical Liberty."""
+    folder = pathlib.Path(work) / "controller"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "decisions.txt").write_text(decision_file(levels, volts))
+    models = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
+    netlist = ROOT / "build" / "synth" / "sensor_controller.v"
+    compile_log = subprocess.run(
+        ["iverilog", "-g2012", "-gno-specify", "-o", "activity", str(ROOT / "bench" / "controller_activity.v"),
+         str(netlist), str(models / "verilog" / "sg13g2_udp.v"), str(models / "verilog" / "sg13g2_stdcell.v")],
+        cwd=folder, capture_output=True, text=True)
+    if compile_log.returncode != 0:
+        raise FigureError(f"iverilog failed: {compile_log.stderr[-2000:]}")
+
+    watts = {}
+    for window, first, last in (("reading", window_start_us, window_end_us), ("idle", window_end_us, idle_end_us)):
+        run = subprocess.run(["vvp", "-n", "activity", f"+first_ns={round(first * 1e3)}",
+                              f"+last_ns={round(last * 1e3)}"], cwd=folder, capture_output=True, text=True)
+        (folder / f"{window}.vvp.log").write_text(run.stdout + run.stderr)
+        if run.returncode != 0:
+            raise FigureError(f"vvp failed in the {window} window")
+        if window == "reading" and read_figures(run.stdout, ["valid"])["valid"] != 1.0:
+            raise FigureError("the kit-cell controller did not finish a valid reading")
+        (folder / "activity.vcd").rename(folder / f"{window}.vcd")
+        environment = dict(os.environ, NETLIST=str(netlist), VCD=str(folder / f"{window}.vcd"),
+                           LIBERTY=str(models / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"))
+        report = subprocess.run(["sta", "-no_init", "-exit", str(ROOT / "flow" / "controller_power.tcl")],
+                                cwd=folder, capture_output=True, text=True, env=environment)
+        (folder / f"{window}.sta.log").write_text(report.stdout + report.stderr)
+        if report.returncode != 0 or "Error" in report.stdout + report.stderr:
+            raise FigureError(f"OpenSTA failed in the {window} window")
+        watts[window] = power_watts(report.stdout)
+    return watts
+
+
 def main():
     header  = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     work    = pathlib.Path(os.environ["SIGNOFF_DIR"])
     volts   = float(os.environ["SIGNOFF_VDD"])
 
-    gates = ROOT / "build" / "synth" / "sensor_controller.spice"
+    gates = ROOT / "build" / "synth" / "sensor_controller.v"
     if not gates.is_file():
         sys.exit(f"supply: {gates} is missing; run make synth")
 
@@ -177,28 +160,27 @@ def main():
         sensor = checked(sensor_log, FIGURES + ["valid", "result_code"] + decision_names)
         if sensor["valid"] != 1.0:
             raise FigureError(f"the reading is not valid (code {sensor['result_code']:.0f})")
-        levels = [sensor[name] for name in decision_names]
-
-        controller_log = run_decks({"controller": controller_deck(header, levels, volts)}, work)["controller"]
-        controller = checked(controller_log, FIGURES + ["valid"])
-        if controller["valid"] != 1.0:
-            raise FigureError("the controller alone did not finish a valid reading")
-    except (RuntimeError, FigureError) as problem:
+        window_end = WINDOW_START + sensor["window_us"]
+        watts = controller_power([sensor[name] for name in decision_names], volts,
+                                 WINDOW_START, window_end, window_end + IDLE_CYCLES * CLOCK_US, work)
+    except (RuntimeError, FigureError, OSError) as problem:
         sys.exit(f"supply: {problem}")
 
-    if abs(sensor["window_us"] - controller["window_us"]) > 1e-3:
-        sys.exit("supply: the sensor and the controller ran different reading windows")
-
     idle_us = IDLE_CYCLES * CLOCK_US
-    parts = {name: average_current(figures["reading_pc"], figures["window_us"], figures["idle_pc"], idle_us)
-             for name, figures in (("sensor", sensor), ("controller", controller))}
+    sensor_ua = average_current(sensor["reading_pc"], sensor["window_us"], sensor["idle_pc"], idle_us)
+    # W over V is A; times us it is pC
+    controller_reading_pc = 1e6 * watts["reading"] / volts * sensor["window_us"]
+    controller_idle_pc = 1e6 * watts["idle"] / volts * idle_us
+    controller_ua = average_current(controller_reading_pc, sensor["window_us"], controller_idle_pc, idle_us)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
 
-    print(f"current_avg_ua = {parts['sensor'] + parts['controller']:.4f}")
-    print(f"sensor_avg_ua = {parts['sensor']:.4f}")
-    print(f"controller_avg_ua = {parts['controller']:.4f}")
-    print(f"reading_charge_pc = {sensor['reading_pc'] + controller['reading_pc']:.3f}")
-    print(f"idle_current_na = {1e3 * (sensor['idle_pc'] + controller['idle_pc']) / idle_us:.3f}")
+    print(f"current_avg_ua = {sensor_ua + controller_ua:.4f}")
+    print(f"sensor_avg_ua = {sensor_ua:.4f}")
+    print(f"controller_avg_ua = {controller_ua:.4f}")
+    print(f"sensor_reading_charge_pc = {sensor['reading_pc']:.3f}")
+    print(f"sensor_idle_current_na = {1e3 * sensor['idle_pc'] / idle_us:.3f}")
+    print(f"controller_reading_current_ua = {1e6 * watts['reading'] / volts:.4f}")
+    print(f"controller_idle_current_na = {1e9 * watts['idle'] / volts:.3f}")
     print(f"reading_us = {sensor['reading_us']:.3f}")
     print(f"reading_window_us = {sensor['window_us']:.3f}")
     print(f"cpu_minutes = {(children.ru_utime + children.ru_stime) / 60:.2f}")
