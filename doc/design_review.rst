@@ -66,8 +66,10 @@ that covers it in this project.
      - medium
      - Range check in the controller: c1 above 512, c2 below 512, result
        from 400 to 850; otherwise valid stays low and error rises.
-     - own row missing_bias (a transistor reading with no bias current);
-       the logic bench case is pending with logic_bench.
+     - own row missing_bias (a transistor reading with no bias current at
+       every corner): met at tt, but at ff_hot leakage still biases the
+       mirror and the reading passes the range check, so the row stands in
+       signoff/pending; the logic bench case is pending with logic_bench.
    * - R7
      - The npn13G2 self-heating network stalls ngspice at zero current and
        in the cold.
@@ -117,6 +119,11 @@ that covers it in this project.
 
 2 Open items
 ============
+
+A reading with no bias current is valid at ff, 125 C (code 762), because
+leakage still biases the mirror in the right ratio, so the range check alone
+does not guard a missing bias when the die is hot. A bias-present check is
+needed.
 
 The capacitor DAC's mid, up and down switches keep their PMOS, whose drain
 junctions leak 3.65 nA into the sensing node at ff, 125 C while an array
