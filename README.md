@@ -31,10 +31,49 @@ offset. The datasheet is doc/datasheet.rst.
 ## Results
 
 The table below is written by `python3 -m tsense.results` from the report of the
-sign-off run named under it. Every figure comes from the schematic: no layout is
-drawn yet and the real-number model is not built yet.
+sign-off run named under it. Every figure comes from the schematic, because no
+layout is drawn yet and the real-number model is not built yet. Two figures are
+estimates. The comparator noise comes from .noise of the preamplifier, and the
+controller's share of the supply current (0.665 of 1.519 µA) comes from a
+gate-level simulation of its kit-cell netlist priced with the kit's typical
+Liberty (doc/datasheet.rst, section 6). Every row that is not measured or not
+met stands in signoff/pending with its reason.
 
 <!-- results begin -->
+Run: .ci/run on a clean clone of commit bda88c8 with an empty HOME, 2026-12-21, on this 8-core machine. Verdict: SIGNOFF OPEN.
+
+| Row | Limit | Worst | Unit | Where | Status | Source |
+|---|---|---|---|---|---|---|
+| error after one-point gain trim at 27 C and 1.2 V, read at -40 C | at least -3, at most 3 | -0.3446 | degC | tt | met on the schematic | schematic |
+| error after one-point gain trim at 27 C and 1.2 V, read at 27 C | at least -3, at most 3 | 0.4872 | degC | ss_cold | met on the schematic | schematic |
+| error after one-point gain trim at 27 C and 1.2 V, read at 125 C | at least -3, at most 3 | -1.2285 | degC | tt | met on the schematic | schematic |
+| trim_error_m40_stretch | at least -2, at most 2 | -0.3446 | degC | tt | met on the schematic (stretch) | schematic |
+| trim_error_27_stretch | at least -2, at most 2 | 0.4872 | degC | ss_cold | met on the schematic (stretch) | schematic |
+| trim_error_125_stretch | at least -2, at most 2 | -1.2285 | degC | tt | met on the schematic (stretch) | schematic |
+| standard deviation of the untrimmed 27 C reading over mismatch | at most 1.5 | 0.6967 | degC | tt, sigma of 20 samples | met on the schematic | schematic |
+| sensing node error 4 us after each 1x or 16x current step, at -40 C | at most 0.05 | 0.0002 | mV | tt temp=-40 | met on the schematic | schematic |
+| average supply current at one reading per millisecond | at most 2 | 1.5189 | uA | tt | met on the schematic | schematic |
+| comparator input-referred noise, an estimate from .noise of the preamplifier at its decision point | at most 100 | 62.262 | uV | ff_hot | met on the schematic | schematic |
+| INL over +-100 mV, on the model | at least -0.5, at most 0.5 |  | LSB |  | not measured | none |
+| model code minus transistor code at -40 C | at least -1, at most 1 |  | LSB |  | not measured | none |
+| model code minus transistor code at 27 C | at least -1, at most 1 |  | LSB |  | not measured | none |
+| model code minus transistor code at 125 C | at least -1, at most 1 |  | LSB |  | not measured | none |
+| reading minus sensed dVBE, typical corner | at least -1, at most 1 | 0.331 | LSB | tt | met on the schematic | schematic |
+| reading minus sensed dVBE, every corner | at least -1, at most 1 | 0.331 | LSB | tt | met on the schematic | schematic |
+| self-checking controller bench around the model | at most 0 |  |  |  | not measured | none |
+| controller outputs still unknown after reset, in Icarus | at most 0 |  |  |  | not measured | none |
+| detailed-routing violations of the controller | at most 0 |  |  |  | not measured | none |
+| flow_setup_slow | at least 0 |  | ns |  | not measured | none |
+| flow_hold_slow | at least 0 |  | ns |  | not measured | none |
+| flow_setup_fast | at least 0 |  | ns |  | not measured | none |
+| flow_hold_fast | at least 0 |  | ns |  | not measured | none |
+| error flag of a reading with no bias current | at least 1 |  |  |  | not measured | none |
+| bit 8 error 500 ns after its reference switch closes | at least -0.25, at most 0.25 | -0.00023341 | LSB | ss_cold | met on the schematic | schematic |
+| wrong decisions at +-0.125 mV and common modes 0.26 V and 0.51 V | at most 0 | 0 |  | tt | met on the schematic | schematic |
+| leakage of the off steering switches into the sensing node | at most 0.5 | 0.4165 | nA | ff_hot | met on the schematic | schematic |
+
+One reading on transistors with the controller in d_cosim took 58 s of analysis time at tt (ngspice rusage).
+The whole CI run took 7.4 minutes of wall time.
 <!-- results end -->
 
 ## Sign-off
