@@ -34,13 +34,14 @@ def expand(text):
     return "\n".join(lines)
 
 
-def reading_deck(header, netlist, celsius, volts, bias_current="0.5u"):
+def reading_deck(header, netlist, celsius, volts):
     """bench/reading.sp at another temperature and supply, for a command bench
     that has included the corner's header and the cells' netlist."""
     text = expand((ROOT / "bench" / "reading.sp").read_text())
     title, body = text.split("\n", 1)
-    body = re.sub(r"^\.param bias_current\s*=.*$", f".param bias_current = {bias_current}",
-                  body, count=1, flags=re.M)
+    if "set num_threads=1\n" not in body:
+        raise RuntimeError("bench/reading.sp has no 'set num_threads=1' line to extend")
+
     # reset restores the header's temperature, so the new one is set after it
     body = body.replace("set num_threads=1\n",
                         f"set num_threads=1\nalterparam vdd = {volts}\nreset\n"

@@ -38,7 +38,7 @@ meas tran done  when v(busy)=0.5 fall=1
 let window_start = {window_start}u
 let window_end   = window_start + {clock}u * ceil((done - window_start) / {clock}u + {settle})
 let idle_end     = window_end + {idle}u
-let supply_current = -i({source})
+let supply_current = -i(vsupply)
 meas tran reading_charge integ supply_current from=window_start to=window_end
 meas tran idle_charge    integ supply_current from=window_end   to=idle_end
 let reading_pc = 1e12 * reading_charge
@@ -52,21 +52,21 @@ print reading_pc idle_pc window_us reading_us simulated_us
 FIGURES = ["reading_pc", "idle_pc", "window_us", "reading_us", "simulated_us"]
 
 
-def window_lines(source):
-    return WINDOWS.format(window_start=WINDOW_START, clock=CLOCK_US, settle=SETTLE,
-                          idle=IDLE_CYCLES * CLOCK_US, source=source)
-
-
 def sensor_deck(header, netlist):
     """The reading deck, run into the idle cycles, with the sensor's supply
     windows and the decision at every rising clock edge."""
     text = expand((ROOT / "bench" / "reading.sp").read_text())
     title, body = text.split("\n", 1)
-    body = body.replace("tran 100n 72.5u", f"tran 100n {STOP_US}u", 1)
+    for anchor in ("tran 100n 72.5u", "save v(clk)", ".endc"):
+        if anchor not in body:
+            raise FigureError(f"bench/reading.sp has no '{anchor}' to extend")
+    windows = WINDOWS.format(window_start=WINDOW_START, clock=CLOCK_US, settle=SETTLE,
+                             idle=IDLE_CYCLES * CLOCK_US)
     samples = "".join(f"meas tran decision_{k} find v(decision_buffered) at={FIRST_EDGE + k * CLOCK_US}u\n"
                       f"print decision_{k}\n" for k in range(EDGES))
+    body = body.replace("tran 100n 72.5u", f"tran 100n {STOP_US}u", 1)
     body = body.replace("save v(clk)", "save v(decision_buffered) v(clk)", 1)
-    body = body.replace(".endc", window_lines("vsupply") + samples + ".endc", 1)
+    body = body.replace(".endc", windows + samples + ".endc", 1)
     return f"{title}\n.include {header}\n.include {netlist}\n{body}"
 
 

@@ -29,13 +29,12 @@ def main():
     work    = os.environ["SIGNOFF_DIR"]
     volts   = float(os.environ["SIGNOFF_VDD"])
 
-    decks = {f"read_{label}": reading_deck(header, netlist, celsius, volts)
-             for label, celsius in READINGS.items()}
     same_as_trim = volts == TRIM_VOLTS
-    if not same_as_trim:
-        decks["trim"] = reading_deck(header, netlist, TRIM_CELSIUS, TRIM_VOLTS)
-
     try:
+        decks = {f"read_{label}": reading_deck(header, netlist, celsius, volts)
+                 for label, celsius in READINGS.items()}
+        if not same_as_trim:
+            decks["trim"] = reading_deck(header, netlist, TRIM_CELSIUS, TRIM_VOLTS)
         logs = run_decks(decks, work)
         figures = {name: reading_figures(log) for name, log in logs.items()}
     except (RuntimeError, FigureError) as problem:
