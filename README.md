@@ -40,7 +40,7 @@ Liberty (doc/datasheet.rst, section 6). Every row that is not measured or not
 met stands in signoff/pending with its reason.
 
 <!-- results begin -->
-Run: .ci/run on a clean clone of commit bda88c8 with an empty HOME, 2026-12-21, on this 8-core machine. Verdict: SIGNOFF OPEN.
+Run: .ci/run on a clean clone of commit 1506cf4 with an empty HOME, 2026-12-21, on this 8-core machine. Verdict: SIGNOFF OPEN.
 
 | Row | Limit | Worst | Unit | Where | Status | Source |
 |---|---|---|---|---|---|---|
@@ -72,8 +72,8 @@ Run: .ci/run on a clean clone of commit bda88c8 with an empty HOME, 2026-12-21, 
 | wrong decisions at +-0.125 mV and common modes 0.26 V and 0.51 V | at most 0 | 0 |  | tt | met on the schematic | schematic |
 | leakage of the off steering switches into the sensing node | at most 0.5 | 0.4165 | nA | ff_hot | met on the schematic | schematic |
 
-One reading on transistors with the controller in d_cosim took 58 s of analysis time at tt (ngspice rusage).
-The whole CI run took 7.4 minutes of wall time.
+One reading on transistors with the controller in d_cosim took 77 s of analysis time at tt (ngspice rusage).
+The whole CI run took 8.1 minutes of wall time.
 <!-- results end -->
 
 ## Sign-off
