@@ -34,19 +34,25 @@ def expand(text):
     return "\n".join(lines)
 
 
-def reading_deck(header, netlist, celsius, volts):
-    """bench/reading.sp at another temperature and supply, for a command bench
-    that has included the corner's header and the cells' netlist."""
+def extended_reading(header, netlist, edits):
+    """bench/reading.sp for a command bench: the corner's header and the cells'
+    netlist included, and each (anchor, replacement) applied once. A missing
+    anchor fails, so that a changed deck cannot silently drop an edit."""
     text = expand((ROOT / "bench" / "reading.sp").read_text())
     title, body = text.split("\n", 1)
-    if "set num_threads=1\n" not in body:
-        raise RuntimeError("bench/reading.sp has no 'set num_threads=1' line to extend")
-
-    # reset restores the header's temperature, so the new one is set after it
-    body = body.replace("set num_threads=1\n",
-                        f"set num_threads=1\nalterparam vdd = {volts}\nreset\n"
-                        f"option temp = {celsius}\n", 1)
+    for anchor, replacement in edits:
+        if anchor not in body:
+            raise RuntimeError(f"bench/reading.sp has no '{anchor.strip()}' to extend")
+        body = body.replace(anchor, replacement, 1)
     return f"{title}\n.include {header}\n.include {netlist}\n{body}"
+
+
+def reading_deck(header, netlist, celsius, volts):
+    """The reading at another temperature and supply. reset restores the
+    header's temperature, so the new one is set after it."""
+    return extended_reading(header, netlist, [(
+        "set num_threads=1\n",
+        f"set num_threads=1\nalterparam vdd = {volts}\nreset\noption temp = {celsius}\n")])
 
 
 def run_decks(decks, work):

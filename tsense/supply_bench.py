@@ -15,7 +15,7 @@ import resource
 import subprocess
 import sys
 
-from .decks import ROOT, expand, run_decks
+from .decks import ROOT, extended_reading, run_decks
 from .logfile import FigureError, read_figures
 
 PERIOD_US    = 1000.0
@@ -55,19 +55,15 @@ FIGURES = ["reading_pc", "idle_pc", "window_us", "reading_us", "simulated_us"]
 def sensor_deck(header, netlist):
     """The reading deck, run into the idle cycles, with the sensor's supply
     windows and the decision at every rising clock edge."""
-    text = expand((ROOT / "bench" / "reading.sp").read_text())
-    title, body = text.split("\n", 1)
-    for anchor in ("tran 100n 72.5u", "save v(clk)", ".endc"):
-        if anchor not in body:
-            raise FigureError(f"bench/reading.sp has no '{anchor}' to extend")
     windows = WINDOWS.format(window_start=WINDOW_START, clock=CLOCK_US, settle=SETTLE,
                              idle=IDLE_CYCLES * CLOCK_US)
     samples = "".join(f"meas tran decision_{k} find v(decision_buffered) at={FIRST_EDGE + k * CLOCK_US}u\n"
                       f"print decision_{k}\n" for k in range(EDGES))
-    body = body.replace("tran 100n 72.5u", f"tran 100n {STOP_US}u", 1)
-    body = body.replace("save v(clk)", "save v(decision_buffered) v(clk)", 1)
-    body = body.replace(".endc", windows + samples + ".endc", 1)
-    return f"{title}\n.include {header}\n.include {netlist}\n{body}"
+    return extended_reading(header, netlist, [
+        ("tran 100n 72.5u", f"tran 100n {STOP_US}u"),
+        ("save v(clk)", "save v(decision_buffered) v(clk)"),
+        (".endc", windows + samples + ".endc"),
+    ])
 
 
 def average_current(reading_charge_pc, window_us, idle_charge_pc, idle_us, period_us=PERIOD_US):
