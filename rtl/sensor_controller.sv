@@ -109,7 +109,7 @@ module sensor_controller (
 
   // ---------------------------------------------------------------- switch decode
   logic        busy_d;
-  logic        enable_d, high_d, preamp_on_d;
+  logic        high_d;
   logic        top_a_d, top_b_d, sample_a_d, sample_b_d;
   logic        connect_a_d, connect_b_d, short_bus_d;
   logic [9:0]  mid_d;
@@ -122,13 +122,8 @@ module sensor_controller (
 
   always_comb begin
     busy_d      = |stage_d;
-    enable_d    = busy_d;
     high_d      = second_d ? in_stages(stage_d, Reenter, JoinB)
                            : in_stages(stage_d, JoinB, IdleCycle);
-    // The preamp stays biased through the whole reading. Switched off at the
-    // idle cycle, its source node floats and drifts for tens of microseconds,
-    // which couples onto plate A alone while A holds and B samples.
-    preamp_on_d = busy_d;
     top_a_d     = !busy_d || in_stages(stage_d, 0, HoldA - 1) || stage_d[IdleCycle];
     top_b_d     = !busy_d || in_stages(stage_d, 0, HoldB - 1) || stage_d[IdleCycle];
     sample_a_d  = in_stages(stage_d, 0, ShortBus);
@@ -148,6 +143,12 @@ module sensor_controller (
     end
   end
 
+  // The preamp stays biased through the whole reading. Switched off at the
+  // idle cycle, its source node floats and drifts for tens of microseconds,
+  // which couples onto plate A alone while A holds and B samples.
+  assign enable    = busy;
+  assign preamp_on = busy;
+
   // ---------------------------------------------------------------- registers behind the gate
   logic [11:0] difference;
   logic        in_range;
@@ -163,9 +164,7 @@ module sensor_controller (
       code_q       <= '0;
       first_code_q <= '0;
       busy         <= 1'b0;
-      enable       <= 1'b0;
       high         <= 1'b0;
-      preamp_on    <= 1'b0;
       top_a        <= 1'b1;
       top_b        <= 1'b1;
       sample_a     <= 1'b0;
@@ -184,9 +183,7 @@ module sensor_controller (
       second_q  <= second_d;
       code_q    <= code_d;
       busy      <= busy_d;
-      enable    <= enable_d;
       high      <= high_d;
-      preamp_on <= preamp_on_d;
       top_a     <= top_a_d;
       top_b     <= top_b_d;
       sample_a  <= sample_a_d;
