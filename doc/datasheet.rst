@@ -131,14 +131,14 @@ Consumer                               Budget (uA)  Run (uA)
 =====================================  ===========  ===========
 sensor, comparator, control buffers    0.67         0.854
 controller                             0.15         0.665
-total                                  0.82         1.519
+total                                  0.82         1.518
 =====================================  ===========  ===========
 
 The total meets the specification's 2 uA, but both shares exceed their
 budgets. The preamp is biased for the whole reading (1.5 uA for 68 us, about
-0.10 uA against 0.04 uA budgeted). The controller's 115 flip-flops draw
+0.10 uA against 0.04 uA budgeted). The controller's 114 flip-flops draw
 5.7 uA while a reading runs, and the start synchroniser and the two clock
-gates, which see the clock between readings, draw 265 nA. The controller's
+gates, which see the clock between readings, draw 264 nA. The controller's
 budget is therefore changed to the measured 0.67 uA until its register count
 or the clock of its synchroniser is reduced.
 

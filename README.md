@@ -34,13 +34,13 @@ The table below is written by `python3 -m tsense.results` from the report of the
 sign-off run named under it. Every figure comes from the schematic, because no
 layout is drawn yet and the real-number model is not built yet. Two figures are
 estimates. The comparator noise comes from .noise of the preamplifier, and the
-controller's share of the supply current (0.665 of 1.519 µA) comes from a
+controller's share of the supply current (0.665 of 1.518 µA) comes from a
 gate-level simulation of its kit-cell netlist priced with the kit's typical
 Liberty (doc/datasheet.rst, section 6). Every row that is not measured or not
 met stands in signoff/pending with its reason.
 
 <!-- results begin -->
-Run: .ci/run on a clean clone of commit 1506cf4 with an empty HOME, 2026-12-21, on this 8-core machine. Verdict: SIGNOFF OPEN.
+Run: .ci/run on a clean clone of commit 30d5404 with an empty HOME, 2026-12-21, on this 8-core machine. Verdict: SIGNOFF OPEN.
 
 | Row | Limit | Worst | Unit | Where | Status | Source |
 |---|---|---|---|---|---|---|
@@ -52,7 +52,7 @@ Run: .ci/run on a clean clone of commit 1506cf4 with an empty HOME, 2026-12-21, 
 | trim_error_125_stretch | at least -2, at most 2 | -1.2285 | degC | tt | met on the schematic (stretch) | schematic |
 | standard deviation of the untrimmed 27 C reading over mismatch | at most 1.5 | 0.6967 | degC | tt, sigma of 20 samples | met on the schematic | schematic |
 | sensing node error 4 us after each 1x or 16x current step, at -40 C | at most 0.05 | 0.0002 | mV | tt temp=-40 | met on the schematic | schematic |
-| average supply current at one reading per millisecond | at most 2 | 1.5189 | uA | tt | met on the schematic | schematic |
+| average supply current at one reading per millisecond | at most 2 | 1.5182 | uA | tt | met on the schematic | schematic |
 | comparator input-referred noise, an estimate from .noise of the preamplifier at its decision point | at most 100 | 62.262 | uV | ff_hot | met on the schematic | schematic |
 | INL over +-100 mV, on the model | at least -0.5, at most 0.5 |  | LSB |  | not measured | none |
 | model code minus transistor code at -40 C | at least -1, at most 1 |  | LSB |  | not measured | none |
@@ -72,8 +72,8 @@ Run: .ci/run on a clean clone of commit 1506cf4 with an empty HOME, 2026-12-21, 
 | wrong decisions at +-0.125 mV and common modes 0.26 V and 0.51 V | at most 0 | 0 |  | tt | met on the schematic | schematic |
 | leakage of the off steering switches into the sensing node | at most 0.5 | 0.4165 | nA | ff_hot | met on the schematic | schematic |
 
-One reading on transistors with the controller in d_cosim took 77 s of analysis time at tt (ngspice rusage).
-The whole CI run took 8.1 minutes of wall time.
+One reading on transistors with the controller in d_cosim took 66 s of analysis time at tt (ngspice rusage).
+The whole CI run took 7.6 minutes of wall time.
 <!-- results end -->
 
 ## Sign-off
