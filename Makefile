@@ -11,12 +11,12 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
 RTL      := rtl/sensor_controller.sv rtl/clock_gate.sv
 COSIM    := build/cosim/sensor_controller_cosim.so
-GATES    := build/synth/sensor_controller.v build/synth/sensor_controller.spice
+GATES    := build/synth/sensor_controller.v
 LIBERTY  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists cosim synth fit setup reading test pytest signoff clean
+.PHONY: all netlists cosim synth fit setup reading test pytest signoff crossings mismatch clean
 
 all: netlists cosim synth
 
@@ -51,15 +51,9 @@ $(COSIM): rtl/sensor_controller_cosim.sv $(RTL)
 # ---------------------------------------------------------------- synthesized controller
 synth: $(GATES)
 
-# Yosys's write_spice drops the supplies and orders pins by Liberty, so the
-# SPICE view is written from the gate netlist in the kit's own pin order.
-STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-
-$(GATES) &: $(RTL) flow/synth.tcl flow/gates_to_spice.py
+$(GATES): $(RTL) flow/synth.tcl
 	@mkdir -p build/synth
 	TMPDIR=/tmp LIBERTY=$(LIBERTY) yosys -q -l build/synth/yosys.log -c flow/synth.tcl
-	$(PYTHON) flow/gates_to_spice.py build/synth/sensor_controller.v $(STDCELL_SPICE) \
-	    build/synth/sensor_controller.spice --subckt sensor_controller_cells --rename short_bus=short
 
 # ---------------------------------------------------------------- fit, reading, tests
 # The ideality fit rewrites tsense/constants.py, which is committed.
@@ -90,6 +84,22 @@ signoff: setup all
 	done; exit $$status
 
 test: pytest signoff
+
+# ---------------------------------------------------------------- corners outside CI
+# Both rewrite their table in doc/corners.rst, misses too. RUN_LABEL names the
+# run there.
+RUN_LABEL ?= $(shell git rev-parse --short HEAD) on $(shell date +%Y-%m-%d)
+
+crossings: setup all
+	-signoff run corners/crossings.toml
+	$(PYTHON) -m tsense.corners crossings build/signoff/crossings \
+	    "make crossings on commit $(RUN_LABEL)"
+
+mismatch: setup all
+	signoff sim signoff/autoswapthermometer.toml temperature --corner tt --samples 20 \
+	    > build/mismatch.log
+	$(PYTHON) -m tsense.corners mismatch build/signoff/autoswapthermometer.sim.temperature \
+	    "make mismatch on commit $(RUN_LABEL), 20 mismatch samples at tt"
 
 clean:
 	rm -rf build

@@ -11,9 +11,9 @@ yosys abc -liberty $::env(LIBERTY)
 yosys hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
 
 # ---------------------------------------------------------------- plain net list
-# Two outputs can share one driver (enable and busy are the same register), and
-# a SPICE subcircuit cannot join two ports, so every remaining alias gets a kit
-# buffer of its own.
+# Two outputs can share one driver (enable and busy are the same register).
+# Every remaining alias gets a kit buffer, so that each output port has a cell
+# of its own to drive it.
 yosys splitnets
 yosys opt_clean -purge
 yosys insbuf -buf sg13g2_buf_1 A X
