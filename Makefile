@@ -16,9 +16,12 @@ LIBERTY  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_ty
 
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists cosim synth fit setup reading test pytest signoff clean
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
 
-all: netlists cosim synth
+.PHONY: all netlists cosim synth layout layout-plot fit setup reading test pytest signoff clean
+
+all: netlists cosim synth layout
 
 # ---------------------------------------------------------------- xschem netlists
 # xschem 3.4 comments out the top .subckt line; it is restored here so that the
@@ -60,6 +63,20 @@ $(GATES) &: $(RTL) flow/synth.tcl flow/gates_to_spice.py
 	TMPDIR=/tmp LIBERTY=$(LIBERTY) yosys -q -l build/synth/yosys.log -c flow/synth.tcl
 	$(PYTHON) flow/gates_to_spice.py build/synth/sensor_controller.v $(STDCELL_SPICE) \
 	    build/synth/sensor_controller.spice --subckt sensor_controller_cells --rename short_bus=short
+
+# ---------------------------------------------------------------- layout
+# Magic writes the cells it draws beside the GDS, in build/layout only.
+layout: build/layout/capacitor_dac.gds
+
+build/layout/capacitor_dac.gds: layout/capacitor_dac.tcl
+	rm -rf $(@D) && mkdir -p $(@D)
+	LAYOUT_DIR=$(@D) magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout.log 2>&1 || (tail -20 build/layout.log; false)
+	grep -q '^capacitor_dac: ' build/layout.log
+	test -s $@
+
+# The plot is committed; its script needs KLayout's Python module.
+layout-plot: build/layout/capacitor_dac.gds
+	$(PYTHON_EXE) layout/plot_layout.py $< doc/capacitor_dac_layout.png
 
 # ---------------------------------------------------------------- fit, reading, tests
 # The ideality fit rewrites tsense/constants.py, which is committed.
