@@ -23,13 +23,12 @@ set boundary_pitch  7.2     ;# across an A|B boundary, around a vss shield
 set row_pitch       4.0
 set line_pitch      0.42    ;# Metal4 bottom-plate lines under a column
 set channel_pitch   0.6     ;# Metal3 tracks of the bottom-plate channel
-set track_pitch     0.7     ;# Metal3 tracks of the switch row
 set slot_pitch      1.5     ;# one switch a slot
 set frame_margin    1.4     ;# vss frame outside the dummy ring
 set strap           1.64    ;# TopMetal1 over a column of top plates
 set pad             1.1     ;# half of the TopMetal1 pad under a TopVia2
 
-# Rows of the switch block, from the south edge
+# Metal3 tracks of the switch row, from its south edge
 array set track_y {
     down  1.0   up    1.7   mid   2.4   sample_b  3.1   sample_a  3.8
     vrefn 4.5   vrefp 5.2   vmid  5.9
@@ -45,6 +44,7 @@ set nwell_y    {13.6 17.9}
 set channel_y  22.8
 set array_y    38.2         ;# centre of the south dummy row
 
+# Output folder from LAYOUT_DIR; Magic writes its cells there too
 set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
 file mkdir $out
 cd $out
@@ -403,8 +403,8 @@ foreach net [array names drop] {
     pin $net m2 $drop($net) 0.1
 }
 foreach net {vmid vrefp vrefn sense} { pin $net m3 $row_east $track($net) }
-pin vss m1 [expr {$row_east}] $ptap_y
-pin vdd m1 [expr {$row_east}] $ntap_y
+pin vss m1 $row_east $ptap_y
+pin vdd m1 $row_east $ntap_y
 foreach net [array names track -regexp {^(bus_.|bottom_..)$}] {
     pin $net m3 [expr {[lindex $span($net) 0] - 0.1}] $track($net) 0
 }

@@ -93,6 +93,8 @@ On a fresh machine with the design tools, two commands do all the set-up:
 | `make reading` | builds the netlists and the d_cosim controller, runs one reading at the typical corner on transistors, and prints the code and the untrimmed temperature |
 | `make test` | runs everything that CI runs: pytest, then `signoff run` on each configuration in signoff/ |
 
+`make layout` draws the capacitor DAC with Magic into build/layout, and
+`make layout-plot` redraws doc/capacitor_dac_layout.png from that GDS.
 `make fit` reruns the npn13G2 ideality fit and rewrites tsense/constants.py.
 `.ci/run` installs what CI needs and calls `make test`.
 
