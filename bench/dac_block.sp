@@ -7,9 +7,22 @@ dac_block: one passive CDS sequence and two bit steps on capacitor_dac
 .include $ROOT/spice/capacitor_dac.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.param t_rise = 2n
-.param vbe1   = 0.70
-.param vbe2   = 0.78
+.param t_rise   = 2n
+.param vbe1     = 0.70
+.param vbe2     = 0.78
+
+* ------------------------------------------------------------------ phases
+* Both sampling phases last 6 us, as the shortest windows of a reading do.
+* The other phases are one clock cycle each.
+.param t_sample = 6u
+.param t_a      = 1u
+.param t_hold_a = {t_a + t_sample}
+.param t_b      = {t_hold_a + 1u}
+.param t_hold_b = {t_b + t_sample}
+.param t_short  = {t_hold_b + 1u}
+.param t_mid    = {t_short + 1u}
+.param t_bit8   = {t_mid + 1u}
+.param t_bit7   = {t_bit8 + 1u}
 
 * --------------------------------------------- supply, references and sensor
 VDD    vdd        0  {vdd}
@@ -27,48 +40,28 @@ RREFN  vrefn_src  vrefn  100
 
 * The sensor steps from VBE1 to VBE2 as array A leaves it. 10 kOhm stands
 * for the diode and mirror.
-VSENSE  sense_src  0  pwl(0 {vbe1} 3u {vbe1} {3u+20n} {vbe2})
+VSENSE  sense_src  0  pwl(0 {vbe1} {t_b} {vbe1} {t_b+20n} {vbe2})
 RSENSE  sense_src  sense  10k
 
 * ------------------------------------------------------------------ controls
-* Phases are 1 us: idle, sample A, hold A, sample B, hold B, short, vmid,
-* bit 8 (down), bit 7 (up) and a last microsecond that holds. Every signal
-* of a phase moves on the same edge, as the controller moves them.
-VTOP_A_IN     top_a_in     0  pwl(0 {vdd} {2u} {vdd} {2u+t_rise} 0)
-VTOP_B_IN     top_b_in     0  pwl(0 {vdd} {4u} {vdd} {4u+t_rise} 0)
-VSAMPLE_A_IN  sample_a_in  0  pwl(0 0 {1u} 0 {1u+t_rise} {vdd} {6u} {vdd} {6u+t_rise} 0)
-VSAMPLE_B_IN  sample_b_in  0  pwl(0 0 {3u} 0 {3u+t_rise} {vdd} {6u} {vdd} {6u+t_rise} 0)
-VCONNECT_A_IN connect_a_in 0  pwl(0 0 {1u} 0 {1u+t_rise} {vdd} {3u} {vdd} {3u+t_rise} 0)
-VCONNECT_B_IN connect_b_in 0  pwl(0 0 {3u} 0 {3u+t_rise} {vdd} {5u} {vdd} {5u+t_rise} 0)
-VSHORT_IN     short_in     0  pwl(0 0 {5u} 0 {5u+t_rise} {vdd} {6u} {vdd} {6u+t_rise} 0)
-VMID9_IN      mid9_in      0  pwl(0 {vdd} {1u} {vdd} {1u+t_rise} 0 {6u} 0 {6u+t_rise} {vdd})
-VMID8_IN      mid8_in      0  pwl(0 {vdd} {1u} {vdd} {1u+t_rise} 0 {6u} 0 {6u+t_rise} {vdd} {7u} {vdd} {7u+t_rise} 0)
-VMID7_IN      mid7_in      0  pwl(0 {vdd} {1u} {vdd} {1u+t_rise} 0 {6u} 0 {6u+t_rise} {vdd} {8u} {vdd} {8u+t_rise} 0)
-VMID6_IN      mid6_in      0  pwl(0 {vdd} {1u} {vdd} {1u+t_rise} 0 {6u} 0 {6u+t_rise} {vdd})
-VMID5_IN      mid5_in      0  pwl(0 {vdd} {1u} {vdd} {1u+t_rise} 0 {6u} 0 {6u+t_rise} {vdd})
-VMID4_IN      mid4_in      0  pwl(0 {vdd} {1u} {vdd} {1u+t_rise} 0 {6u} 0 {6u+t_rise} {vdd})
-VMID3_IN      mid3_in      0  pwl(0 {vdd} {1u} {vdd} {1u+t_rise} 0 {6u} 0 {6u+t_rise} {vdd})
-VMID2_IN      mid2_in      0  pwl(0 {vdd} {1u} {vdd} {1u+t_rise} 0 {6u} 0 {6u+t_rise} {vdd})
-VMID1_IN      mid1_in      0  pwl(0 {vdd} {1u} {vdd} {1u+t_rise} 0 {6u} 0 {6u+t_rise} {vdd})
-VMID0_IN      mid0_in      0  pwl(0 {vdd} {1u} {vdd} {1u+t_rise} 0 {6u} 0 {6u+t_rise} {vdd})
-VUP8_IN       up8_in       0  pwl(0 0)
-VUP7_IN       up7_in       0  pwl(0 0 {8u} 0 {8u+t_rise} {vdd})
-VUP6_IN       up6_in       0  pwl(0 0)
-VUP5_IN       up5_in       0  pwl(0 0)
-VUP4_IN       up4_in       0  pwl(0 0)
-VUP3_IN       up3_in       0  pwl(0 0)
-VUP2_IN       up2_in       0  pwl(0 0)
-VUP1_IN       up1_in       0  pwl(0 0)
-VUP0_IN       up0_in       0  pwl(0 0)
-VDOWN8_IN     down8_in     0  pwl(0 0 {7u} 0 {7u+t_rise} {vdd})
-VDOWN7_IN     down7_in     0  pwl(0 0)
-VDOWN6_IN     down6_in     0  pwl(0 0)
-VDOWN5_IN     down5_in     0  pwl(0 0)
-VDOWN4_IN     down4_in     0  pwl(0 0)
-VDOWN3_IN     down3_in     0  pwl(0 0)
-VDOWN2_IN     down2_in     0  pwl(0 0)
-VDOWN1_IN     down1_in     0  pwl(0 0)
-VDOWN0_IN     down0_in     0  pwl(0 0)
+* idle, sample A, hold A, sample B, hold B, short, vmid, bit 8 (down), bit 7
+* (up) and a last microsecond that holds. Every signal of a phase moves on
+* the same edge, as the controller moves them.
+VTOP_A_IN     top_a_in     0  pwl(0 {vdd} {t_hold_a} {vdd} {t_hold_a+t_rise} 0)
+VTOP_B_IN     top_b_in     0  pwl(0 {vdd} {t_hold_b} {vdd} {t_hold_b+t_rise} 0)
+VSAMPLE_A_IN  sample_a_in  0  pwl(0 0 {t_a} 0 {t_a+t_rise} {vdd} {t_mid} {vdd} {t_mid+t_rise} 0)
+VSAMPLE_B_IN  sample_b_in  0  pwl(0 0 {t_b} 0 {t_b+t_rise} {vdd} {t_mid} {vdd} {t_mid+t_rise} 0)
+VCONNECT_A_IN connect_a_in 0  pwl(0 0 {t_a} 0 {t_a+t_rise} {vdd} {t_b} {vdd} {t_b+t_rise} 0)
+VCONNECT_B_IN connect_b_in 0  pwl(0 0 {t_b} 0 {t_b+t_rise} {vdd} {t_short} {vdd} {t_short+t_rise} 0)
+VSHORT_IN     short_in     0  pwl(0 0 {t_short} 0 {t_short+t_rise} {vdd} {t_mid} {vdd} {t_mid+t_rise} 0)
+VMID_IN       mid_in       0  pwl(0 {vdd} {t_a} {vdd} {t_a+t_rise} 0 {t_mid} 0 {t_mid+t_rise} {vdd})
+VMID8_IN      mid8_in      0  pwl(0 {vdd} {t_a} {vdd} {t_a+t_rise} 0 {t_mid} 0 {t_mid+t_rise} {vdd}
++                                 {t_bit8} {vdd} {t_bit8+t_rise} 0)
+VMID7_IN      mid7_in      0  pwl(0 {vdd} {t_a} {vdd} {t_a+t_rise} 0 {t_mid} 0 {t_mid+t_rise} {vdd}
++                                 {t_bit7} {vdd} {t_bit7+t_rise} 0)
+VDOWN8_IN     down8_in     0  pwl(0 0 {t_bit8} 0 {t_bit8+t_rise} {vdd})
+VUP7_IN       up7_in       0  pwl(0 0 {t_bit7} 0 {t_bit7+t_rise} {vdd})
+VLOW_IN       low_in       0  0
 
 XBUF_TOP_A     top_a     top_a_in     vdd vss sg13g2_buf_2
 XBUF_TOP_B     top_b     top_b_in     vdd vss sg13g2_buf_2
@@ -77,34 +70,34 @@ XBUF_SAMPLE_B  sample_b  sample_b_in  vdd vss sg13g2_buf_2
 XBUF_CONNECT_A connect_a connect_a_in vdd vss sg13g2_buf_2
 XBUF_CONNECT_B connect_b connect_b_in vdd vss sg13g2_buf_2
 XBUF_SHORT     short     short_in     vdd vss sg13g2_buf_2
-XBUF_MID9      mid9      mid9_in      vdd vss sg13g2_buf_2
+XBUF_MID9      mid9      mid_in       vdd vss sg13g2_buf_2
 XBUF_MID8      mid8      mid8_in      vdd vss sg13g2_buf_2
 XBUF_MID7      mid7      mid7_in      vdd vss sg13g2_buf_2
-XBUF_MID6      mid6      mid6_in      vdd vss sg13g2_buf_2
-XBUF_MID5      mid5      mid5_in      vdd vss sg13g2_buf_2
-XBUF_MID4      mid4      mid4_in      vdd vss sg13g2_buf_2
-XBUF_MID3      mid3      mid3_in      vdd vss sg13g2_buf_2
-XBUF_MID2      mid2      mid2_in      vdd vss sg13g2_buf_2
-XBUF_MID1      mid1      mid1_in      vdd vss sg13g2_buf_2
-XBUF_MID0      mid0      mid0_in      vdd vss sg13g2_buf_2
-XBUF_UP8       up8       up8_in       vdd vss sg13g2_buf_2
+XBUF_MID6      mid6      mid_in       vdd vss sg13g2_buf_2
+XBUF_MID5      mid5      mid_in       vdd vss sg13g2_buf_2
+XBUF_MID4      mid4      mid_in       vdd vss sg13g2_buf_2
+XBUF_MID3      mid3      mid_in       vdd vss sg13g2_buf_2
+XBUF_MID2      mid2      mid_in       vdd vss sg13g2_buf_2
+XBUF_MID1      mid1      mid_in       vdd vss sg13g2_buf_2
+XBUF_MID0      mid0      mid_in       vdd vss sg13g2_buf_2
+XBUF_UP8       up8       low_in       vdd vss sg13g2_buf_2
 XBUF_UP7       up7       up7_in       vdd vss sg13g2_buf_2
-XBUF_UP6       up6       up6_in       vdd vss sg13g2_buf_2
-XBUF_UP5       up5       up5_in       vdd vss sg13g2_buf_2
-XBUF_UP4       up4       up4_in       vdd vss sg13g2_buf_2
-XBUF_UP3       up3       up3_in       vdd vss sg13g2_buf_2
-XBUF_UP2       up2       up2_in       vdd vss sg13g2_buf_2
-XBUF_UP1       up1       up1_in       vdd vss sg13g2_buf_2
-XBUF_UP0       up0       up0_in       vdd vss sg13g2_buf_2
+XBUF_UP6       up6       low_in       vdd vss sg13g2_buf_2
+XBUF_UP5       up5       low_in       vdd vss sg13g2_buf_2
+XBUF_UP4       up4       low_in       vdd vss sg13g2_buf_2
+XBUF_UP3       up3       low_in       vdd vss sg13g2_buf_2
+XBUF_UP2       up2       low_in       vdd vss sg13g2_buf_2
+XBUF_UP1       up1       low_in       vdd vss sg13g2_buf_2
+XBUF_UP0       up0       low_in       vdd vss sg13g2_buf_2
 XBUF_DOWN8     down8     down8_in     vdd vss sg13g2_buf_2
-XBUF_DOWN7     down7     down7_in     vdd vss sg13g2_buf_2
-XBUF_DOWN6     down6     down6_in     vdd vss sg13g2_buf_2
-XBUF_DOWN5     down5     down5_in     vdd vss sg13g2_buf_2
-XBUF_DOWN4     down4     down4_in     vdd vss sg13g2_buf_2
-XBUF_DOWN3     down3     down3_in     vdd vss sg13g2_buf_2
-XBUF_DOWN2     down2     down2_in     vdd vss sg13g2_buf_2
-XBUF_DOWN1     down1     down1_in     vdd vss sg13g2_buf_2
-XBUF_DOWN0     down0     down0_in     vdd vss sg13g2_buf_2
+XBUF_DOWN7     down7     low_in       vdd vss sg13g2_buf_2
+XBUF_DOWN6     down6     low_in       vdd vss sg13g2_buf_2
+XBUF_DOWN5     down5     low_in       vdd vss sg13g2_buf_2
+XBUF_DOWN4     down4     low_in       vdd vss sg13g2_buf_2
+XBUF_DOWN3     down3     low_in       vdd vss sg13g2_buf_2
+XBUF_DOWN2     down2     low_in       vdd vss sg13g2_buf_2
+XBUF_DOWN1     down1     low_in       vdd vss sg13g2_buf_2
+XBUF_DOWN0     down0     low_in       vdd vss sg13g2_buf_2
 
 * --------------------------------------------------------- device under test
 XDUT plate_a plate_b sense vrefp vrefn vmid sample_a sample_b connect_a connect_b
@@ -122,86 +115,105 @@ CIN_B   plate_b  vss  20f  $ comparator input
 * ----------------------------------------------------------- run and figures
 .control
 set num_threads=1
-save v(plate_a) v(plate_b) v(sense) v(sense_src) v(vdd) v(top_a) v(top_b) v(down8) v(up7) v(mid0)
-+ v(xdut.bottom_a8) v(xdut.bottom_b8)
-tran 1n 10u 0 10n
+save v(plate_a) v(plate_b) v(sense) v(sense_src) v(vdd) v(top_a) v(top_b) v(short) v(mid0)
++ v(down8) v(up7) v(xdut.bottom_a8) v(xdut.bottom_b8)
+tran 1n 21u 0 10n
 
-* sampled voltages
+* ---------------------------------------------------------------- phase edges
 let half = 0.5*v(vdd)[0]
-meas tran open_a when v(top_a)=$&half fall=1
-meas tran open_b when v(top_b)=$&half fall=1
+meas tran open_a     when v(top_a)=$&half fall=1
+meas tran open_b     when v(top_b)=$&half fall=1
+meas tran short_edge when v(short)=$&half rise=1
+meas tran mid_edge   when v(mid0)=$&half rise=1
+meas tran down8_edge when v(down8)=$&half rise=1
+meas tran up7_edge   when v(up7)=$&half rise=1
+
+* ---------------------------------------------------------------- sampled voltages
 * taken 10 ns ahead of the top-plate edge, which kicks both plates
 let before_a = open_a - 10n
 let before_b = open_b - 10n
-meas tran vbe1_sampled find v(sense) at=$&before_a
-meas tran vbe2_sampled find v(sense) at=$&before_b
+meas tran vbe1_sampled     find v(sense)          at=$&before_a
+meas tran vbe2_sampled     find v(sense)          at=$&before_b
 meas tran bottom_a_sampled find v(xdut.bottom_a8) at=$&before_a
 meas tran bottom_b_sampled find v(xdut.bottom_b8) at=$&before_b
-let sample_a_error_uv = 1e6*(bottom_a_sampled - vbe1_sampled)
-let sample_b_error_uv = 1e6*(bottom_b_sampled - vbe2_sampled)
+
+* Differences are taken as waveforms first, because meas keeps only seven
+* digits of an absolute node voltage.
+let lag_a = v(xdut.bottom_a8) - v(sense)
+let lag_b = v(xdut.bottom_b8) - v(sense)
+let drop  = v(sense) - v(sense_src)
+meas tran lag_a_sampled  find lag_a at=$&before_a
+meas tran lag_b_sampled  find lag_b at=$&before_b
+meas tran drop_a_sampled find drop  at=$&before_a
+meas tran drop_b_sampled find drop  at=$&before_b
+let sample_a_error_uv = 1e6*lag_a_sampled
+let sample_b_error_uv = 1e6*lag_b_sampled
 
 * Current that the DAC puts into the sensing node while an array samples,
 * from the drop across the 10 kOhm source
-meas tran source1 find v(sense_src) at=$&before_a
-meas tran source2 find v(sense_src) at=$&before_b
-let sense_leak_a_na = 1e9*(vbe1_sampled - source1)/10k
-let sense_leak_b_na = 1e9*(vbe2_sampled - source2)/10k
+let sense_leak_a_na = 1e9*drop_a_sampled/10k
+let sense_leak_b_na = 1e9*drop_b_sampled/10k
 
+* ---------------------------------------------------------------- plate scale
 * Scale C/(C + Ctop) of each array, from its charge. Its top plate floats
 * from the short to the vmid phase, so the plate moves by exactly the scale
 * times the common move of its bottom plates.
-meas tran plate_a_short find v(plate_a) at=5.98u
-meas tran plate_b_short find v(plate_b) at=5.98u
-meas tran bottom_a_short find v(xdut.bottom_a8) at=5.98u
-meas tran bottom_b_short find v(xdut.bottom_b8) at=5.98u
-meas tran plate_a_mid find v(plate_a) at=6.98u
-meas tran plate_b_mid find v(plate_b) at=6.98u
-meas tran bottom_a_mid find v(xdut.bottom_a8) at=6.98u
-meas tran bottom_b_mid find v(xdut.bottom_b8) at=6.98u
+let before_mid   = mid_edge - 20n
+let before_down8 = down8_edge - 20n
+let before_up7   = up7_edge - 20n
+let before_end   = up7_edge + 980n
+let end_time     = up7_edge + 1.98u
+meas tran plate_a_short  find v(plate_a)        at=$&before_mid
+meas tran plate_b_short  find v(plate_b)        at=$&before_mid
+meas tran bottom_a_short find v(xdut.bottom_a8) at=$&before_mid
+meas tran bottom_b_short find v(xdut.bottom_b8) at=$&before_mid
+meas tran plate_a_mid    find v(plate_a)        at=$&before_down8
+meas tran plate_b_mid    find v(plate_b)        at=$&before_down8
+meas tran bottom_a_mid   find v(xdut.bottom_a8) at=$&before_down8
+meas tran bottom_b_mid   find v(xdut.bottom_b8) at=$&before_down8
 let scale_a = (plate_a_mid - plate_a_short)/(bottom_a_mid - bottom_a_short)
 let scale_b = (plate_b_mid - plate_b_short)/(bottom_b_mid - bottom_b_short)
-let scale = 0.5*(scale_a + scale_b)
-let lsb = (0.264 - 0.136)/512
+let scale   = 0.5*(scale_a + scale_b)
+let lsb     = (0.264 - 0.136)/512
 let lsb_top = lsb*scale
 
-* passive CDS result after the vmid phase, in LSB scaled to the top plates
-let pcds_ideal = (vbe2_sampled - vbe1_sampled)*scale
-let pcds_diff = plate_a_mid - plate_b_mid
+* ---------------------------------------------------------------- passive CDS
+* result after the vmid phase, in LSB scaled to the top plates
+let pcds_ideal     = (vbe2_sampled - vbe1_sampled)*scale
+let pcds_diff      = plate_a_mid - plate_b_mid
 let pcds_error_lsb = (pcds_diff - pcds_ideal)/lsb_top
-let pcds_gain = pcds_diff/pcds_ideal
-meas tran mid_edge when v(mid0)=$&half rise=1
+let pcds_gain      = pcds_diff/pcds_ideal
 let t_check = mid_edge + 500n
 meas tran plate_a_check find v(plate_a) at=$&t_check
 meas tran plate_b_check find v(plate_b) at=$&t_check
 let pcds_settle_error_lsb = (plate_a_check - plate_b_check - pcds_diff)/lsb_top
 
-* bit 8 down, then bit 7 up
-meas tran down8_edge when v(down8)=$&half rise=1
+* ---------------------------------------------------------------- bit 8 down, then bit 7 up
 let t_check = down8_edge + 500n
 meas tran plate_a_8check find v(plate_a) at=$&t_check
 meas tran plate_b_8check find v(plate_b) at=$&t_check
-meas tran plate_a_8 find v(plate_a) at=7.98u
-meas tran plate_b_8 find v(plate_b) at=7.98u
+meas tran plate_a_8      find v(plate_a) at=$&before_up7
+meas tran plate_b_8      find v(plate_b) at=$&before_up7
 let diff8 = plate_a_8 - plate_b_8
-let bit8_step_lsb = (pcds_diff - diff8)/lsb_top
-let bit8_step_error_lsb = bit8_step_lsb - 256
+let bit8_step_lsb         = (pcds_diff - diff8)/lsb_top
+let bit8_step_error_lsb   = bit8_step_lsb - 256
 let bit8_settle_error_lsb = (plate_a_8check - plate_b_8check - diff8)/lsb_top
 
-meas tran up7_edge when v(up7)=$&half rise=1
 let t_check = up7_edge + 500n
 meas tran plate_a_7check find v(plate_a) at=$&t_check
 meas tran plate_b_7check find v(plate_b) at=$&t_check
-meas tran plate_a_7 find v(plate_a) at=8.98u
-meas tran plate_b_7 find v(plate_b) at=8.98u
+meas tran plate_a_7      find v(plate_a) at=$&before_end
+meas tran plate_b_7      find v(plate_b) at=$&before_end
 let diff7 = plate_a_7 - plate_b_7
-let bit7_step_lsb = (diff7 - diff8)/lsb_top
-let bit7_step_error_lsb = bit7_step_lsb - 128
+let bit7_step_lsb         = (diff7 - diff8)/lsb_top
+let bit7_step_error_lsb   = bit7_step_lsb - 128
 let bit7_settle_error_lsb = (plate_a_7check - plate_b_7check - diff7)/lsb_top
 
+* ---------------------------------------------------------------- hold
 * held difference over the last microsecond, where nothing switches
-meas tran plate_a_end find v(plate_a) at=9.98u
-meas tran plate_b_end find v(plate_b) at=9.98u
-let hold_drift_lsb_per_us = (plate_a_end - plate_b_end - diff7)/lsb_top
+meas tran plate_a_end find v(plate_a) at=$&end_time
+meas tran plate_b_end find v(plate_b) at=$&end_time
+let hold_drift_lsb_per_us  = (plate_a_end - plate_b_end - diff7)/lsb_top
 let common_drift_mv_per_us = 500*(plate_a_end + plate_b_end - plate_a_7 - plate_b_7)
 
 print scale_a scale_b pcds_error_lsb pcds_gain pcds_settle_error_lsb
