@@ -5,6 +5,7 @@ switch_block: widest reference switch settling bit 8 from vmid to vrefp
 * ============================================================================
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $ROOT/spice/capacitor_dac_sizes.spice
 
 .param t_edge = 1u
 .param t_rise = 2n
@@ -34,11 +35,11 @@ XBUF_MID8 mid8 mid8_in vdd vss sg13g2_buf_2
 XBUF_UP8  up8  up8_in  vdd vss sg13g2_buf_2
 
 * --------------------------------------------------------- switches of bit 8
-* two gates on each path, as bit 8 of capacitor_dac has
-XM8_0 vmid  bottom mid8 vdd vss transmission_gate
-XM8_1 vmid  bottom mid8 vdd vss transmission_gate
-XU8_0 vrefp bottom up8  vdd vss transmission_gate
-XU8_1 vrefp bottom up8  vdd vss transmission_gate
+* NMOS alone and two on each path, as bit 8 of capacitor_dac has
+XM8_0 bottom mid8 vmid  vss sg13_lv_nmos w={reference_w} l={reference_l}
+XM8_1 bottom mid8 vmid  vss sg13_lv_nmos w={reference_w} l={reference_l}
+XU8_0 bottom up8  vrefp vss sg13_lv_nmos w={reference_w} l={reference_l}
+XU8_1 bottom up8  vrefp vss sg13_lv_nmos w={reference_w} l={reference_l}
 
 * ---------------------------------------------------------------- array load
 * Bit 8 is 256 units, and the other 256 units of the array hold the top plate
