@@ -7,9 +7,10 @@ autoswapthermometer design review
 
 The plan was reviewed before design work by reviewers who read only the
 specification and the plan and worked concrete cases through it by hand. A
-second review of the plan added two cases. The table below gives each
-finding, the fix taken in the design, and the bench, row or pending item
-that covers it in this project.
+second review of the plan added two cases (S), and the reviews of the
+first circuit (C) and of the plan for the drawn DAC (D) added more. The
+table below gives each finding, the fix taken in the design, and the
+bench, row or pending item that covers it in this project.
 
 .. list-table::
    :header-rows: 1
@@ -58,8 +59,7 @@ that covers it in this project.
      - PMOS-only steering; idle units steered into the dummy diode QD;
        steering switches narrowed to 0.3 um.
      - own row steering_leakage (mirror_block leak_na); trim_error_125 at
-       ff_hot. The capacitor DAC's own switch junctions still leak 3.65 nA
-       at ff_hot, which stays open (see section 2).
+       ff_hot; the sum with the capacitor DAC under C3 and D2.
    * - R6
      - A missing bias current gives a valid reading near 0 K, so an
        overheating shutdown never trips.
@@ -116,6 +116,24 @@ that covers it in this project.
      - settling bench, which runs the controller's own sequence in d_cosim
        with stretched clock cycles and reports the larger absolute error
        of the two steps.
+   * - C3
+     - The capacitor DAC's switches leak 3.65 nA into the sensing node at
+       ff, 125 C, about 1 LSB of dVBE at 125 C that neither the swap nor
+       the trim removes.
+     - medium
+     - Mid, up and down switches NMOS alone; sample, bus and short gates
+       sized for the 6 us windows of a reading (C3 and D2 share the fix).
+     - own row sense_leakage (sense_leakage leak_na, every corner).
+   * - D2
+     - The 0.5 nA budget is the total on the sensing node, and the steering
+       switches already take 0.42 nA of it.
+     - high
+     - One row on the signed sum of the steering switches and the DAC in
+       each sampling state; sample and short PMOS at minimum width, one bus
+       gate, reference width set so that the 1x and 16x states straddle
+       zero (failure note "Switch leakage into the sensing node at ff, 125 C").
+     - sense_leakage row (+0.347 nA at ff_hot); steering_leakage row kept;
+       dac_sample_a, dac_sample_b and dac_sample_warm rows on dac_block.
 
 2 Open items
 ============
@@ -125,8 +143,6 @@ leakage still biases the mirror in the right ratio, so the range check alone
 does not guard a missing bias when the die is hot. A bias-present check is
 needed.
 
-The capacitor DAC's mid, up and down switches keep their PMOS, whose drain
-junctions leak 3.65 nA into the sensing node at ff, 125 C while an array
-samples (dac_block at ff_hot), against the 0.5 nA leakage budget of the
-sensing node. The fix, a reference switch with a minimum-width PMOS, is
-left to the work that closes the corners.
+The summed leakage into the sensing node meets 0.5 nA at the three corners,
+but at tt, 1.2 V and 125 C, outside them, sense_leakage prints +0.548 nA,
+which lowers dVBE by about 37 uV (0.15 C) at 125 C.

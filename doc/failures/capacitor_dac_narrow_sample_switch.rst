@@ -24,7 +24,9 @@ settle 3.3 pF within the phase.
 The PMOS stays at 1.0 um. With it the same run prints
 ``pcds_error_lsb = 0.015`` and ``sample_a_error_uv = -3.9``. The leakage that
 the narrower device would have cut is described in the note on leakage into
-the sensing node.
+the sensing node. Once the bench's sampling phases matched the 6 us windows
+of a reading, the sample PMOS went to 0.15 um and the bus PMOS to 0.5 um, as
+that note records.
 
 4 Run
 -----
