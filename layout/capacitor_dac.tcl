@@ -7,12 +7,12 @@
 # leave room for twice these widths.
 array set width {
     sample_nmos     0.3
-    sample_pmos     0.3
-    reference_nmos  0.5
-    bus_nmos        0.5
-    bus_pmos        1.0
+    sample_pmos     0.15
+    reference_nmos  0.4
+    bus_nmos        1.0
+    bus_pmos        0.5
     short_nmos      0.3
-    short_pmos      0.3
+    short_pmos      0.15
     inverter_nmos   0.3
     inverter_pmos   0.6
 }
@@ -267,7 +267,7 @@ foreach bit {8 7 6 5 4 3 2 1 0 9} {
         }
     }
 }
-lappend slots {connect a} {connect a} {connect b} {connect b} {short} \
+lappend slots {connect a} {connect b} {short} \
     {inverter sample_a} {inverter sample_b} {inverter connect_a} {inverter connect_b} {inverter short}
 set row_west [expr {($west + $east - [llength $slots] * $slot_pitch) / 2}]
 set row_east [expr {$row_west + [llength $slots] * $slot_pitch}]
