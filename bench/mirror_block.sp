@@ -4,6 +4,7 @@
 * ============================================================================
 
 .include $ROOT/spice/sensor_front.spice
+.include $ROOT/bench/bias_sink.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param tedge = 2n
@@ -15,12 +16,9 @@ VCM      vcm    0  0.8
 VMID     vmid   0  0.2
 
 * ---------------------------------------------------------------- bias sink
-* The ideal 0.5 uA only feeds the diode, so the ibias pin sees a kit NMOS drain.
-* Both run in strong inversion at 0.3/20 um, since a 2/2 um pair gave 10 % more
-* current with its drain near 0.7 V.
-IBIAS    vdd       nbias  0.5u
-XMB1     nbias     nbias  vss  vss  sg13_lv_nmos  w=0.3u  l=20u
-XMB2     ibias     nbias  vss  vss  sg13_lv_nmos  w=0.3u  l=20u
+* the chip's 0.5 uA, as in the reading bench
+VBENCH   bench_supply  0  {vdd}
+XSINK    bench_supply  ibias  vss  bias_sink  current=0.5u
 
 * ---------------------------------------------------------------- controls
 * enable at 0, 1x until 20 us, 16x until 30 us, 1x hold until 70 us, 16x hold until 110 us

@@ -22,12 +22,12 @@ vvrefn   vrefn_source  0      pwl(0 0 {ramp} 0.136)
 rvrefn   vrefn_source  vrefn  100
 
 * ---------------------------------------------------------------- bias current from the chip
-* The bench's own supply feeds the bias generator, so that vsupply carries the
-* IP's current alone. The sink NMOS stops conducting once the IP lets go.
+* The bench's own supply feeds the sink, so that vsupply carries the IP's
+* current alone. vibias reads the current at the pin.
+.include $ROOT/bench/bias_sink.spice
 vbench   bench_supply  0      pwl(0 0 {ramp} {vdd})
-ibias    bench_supply  bias_gate {bias_current}
-xbias1   bias_gate bias_gate vss vss sg13_lv_nmos w=4u l=4u
-xbias2   ibias     bias_gate vss vss sg13_lv_nmos w=4u l=4u
+vibias   ibias         ibias_sink  0
+xsink    bench_supply  ibias_sink  vss  bias_sink  current={bias_current}
 
 * ---------------------------------------------------------------- reset and start
 vreset   reset_source  0      pwl(0 0 {reset_time} 0 {reset_time + 2n} {vdd})
