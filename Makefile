@@ -6,7 +6,7 @@ SHELL    := /bin/bash
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON   ?= python3
 
-LEAVES   := transmission_gate mirror_unit preamp strongarm_latch sr_latch
+LEAVES   := transmission_gate mirror_unit preamp strongarm_latch sr_latch bias_check
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
 RTL      := rtl/sensor_controller.sv rtl/clock_gate.sv

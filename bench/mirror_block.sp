@@ -44,7 +44,7 @@ XBCONB   connect_b conb_s    vdd  vss  sg13g2_buf_2
 XBMIDB   mid_b     midb_s    vdd  vss  sg13g2_buf_2
 
 * ---------------------------------------------------------------- device under test
-XDUT     vdd  vss  ibias  enable  high  sense  bias_p  sensor_front
+XDUT     vdd  vss  ibias  enable  high  sense  bias_p  bias_ok  sensor_front
 
 * ---------------------------------------------------------------- preamp tail load
 * Three unit-size tail gates of the comparator, drains at vdd as when the preamp

@@ -4,7 +4,7 @@
 * Included by the decks after their own clock source (node clk) and the
 * parameters bias_current, ramp, reset_time and start_time. A controller view
 * (cosim_controller.spice or the kit-cell netlist) drives the *_l nodes and
-* reads decision_buffered.
+* reads decision_buffered and bias_ok_buffered.
 
 * ---------------------------------------------------------------- supplies and references
 * Every source ramps up from zero, so that the operating point is the trivial
@@ -37,6 +37,7 @@ rstart   start_source  start  1k
 
 * ---------------------------------------------------------------- buffers and core
 xdecision decision_buffered decision vdd vss sg13g2_buf_1
+xbias_ok  bias_ok_buffered  bias_ok  vdd vss sg13g2_buf_1
 
 xbuffers vdd vss
 + enable_l high_l preamp_on_l top_a_l top_b_l sample_a_l sample_b_l connect_a_l connect_b_l short_l
@@ -54,5 +55,5 @@ xcore vdd vss ibias vcm vmid vrefp vrefn
 + mid9 mid8 mid7 mid6 mid5 mid4 mid3 mid2 mid1 mid0
 + up8 up7 up6 up5 up4 up3 up2 up1 up0
 + down8 down7 down6 down5 down4 down3 down2 down1 down0
-+ strobe decision
++ strobe decision bias_ok
 + tsense_core

@@ -1,8 +1,8 @@
 * ============================================================================
-* sensor_front.spice    bias reference, mirror units, QS and QD
+* sensor_front.spice    bias reference and check, mirror units, QS and QD
 * ============================================================================
 
-.subckt sensor_front vdd vss ibias enable high sense bias_p
+.subckt sensor_front vdd vss ibias enable high sense bias_p bias_ok
 
 * ---------------------------------------------------------------- bias reference
 * same 7/4.5 um as every unit, so the 1x current follows ibias
@@ -11,6 +11,9 @@ XMREF    bias_p    bias_p    vdd     vdd    sg13_lv_pmos  w=7u    l=4.5u
 XMEN     bias_p    enable    ibias   vss    sg13_lv_nmos  w=2u    l=0.13u
 * long channel, its off leakage only adds to the reference current
 XMPU     bias_p    enable    vdd     vdd    sg13_lv_pmos  w=0.3u  l=4u
+
+* ---------------------------------------------------------------- bias-present check
+XCHECK   vdd  vss  bias_p  enable  bias_ok  bias_check
 
 * ---------------------------------------------------------------- steering gates
 * minimum inverters, the largest load is 15 switch gates of 0.3/0.13 um

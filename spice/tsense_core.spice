@@ -7,9 +7,9 @@
 + mid9 mid8 mid7 mid6 mid5 mid4 mid3 mid2 mid1 mid0
 + up8 up7 up6 up5 up4 up3 up2 up1 up0
 + down8 down7 down6 down5 down4 down3 down2 down1 down0
-+ strobe decision
++ strobe decision bias_ok
 
-xfront vdd vss ibias enable high sense bias_p sensor_front
+xfront vdd vss ibias enable high sense bias_p bias_ok sensor_front
 
 xdac plate_a plate_b sense vrefp vrefn vmid sample_a sample_b connect_a connect_b short
 + mid9 mid8 mid7 mid6 mid5 mid4 mid3 mid2 mid1 mid0
