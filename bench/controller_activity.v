@@ -3,16 +3,18 @@
 // ============================================================================
 
 // Clock, reset and start follow bench/sensor_harness.spice and the reading
-// decks, and the decisions are those that the sensor gave at the same clock
-// edges, read from decisions.txt (one level an edge from 3.5 us on).
+// decks, and the decisions and bias_ok are those that the sensor gave at the
+// same clock edges, read from decisions.txt and bias_ok.txt (one level an edge
+// from 3.5 us on).
 `timescale 1ns/1ps
 
 module controller_activity;
 
   localparam integer Edges = 90;
 
-  reg clk = 0, rst_n = 0, start = 0, decision = 0;
+  reg clk = 0, rst_n = 0, start = 0, decision = 0, bias_ok = 0;
   reg levels [0:Edges-1];
+  reg bias_levels [0:Edges-1];
   integer first_ns, last_ns, k;
 
   wire        enable, high, preamp_on, top_a, top_b, sample_a, sample_b;
@@ -22,7 +24,7 @@ module controller_activity;
   wire [10:0] result;
 
   sensor_controller dut (
-    .clk(clk), .rst_n(rst_n), .start(start), .decision(decision),
+    .clk(clk), .rst_n(rst_n), .start(start), .decision(decision), .bias_ok(bias_ok),
     .enable(enable), .high(high), .preamp_on(preamp_on), .top_a(top_a), .top_b(top_b),
     .sample_a(sample_a), .sample_b(sample_b), .connect_a(connect_a), .connect_b(connect_b),
     .short_bus(short_bus), .mid(mid), .up(up), .down(down), .strobe(strobe),
@@ -40,6 +42,7 @@ module controller_activity;
 
   initial begin
     $readmemb("decisions.txt", levels);
+    $readmemb("bias_ok.txt", bias_levels);
     if (!$value$plusargs("first_ns=%d", first_ns)) $fatal(1, "no +first_ns");
     if (!$value$plusargs("last_ns=%d", last_ns)) $fatal(1, "no +last_ns");
     #1000 rst_n = 1;
@@ -47,11 +50,12 @@ module controller_activity;
     #1500 start = 0;
   end
 
-  // each decision from 0.4 us before its edge
+  // each decision and bias_ok level from 0.4 us before its edge
   initial
     for (k = 0; k < Edges; k = k + 1) begin
       #(3100 + k * 1000 - $time);
       decision = levels[k];
+      bias_ok  = bias_levels[k];
     end
 
   initial begin

@@ -9,8 +9,8 @@
 .model to_logic  adc_bridge in_low=0.45 in_high=0.55
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=1n t_fall=1n
 
-ainputs  [clk rst_n start decision_buffered] [clk_d rst_n_d start_d decision_d] to_logic
-acontroller [clk_d rst_n_d start_d decision_d]
+ainputs  [clk rst_n start decision_buffered bias_ok_buffered] [clk_d rst_n_d start_d decision_d bias_ok_d] to_logic
+acontroller [clk_d rst_n_d start_d decision_d bias_ok_d]
 + [enable_d high_d preamp_on_d top_a_d top_b_d sample_a_d sample_b_d connect_a_d connect_b_d short_d
 +  mid9_d mid8_d mid7_d mid6_d mid5_d mid4_d mid3_d mid2_d mid1_d mid0_d
 +  up8_d up7_d up6_d up5_d up4_d up3_d up2_d up1_d up0_d

@@ -23,7 +23,7 @@ rclock  clock_source clk 100
 set num_threads=1
 save v(clk) v(xcore.sense) v(top_a) v(top_b) v(result10) v(result9) v(result8) v(result7)
 + v(result6) v(result5) v(result4) v(result3) v(result2) v(result1) v(result0)
-+ v(valid) v(error) v(busy) i(vsupply) i(vibias)
++ v(valid) v(error) v(busy) i(vsupply) i(vibias) v(bias_ok)
 tran 100n 72.5u
 
 * sampling instants: a top-plate switch opening
@@ -36,11 +36,14 @@ meas tran sense_b1 find v(xcore.sense) at=sample_b1
 meas tran sense_a2 find v(xcore.sense) at=sample_a2
 meas tran sense_b2 find v(xcore.sense) at=sample_b2
 
-* bias at the pin while the first sample is taken
+* Bias current at the pin during the first sample. bias_present is 1 if the
+* check's output rose above 0.5 V at any time from then to the end of the
+* reading, so that a missing bias shows only if the check never asserted it.
 meas tran pin_current find i(vibias) at=sample_a1
+meas tran done when v(busy)=0.5 fall=1
+meas tran bias_ok_high max v(bias_ok) from=$&sample_a1 to=$&done
 
 * result after the reading
-meas tran done when v(busy)=0.5 fall=1
 let finish = done + 0.5u
 meas tran bit10 find v(result10) at=finish
 meas tran bit9  find v(result9)  at=finish
@@ -68,11 +71,13 @@ let error_lsb = reading_lsb - sensed / lsb
 let valid_flag = valid_level gt 0.5
 let error_flag = error_level gt 0.5
 let bias_ua = 1e6 * pin_current
+let bias_present = bias_ok_high gt 0.5
 let sensed_1_mv = 1000 * sensed_1
 let sensed_2_mv = 1000 * sensed_2
 let sensed_mv = 1000 * sensed
 
 echo "bias_ua = $&bias_ua"
+echo "bias_present = $&bias_present"
 echo "result_code = $&code"
 echo "reading_lsb = $&reading_lsb"
 echo "valid = $&valid_flag"

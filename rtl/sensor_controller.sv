@@ -7,6 +7,7 @@ module sensor_controller (
   input  logic        rst_n,
   input  logic        start,
   input  logic        decision,
+  input  logic        bias_ok,
 
   output logic        enable,
   output logic        high,
@@ -107,6 +108,17 @@ module sensor_controller (
       if (stage_q[FirstBit + k]) code_d[9 - k] = decision;
   end
 
+  // ---------------------------------------------------------------- bias-present flag
+  // bias_ok is sampled in every cycle from hold A of conversion 1, after the
+  // warm-up, to the end of conversion 2, and one low sample voids the reading.
+  // It is not synchronised: it moves only when the bias fails, and the flag
+  // holds whatever a late sample resolves to until the next cycle samples again.
+  logic bias_window;
+  logic bias_lost_q, bias_lost_d;
+
+  assign bias_window = second_q ? |stage_q : |stage_q[IdleCycle:HoldA];
+  assign bias_lost_d = start_go ? 1'b0 : bias_lost_q | (bias_window & ~bias_ok);
+
   // ---------------------------------------------------------------- switch decode
   logic        busy_d;
   logic        high_d;
@@ -152,10 +164,12 @@ module sensor_controller (
   // ---------------------------------------------------------------- registers behind the gate
   logic [11:0] difference;
   logic        in_range;
+  logic        passed;
 
   assign difference = {2'b00, first_code_q} - {2'b00, code_d};
   assign in_range   = (first_code_q > Zero) && (code_d < Zero)
                    && ($signed(difference) >= LowEnd) && ($signed(difference) <= HighEnd);
+  assign passed     = in_range && !bias_lost_d;
 
   always_ff @(posedge gated_clk or negedge rst_n)
     if (!rst_n) begin
@@ -163,6 +177,7 @@ module sensor_controller (
       second_q     <= 1'b0;
       code_q       <= '0;
       first_code_q <= '0;
+      bias_lost_q  <= 1'b0;
       busy         <= 1'b0;
       high         <= 1'b0;
       top_a        <= 1'b1;
@@ -179,29 +194,30 @@ module sensor_controller (
       valid        <= 1'b0;
       error        <= 1'b0;
     end else begin
-      stage_q   <= stage_d;
-      second_q  <= second_d;
-      code_q    <= code_d;
-      busy      <= busy_d;
-      high      <= high_d;
-      top_a     <= top_a_d;
-      top_b     <= top_b_d;
-      sample_a  <= sample_a_d;
-      sample_b  <= sample_b_d;
-      connect_a <= connect_a_d;
-      connect_b <= connect_b_d;
-      short_bus <= short_bus_d;
-      mid       <= mid_d;
-      up        <= up_d;
-      down      <= down_d;
+      stage_q     <= stage_d;
+      second_q    <= second_d;
+      code_q      <= code_d;
+      bias_lost_q <= bias_lost_d;
+      busy        <= busy_d;
+      high        <= high_d;
+      top_a       <= top_a_d;
+      top_b       <= top_b_d;
+      sample_a    <= sample_a_d;
+      sample_b    <= sample_b_d;
+      connect_a   <= connect_a_d;
+      connect_b   <= connect_b_d;
+      short_bus   <= short_bus_d;
+      mid         <= mid_d;
+      up          <= up_d;
+      down        <= down_d;
 
       if (stage_q[IdleCycle] && !second_q)
         first_code_q <= code_d;
 
       if (stage_q[IdleCycle] && second_q) begin
         result <= difference[10:0];
-        valid  <= in_range;
-        error  <= !in_range;
+        valid  <= passed;
+        error  <= !passed;
       end
     end
 

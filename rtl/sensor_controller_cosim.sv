@@ -6,7 +6,7 @@
 // and two output vectors, listed in that order. Its shim shifts a 32-bit int,
 // so no vector may be wider than 32 bits.
 module sensor_controller_cosim (
-  input  logic [3:0]  inputs,
+  input  logic [4:0]  inputs,
   output logic [31:0] outputs_1,
   output logic [20:0] outputs_2
 );
@@ -19,10 +19,11 @@ module sensor_controller_cosim (
   logic        valid, error, busy;
 
   sensor_controller controller (
-    .clk       (inputs[3]),
-    .rst_n     (inputs[2]),
-    .start     (inputs[1]),
-    .decision  (inputs[0]),
+    .clk       (inputs[4]),
+    .rst_n     (inputs[3]),
+    .start     (inputs[2]),
+    .decision  (inputs[1]),
+    .bias_ok   (inputs[0]),
     .enable    (enable),
     .high      (high),
     .preamp_on (preamp_on),

@@ -54,14 +54,15 @@ FIGURES = ["reading_pc", "idle_pc", "window_us", "reading_us", "simulated_us"]
 
 def sensor_deck(header, netlist):
     """The reading deck, run into the idle cycles, with the sensor's supply
-    windows and the decision at every rising clock edge."""
+    windows and the decision and bias_ok at every rising clock edge."""
     windows = WINDOWS.format(window_start=WINDOW_START, clock=CLOCK_US, settle=SETTLE,
                              idle=IDLE_CYCLES * CLOCK_US)
     samples = "".join(f"meas tran decision_{k} find v(decision_buffered) at={FIRST_EDGE + k * CLOCK_US}u\n"
-                      f"print decision_{k}\n" for k in range(EDGES))
+                      f"meas tran bias_ok_{k} find v(bias_ok_buffered) at={FIRST_EDGE + k * CLOCK_US}u\n"
+                      f"print decision_{k} bias_ok_{k}\n" for k in range(EDGES))
     return extended_reading(header, netlist, [
         ("tran 100n 72.5u", f"tran 100n {STOP_US}u"),
-        ("save v(clk)", "save v(decision_buffered) v(clk)"),
+        ("save v(clk)", "save v(decision_buffered) v(bias_ok_buffered) v(clk)"),
         (".endc", windows + samples + ".endc"),
     ])
 
@@ -87,7 +88,7 @@ def checked(log, names):
 
 
 def decision_file(levels, volts):
-    """One logic level a line for $readmemb, from the sampled decision volts."""
+    """One logic level a line for $readmemb, from sampled volts."""
     return "".join("1\n" if level > volts / 2 else "0\n" for level in levels)
 
 
@@ -102,7 +103,7 @@ def power_watts(report):
     return watts
 
 
-def controller_power(levels, volts, window_start_us, window_end_us, idle_end_us, work):
+def controller_power(levels, bias_levels, volts, window_start_us, window_end_us, idle_end_us, work):
     """Mean power of the synthesized controller in the reading window and in
     the idle window: an Icarus run of the kit-cell netlist with the kit's
     Verilog models dumps the activity, and OpenSTA prices it with the kit's
@@ -110,6 +111,7 @@ def controller_power(levels, volts, window_start_us, window_end_us, idle_end_us,
     folder = pathlib.Path(work) / "controller"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "decisions.txt").write_text(decision_file(levels, volts))
+    (folder / "bias_ok.txt").write_text(decision_file(bias_levels, volts))
     models = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
     netlist = ROOT / "build" / "synth" / "sensor_controller.v"
     compile_log = subprocess.run(
@@ -153,11 +155,13 @@ def main():
     try:
         sensor_log = run_decks({"sensor": sensor_deck(header, netlist)}, work)["sensor"]
         decision_names = [f"decision_{k}" for k in range(EDGES)]
-        sensor = checked(sensor_log, FIGURES + ["valid", "result_code"] + decision_names)
+        bias_names = [f"bias_ok_{k}" for k in range(EDGES)]
+        sensor = checked(sensor_log, FIGURES + ["valid", "result_code"] + decision_names + bias_names)
         if sensor["valid"] != 1.0:
             raise FigureError(f"the reading is not valid (code {sensor['result_code']:.0f})")
         window_end = WINDOW_START + sensor["window_us"]
-        watts = controller_power([sensor[name] for name in decision_names], volts,
+        watts = controller_power([sensor[name] for name in decision_names],
+                                 [sensor[name] for name in bias_names], volts,
                                  WINDOW_START, window_end, window_end + IDLE_CYCLES * CLOCK_US, work)
     except (RuntimeError, FigureError, OSError) as problem:
         sys.exit(f"supply: {problem}")
