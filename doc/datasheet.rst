@@ -34,7 +34,8 @@ mirror_unit          xschem leaf      7 um by 4.5 um PMOS unit, two PMOS steerin
 preamp               xschem leaf      PMOS-input preamplifier, NMOS loads, enable
 strongarm_latch      xschem leaf      StrongARM latch, reset while strobe is low
 sr_latch             xschem leaf      NAND latch holding the decision
-sensor_front         SPICE            bias reference, 16 units, QS, QD, enable switches
+bias_check           xschem leaf      copy of the bias reference against a long NMOS stack
+sensor_front         SPICE            bias reference and check, 16 units, QS, QD, enable switches
 capacitor_dac        SPICE            two 512-unit arrays, switches, buses
 comparator           SPICE            preamp, latches, top-plate switches to vcm
 tsense_core          SPICE            sensor_front, capacitor_dac and comparator
@@ -58,8 +59,8 @@ start                           input      requests one reading on its rising ed
 ibias                           input      0.5 uA sunk from the IP while it draws it
 vcm, vmid, vrefp, vrefn         input      0.800 V, 0.200 V, 0.264 V, 0.136 V
 result[10:0]                    output     c1 - c2, dVBE in units of 0.125 mV
-valid                           output     result holds a reading that passed the range check
-error                           output     the last reading failed the range check
+valid                           output     result holds a reading that passed the range check with the bias present
+error                           output     the last reading failed the range check or lost the bias
 busy                            output     a reading is under way
 ==============================  =========  ====================================================
 
@@ -103,6 +104,28 @@ and a result from 400 to 850 (50 mV to 106 mV). A reading that fails it
 leaves valid low and raises error, so a missing bias current cannot look like
 a cold die.
 
+The range check alone does not catch a missing bias current when the die is
+hot, because leakage can still bias the mirror in the right ratio. The
+bias-present check in sensor_front therefore compares a copy of the bias
+reference (7 um by 4.5 um, gate on the mirror's gate line) with a stack of
+five 0.15 um by 50 um NMOS gated by enable, and a NAND with enable and an
+inverter give bias_ok. The controller samples bias_ok in every cycle from
+hold A of conversion 1, after the warm-up, to the end of conversion 2. One
+low sample leaves valid low and raises error at the end of the reading.
+Between readings the copy is off with its gate at vdd, the stack is off and
+bias_ok is low, so the check draws only leakage. Its threshold, the pin
+current at which bias_ok rises, is given in the next table. The figures come
+from the schematic, each run by ``signoff sim signoff/autoswapthermometer.toml
+bias_check_block --corner CORNER``.
+
+===========  =====================  ==========================
+Corner       Threshold (nA)         Current drawn, enable low
+===========  =====================  ==========================
+tt           82.3                   0.05 nA
+ss_cold      82.1                   0.001 nA
+ff_hot       44.4                   12.1 nA
+===========  =====================  ==========================
+
 5 Conversion and trim
 =====================
 
@@ -124,25 +147,47 @@ The average supply current at 1.2 V, 27 C, typical process and one reading
 per millisecond is split as in the next table. The sensor's share comes from
 the transistor reading deck, the controller's from a gate-level simulation
 of its kit-cell netlist priced with the kit's typical Liberty. Both come from
-the supply bench at tt (``python3 -m tsense.supply_bench``).
+the supply bench at tt (``signoff sim signoff/autoswapthermometer.toml supply
+--corner tt``), with the bench sink delivering 0.5 uA at the pin.
 
 =====================================  ===========  ===========
 Consumer                               Budget (uA)  Run (uA)
 =====================================  ===========  ===========
-sensor, comparator, control buffers    0.67         0.854
-controller                             0.15         0.665
-total                                  0.82         1.518
+sensor, comparator, control buffers    0.67         0.705
+controller                             0.15         0.671
+total                                  0.82         1.376
 =====================================  ===========  ===========
 
 The total meets the specification's 2 uA, but both shares exceed their
-budgets. The preamp is biased for the whole reading (1.5 uA for 68 us, about
-0.10 uA against 0.04 uA budgeted). The controller's 114 flip-flops draw
+budgets. The preamp is biased for the whole reading of 68 us rather than for
+the 25 us that the budget allowed. The controller's 115 flip-flops draw
 5.7 uA while a reading runs, and the start synchroniser and the two clock
-gates, which see the clock between readings, draw 264 nA. The controller's
+gates, which see the clock between readings, draw 268 nA. The controller's
 budget is therefore changed to the measured 0.67 uA until its register count
 or the clock of its synchroniser is reduced.
 
-7 Results
+7 Testbench bias
+================
+
+The chip's bias current is modelled by a regulated NMOS sink of kit devices
+(bench/bias_sink.spice), fed by the bench's own supply so that the IP's
+supply carries none of its current. A feedback amplifier holds the drain of
+its output pair at that of its reference pair, and the pin is pulled to
+ground once the IP releases it. Its worst deviation from the set 0.5 uA, with
+the pin swept from 0.3 V to vdd, is given in the next table (own row
+bias_sink, from the schematic, ``signoff sim signoff/autoswapthermometer.toml
+bias_sink --corner CORNER``). The reading prints the current at the pin
+during the first sample as bias_ua.
+
+===========  ===================
+Corner       Worst deviation
+===========  ===================
+tt           0.13 %
+ss_cold      0.13 %
+ff_hot       -0.36 %
+===========  ===================
+
+8 Results
 =========
 
 The results of the last sign-off run are in the README, each marked with its

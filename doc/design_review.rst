@@ -7,9 +7,10 @@ autoswapthermometer design review
 
 The plan was reviewed before design work by reviewers who read only the
 specification and the plan and worked concrete cases through it by hand. A
-second review of the plan added two cases. The table below gives each
-finding, the fix taken in the design, and the bench, row or pending item
-that covers it in this project.
+second review of the plan added two cases, and the reviews of the first
+circuit and of the plan that followed it added the C and D cases. The table
+below gives each finding, the fix taken in the design, and the bench, row or
+pending item that covers it in this project.
 
 .. list-table::
    :header-rows: 1
@@ -66,10 +67,9 @@ that covers it in this project.
      - medium
      - Range check in the controller: c1 above 512, c2 below 512, result
        from 400 to 850; otherwise valid stays low and error rises.
-     - own row missing_bias (a transistor reading with no bias current at
-       every corner): met at tt, but at ff_hot leakage still biases the
-       mirror and the reading passes the range check, so the row stands in
-       signoff/pending; the logic bench case is pending with logic_bench.
+     - own rows missing_bias and missing_bias_check (transistor readings
+       with 0 and 10 nA at the pin, every corner); see C1. The logic bench
+       case is pending with logic_bench.
    * - R7
      - The npn13G2 self-heating network stalls ngspice at zero current and
        in the cold.
@@ -117,13 +117,43 @@ that covers it in this project.
        with stretched clock cycles and reports the larger absolute error
        of the two steps.
 
+   * - C1
+     - A missing bias current reads valid when hot: at ff_hot leakage still
+       biases the mirror in the right ratio and the range check passes
+       (code 762, about 20 C low). At ss_cold the same run stopped with
+       'timestep too small'.
+     - high
+     - Bias-present check (bias_check) on the mirror's gate line; the
+       controller raises valid only if bias_ok was high in every cycle
+       from hold A of conversion 1 to the end of the reading.
+     - own rows missing_bias (error flag 1) and missing_bias_check
+       (bias_present 0) at 0 and 10 nA, bias_threshold, at every corner.
+       At ff_hot with no bias the codes pass the range check (code 641)
+       and only the check raises error. The ss_cold stall, a knife-edge
+       Newton failure at QS during a comparator decision, is not fixed and
+       stands in signoff/pending (reading_qs_stall).
+   * - C2
+     - The bench's 4 um by 4 um sink delivered 0.52 uA to 0.73 uA over the
+       pin's range (about 0.64 uA in a reading), so supply, settling and
+       noise were measured at a bias 28 % high.
+     - medium
+     - Regulated NMOS sink of kit devices (bench/bias_sink.spice), used by
+       every bench that models the pin.
+     - own row bias_sink at every corner; the reading prints bias_ua;
+       supply bench rerun.
+   * - D1
+     - A long or cascoded sink starves the units when the bias is absent,
+       so the range check alone raises error and the missing-bias row
+       passes whether or not the check works; a check that trips at a good
+       current would void every trim row.
+     - high
+     - Stimulus set by current at the pin (0 and 10 nA); the check's own
+       output printed; a reading at 0.4 uA must stay valid.
+     - missing_bias and missing_bias_check at both currents; own row
+       bias_low_valid at every corner.
+
 2 Open items
 ============
-
-A reading with no bias current is valid at ff, 125 C (code 762), because
-leakage still biases the mirror in the right ratio, so the range check alone
-does not guard a missing bias when the die is hot. A bias-present check is
-needed.
 
 The capacitor DAC's mid, up and down switches keep their PMOS, whose drain
 junctions leak 3.65 nA into the sensing node at ff, 125 C while an array
