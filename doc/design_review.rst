@@ -133,7 +133,6 @@ bench, row or pending item that covers it in this project.
        zero (failure note "Switch leakage into the sensing node at ff, 125 C").
      - sense_leakage row (+0.347 nA at ff_hot); steering_leakage row kept;
        dac_sample_a, dac_sample_b and dac_sample_warm rows on dac_block.
-
    * - C1
      - A missing bias current reads valid when hot: at ff_hot leakage still
        biases the mirror in the right ratio and the range check passes
@@ -168,6 +167,48 @@ bench, row or pending item that covers it in this project.
        output printed; a reading at 0.4 uA must stay valid.
      - missing_bias and missing_bias_check at both currents; own row
        bias_low_valid at every corner.
+   * - C4
+     - The controller draws 0.665 uA of the 1.518 uA average, 264 nA of it
+       between readings from the start synchroniser and two clock gates on
+       the free-running clock.
+     - medium
+     - Left to the controller work that follows the drawn DAC. With the
+       0.5 uA sink of C2 the total is already 1.376 uA, under the 1.4 uA
+       goal, but the controller's share (0.671 uA) is unchanged.
+     - supply bench at tt, which prints the controller's share.
+   * - C5
+     - The crossings and the trimmed error over mismatch were never run on
+       transistors.
+     - medium
+     - `make crossings` (corners/crossings.toml) and `make mismatch`, both
+       outside CI, each writing its table into doc/corners.rst.
+     - the crossing and mismatch tables of doc/corners.rst, each naming
+       its run.
+   * - C6
+     - dac_block ran under no row, and flow/gates_to_spice.py built a
+       netlist that nothing read.
+     - low
+     - dac_block carries the rows dac_sample_a, dac_sample_b and
+       dac_sample_warm, and bit8_weight in the configuration of the drawn
+       DAC; the converter and its test are removed.
+     - the CI log, which lists no bench as not run.
+   * - D4
+     - The crossings ran only the temperature bench, and the warm-up error
+       was printed but never judged.
+     - medium
+     - The crossing configuration runs every block bench, the settling and
+       comparator noise benches and the temperature bench; the warm-up
+       error is an own row.
+     - own row warmup at every corner; crossing table in doc/corners.rst.
+   * - D5
+     - The example layout fault (a bottom-plate line of A under B's top
+       plate) couples a step that is equal in both conversions, so the swap
+       removes it.
+     - medium
+     - The planted layout fault routes plate A on Metal4 over the down8
+       control track of the switch row, whose coupling follows the code.
+     - fault plate_route in signoff/capacitor_dac.toml, caught by the row
+       bit8_weight on the extracted layout.
 
 2 Open items
 ============
