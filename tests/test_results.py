@@ -4,7 +4,7 @@
 
 import pytest
 
-from tsense.results import source_of, table_rows
+from tsense.results import extracted_cells, source_of, table_rows
 
 TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -37,3 +37,19 @@ def test_empty_table_fails():
 def test_garbled_line_fails():
     with pytest.raises(ValueError):
         table_rows(TABLE + "| only | two |\n")
+
+
+def test_rows_on_an_extracted_block_name_it():
+    rows = table_rows(TABLE, {"error at 125 C": {"capacitor_dac"}})
+    assert rows[0][-1] == "extracted capacitor_dac, schematic elsewhere"
+    assert rows[1][-1] == "none"
+
+
+def test_extracted_cells_read_from_the_runs(tmp_path):
+    run = tmp_path / "spec" / "reading" / "tt"
+    run.mkdir(parents=True)
+    (run / "cells.spice").write_text("* The cells of bench reading\n"
+                                     "* capacitor_dac, extracted by Magic\n"
+                                     "* mirror_unit\n")
+    assert extracted_cells(tmp_path, "reading") == {"capacitor_dac"}
+    assert extracted_cells(tmp_path, "settling") == set()

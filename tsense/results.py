@@ -7,6 +7,7 @@ import json
 import pathlib
 import re
 import sys
+import tomllib
 
 ROOT   = pathlib.Path(__file__).resolve().parent.parent
 BEGIN  = "<!-- results begin -->"
@@ -14,17 +15,45 @@ END    = "<!-- results end -->"
 SOURCE = (("extracted", "extracted layout"), ("model", "model"), ("schematic", "schematic"))
 
 _TIME = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)\s*$", re.M)
+_EXTRACTED = re.compile(r"^\* (\S+), extracted by Magic\s*$", re.M)
 
 
-def source_of(status):
+def source_of(status, extracted=()):
+    """The source of a row's figure. signoff's status names the schematic as
+    soon as any block of the bench is one, so the blocks that its runs took
+    from an extracted layout are named beside it."""
     for word, source in SOURCE:
         if word in status:
+            if extracted and source == "schematic":
+                return "extracted " + ", ".join(sorted(extracted)) + ", schematic elsewhere"
             return source
     return "none"
 
 
-def table_rows(table_text):
-    """Rows of signoff's spec/table.md, as lists of cells."""
+def row_benches(config):
+    """Label in spec/table.md of every row of a configuration and its
+    includes, with the bench whose figure it judges."""
+    rows = {}
+    settings = tomllib.loads(pathlib.Path(config).read_text())
+    if "include" in settings:
+        rows.update(row_benches(ROOT / settings["include"]))
+    for row in settings.get("spec", []):
+        rows[row.get("about", row["name"])] = row["figure"].split(".")[0]
+    return rows
+
+
+def extracted_cells(run_folder, bench):
+    """Blocks that any run of the bench took from an extracted layout."""
+    cells = set()
+    for netlist in (run_folder / "spec" / bench).glob("*/cells.spice"):
+        cells.update(_EXTRACTED.findall(netlist.read_text(errors="replace")))
+    return cells
+
+
+def table_rows(table_text, extracted=None):
+    """Rows of signoff's spec/table.md, as lists of cells. extracted maps a
+    row's label to the blocks that its runs took from a layout."""
+    extracted = extracted or {}
     rows = [line for line in table_text.splitlines() if line.startswith("|")]
     if len(rows) < 3:
         raise ValueError("spec/table.md holds no rows")
@@ -39,7 +68,8 @@ def table_rows(table_text):
         if len(cells) != len(header):
             raise ValueError(f"garbled table line: {line}")
         row = dict(zip(header, cells))
-        result.append([row[name] for name in wanted] + [source_of(row["Status"])])
+        source = source_of(row["Status"], extracted.get(row["Row"], ()))
+        result.append([row[name] for name in wanted] + [source])
     return result
 
 
@@ -51,9 +81,11 @@ def reading_seconds(run_folder):
     return float(match.group(1))
 
 
-def section(run_folder, label, wall_seconds):
+def section(run_folder, config, label, wall_seconds):
     report = json.loads((run_folder / "report.json").read_text())
-    rows = table_rows((run_folder / "spec" / "table.md").read_text())
+    extracted = {row: extracted_cells(run_folder, bench)
+                 for row, bench in row_benches(config).items()}
+    rows = table_rows((run_folder / "spec" / "table.md").read_text(), extracted)
     lines = [f"Run: {label}. Verdict: SIGNOFF {report['verdict']}.", ""]
     lines += ["| Row | Limit | Worst | Unit | Where | Status | Source |",
               "|---|---|---|---|---|---|---|"]
@@ -69,12 +101,13 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("label", help="names the run, for example the commit and date")
     parser.add_argument("--run", default=str(ROOT / "build" / "signoff" / "autoswapthermometer"))
+    parser.add_argument("--config", default=str(ROOT / "signoff" / "autoswapthermometer.toml"))
     parser.add_argument("--wall-seconds", type=float)
     parser.add_argument("--write", action="store_true", help="replace the README section")
     options = parser.parse_args()
 
     try:
-        text = section(pathlib.Path(options.run), options.label, options.wall_seconds)
+        text = section(pathlib.Path(options.run), options.config, options.label, options.wall_seconds)
     except (OSError, ValueError, KeyError) as problem:
         sys.exit(f"results: {problem}")
     if not options.write:

@@ -31,13 +31,16 @@ offset. The datasheet is doc/datasheet.rst.
 ## Results
 
 The table below is written by `python3 -m tsense.results` from the report of the
-sign-off run named under it. Every figure comes from the schematic, because no
-layout is drawn yet and the real-number model is not built yet. Two figures are
-estimates. The comparator noise comes from .noise of the preamplifier, and the
-controller's share of the supply current (0.665 of 1.518 µA) comes from a
-gate-level simulation of its kit-cell netlist priced with the kit's typical
-Liberty (doc/datasheet.rst, section 6). Every row that is not measured or not
-met stands in signoff/pending with its reason.
+sign-off run named under it. Every row whose bench contains capacitor_dac runs on
+its extracted layout (capacitance only, from `make layout`), with the other
+blocks as schematics; signoff's status words for such a row still say
+"schematic", so the Source column names the extracted DAC itself. The real-number
+model is not built yet, so no figure comes from it. Two figures are estimates.
+The comparator noise comes from .noise of the preamplifier, and the controller's
+share of the supply current comes from a gate-level simulation of its kit-cell
+netlist priced with the kit's typical Liberty (doc/datasheet.rst, section 6).
+Every row that is not measured or not met stands in signoff/pending with its
+reason.
 
 <!-- results begin -->
 Run: .ci/run on a clean clone of commit 30d5404 with an empty HOME, 2026-12-21, on this 8-core machine. Verdict: SIGNOFF OPEN.
