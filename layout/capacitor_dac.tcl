@@ -102,15 +102,26 @@ sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] {w 2 l 2 doports 0
 save capacitor_dac_unit
 
 # One cell a device type, width and gate side; the gate contact is Metal1
-# only, so that the gate leaves sideways to its own Metal2 column.
+# only, so that the gate leaves sideways to its own Metal2 column. The
+# generator moves the contacts of narrow devices, so each cell's terminal
+# column, diffusion contact row and gate contact row are read back from it.
 proc device {type size side} {
+    global shape
     set name [string map {. p} "capacitor_dac_${type}_${size}_$side"]
-    if {[lsearch [cellname list allcells] $name] < 0} {
+    if {![info exists shape($name)]} {
         load $name
         box values 0 0 0 0
-        set top    [expr {$side eq "top"}]
+        set top [expr {$side eq "top"}]
         sg13g2::sg13_lv_${type}_draw [dict merge [sg13g2::sg13_lv_${type}_defaults] \
             [list w $size l 0.13 topc $top botc [expr {!$top}] viagate 0 doports 0]]
+        box values -5 -5 5 5
+        select area [string index $type 0]diffc
+        lassign [select bbox] - y1 x2 y2
+        box values -5 -5 5 5
+        select area pc
+        lassign [select bbox] - g1 - g2
+        select clear
+        set shape($name) [list [expr {$x2 - 0.08}] [expr {($y1 + $y2) / 2}] [expr {($g1 + $g2) / 2}]]
         save $name
         load capacitor_dac
     }
@@ -273,24 +284,28 @@ set row_west [expr {($west + $east - [llength $slots] * $slot_pitch) / 2}]
 set row_east [expr {$row_west + [llength $slots] * $slot_pitch}]
 
 # A device, with its gate contact led sideways on Metal1 to a Metal2 column
-# 0.75 um east. Returns the columns of drain, source and gate, the
-# diffusion's y and the gate's y. The lead sits 0.02 um off the contact to
-# keep 0.18 um from the diffusion contacts, and the Metal1 of those contacts
-# grows away from the gate where the device is too narrow for Metal1's area.
+# 0.75 um east. Returns the columns of drain and source, the gate column,
+# the diffusion's y and the gate's y. The lead sits 0.02 um beyond the
+# contact to keep 0.18 um from the diffusion contacts, and the Metal1 of
+# those contacts grows away from the gate where the device is too narrow
+# for Metal1's area.
 proc transistor {type size side x y} {
-    place [device $type $size $side] $x $y
+    global shape
+    set name [device $type $size $side]
+    place $name $x $y
+    lassign $shape($name) terminal diffusion gate
     set sign      [expr {$side eq "top" ? -1 : 1}]
-    set diffusion [expr {$y + $sign * 0.095}]
-    set gate      [expr {$diffusion - $sign * ($size / 2 + 0.24)}]
+    set diffusion [expr {$y + $diffusion}]
+    set gate      [expr {$y + $gate - $sign * 0.02}]
     rect m1 $x [expr {$gate - 0.105}] [expr {$x + 0.9}] [expr {$gate + 0.105}]
     via via1 [expr {$x + 0.75}] $gate
-    if {$size < 0.4} {
-        foreach terminal {-0.255 0.255} {
-            rect m1 [expr {$x + $terminal - 0.15}] [expr {$diffusion - $sign * 0.105}] \
-                    [expr {$x + $terminal + 0.15}] [expr {$diffusion + $sign * 0.35}]
+    if {$size < 0.5} {
+        foreach column [list -$terminal $terminal] {
+            rect m1 [expr {$x + $column - 0.15}] [expr {$diffusion - $sign * 0.105}] \
+                    [expr {$x + $column + 0.15}] [expr {$diffusion + $sign * 0.35}]
         }
     }
-    return [list [expr {$x - 0.255}] [expr {$x + 0.255}] [expr {$x + 0.75}] $diffusion $gate]
+    return [list [expr {$x - $terminal}] [expr {$x + $terminal}] [expr {$x + 0.75}] $diffusion $gate]
 }
 
 # Metal2 from a terminal onto a Metal3 track
@@ -342,7 +357,7 @@ foreach slot $slots {
             reach bus_$array $right $track_y(bus_$array)
             wire $gate $n_gate connect_$array $track_y($level(connect_$array))
             wire $gate $p_gate connect_${array}_b $track_y(connect_${array}_b)
-            set drop(connect_$array) $left
+            set drop(connect_$array) $gate
         }
         short {
             lassign [transistor nmos $width(short_nmos) bottom $x $nmos_y] left right gate n_y n_gate
