@@ -25,6 +25,8 @@ set line_pitch      0.42    ;# Metal4 bottom-plate lines under a column
 set channel_pitch   0.6     ;# Metal3 tracks of the bottom-plate channel
 set slot_pitch      1.5     ;# one switch a slot
 set frame_margin    1.4     ;# vss frame outside the dummy ring
+set bus_offset      6.0     ;# plate buses beyond the dummy rows, kept far
+                            ;# from the other array's end units
 set strap           1.64    ;# TopMetal1 over a column of top plates
 set pad             1.1     ;# half of the TopMetal1 pad under a TopVia2
 
@@ -181,10 +183,12 @@ for {set column -1} {$column <= 32} {incr column} {
 # Top plates: one TopMetal1 strap a column
 for {set column 0} {$column < 32} {incr column} {
     set x $column_x($column)
-    rect m6 [expr {$x - $strap / 2}] [expr {$row_y(0) - $strap / 2}] [expr {$x + $strap / 2}] $row_y(31)
+    rect m6 [expr {$x - $strap / 2}] $row_y(0) [expr {$x + $strap / 2}] $row_y(31)
 }
 
-# Bottom plates: a Metal4 line a bit under each column, down to the channel
+# Bottom plates: a Metal3 line a bit under each column, from the hop to
+# Metal4 under the south dummy row up to the last unit of that bit
+set hop $row_y(-1)
 set channel_track 0
 foreach array {a b} {
     for {set bit 0} {$bit <= 9} {incr bit} {
@@ -192,6 +196,7 @@ foreach array {a b} {
         incr channel_track
     }
 }
+set spots {}
 for {set column 0} {$column < 32} {incr column} {
     set array [column_array $column]
     set bits {}
@@ -204,19 +209,37 @@ for {set column 0} {$column < 32} {incr column} {
     set count [llength $bits]
     foreach bit $bits {
         set x [expr {$column_x($column) + ([lsearch $bits $bit] - ($count - 1) / 2.0) * $line_pitch}]
-        foreach row $rows($bit) { via via4 $x $row_y($row) }
-        vline m4 $x $channel($array$bit) $row_y([lindex $rows($bit) end])
+        foreach row $rows($bit) { lappend spots $x $row_y($row) }
+        vline m3 $x $hop $row_y([lindex $rows($bit) end])
+        via via3 $x $hop
+        vline m4 $x $channel($array$bit) $hop
         via via3 $x $channel($array$bit)
         reach bottom_$array$bit $x $channel($array$bit)
     }
     array unset rows
 }
 
+# Metal4 shield on vss over the lines, tied to the dummy plates. Each unit
+# rises from its line through a hole in the shield to its own plate, so no
+# line is seen by a top plate anywhere in the array.
+rect m4 [expr {$west - 1.6}] [expr {$hop + 0.4}] [expr {$east + 1.6}] [expr {$north + 1.6}]
+foreach {x y} $spots {
+    box values [grid [expr {$x - 0.44}]] [grid [expr {$y - 0.44}]] [grid [expr {$x + 0.44}]] [grid [expr {$y + 0.44}]]
+    erase m4
+    rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    via via3 $x $y
+    via via4 $x $y
+}
+foreach column {-1 32} {
+    for {set row 0} {$row <= 32} {incr row} { via via4 $column_x($column) $row_y($row) }
+}
+
 # Dummy ring: both plates on a vss frame of Metal5 and TopMetal1
 set outer [expr {1.6 + $frame_margin}]
+set depth [expr {$bus_offset + 1.8}]
 foreach layer {m5 m6} inner {1.6 0.82} {
-    rect $layer [expr {$west - $outer}] [expr {$south - $outer}] [expr {$east + $outer}] [expr {$south + $inner}]
-    rect $layer [expr {$west - $outer}] [expr {$north - $inner}] [expr {$east + $outer}] [expr {$north + $outer}]
+    rect $layer [expr {$west - $outer}] [expr {$south - $depth}] [expr {$east + $outer}] [expr {$south + $inner}]
+    rect $layer [expr {$west - $outer}] [expr {$north - $inner}] [expr {$east + $outer}] [expr {$north + $depth}]
     rect $layer [expr {$west - $outer}] $south [expr {$west + $inner}] $north
     rect $layer [expr {$east - $inner}] $south [expr {$east + $outer}] $north
 }
@@ -227,13 +250,9 @@ foreach x [list [expr {$west - $frame_via}] [expr {$east + $frame_via}]] {
     }
 }
 
-# Metal5 strips on vss between the rows hide the bottom-plate lines from
-# the straps above them; without them each line would couple into its own
-# top plate in every gap it passes, which weighs more on the small bits.
-for {set row -1} {$row <= 31} {incr row} {
-    set y [expr {$row_y($row) + $row_pitch / 2}]
-    rect m5 $west [expr {$y - 0.16}] $east [expr {$y + 0.16}]
-}
+# The frame's Metal5 also covers the channel, which would otherwise lie
+# open to the plate_a bus above the south frame.
+rect m5 [expr {$west - $outer}] [expr {$channel_y - 0.6}] [expr {$east + $outer}] [expr {$south - $depth}]
 
 # TopMetal1 shields on vss between the straps of A and of B
 for {set column 1} {$column < 32} {incr column 2} {
@@ -243,17 +262,22 @@ for {set column 1} {$column < 32} {incr column 2} {
 
 # Plate buses: TopMetal2 over the vss frame, plate_a's on the south side
 # and plate_b's on the north, so that neither crosses the other. Each column
-# pair of an array joins on TopMetal1 at its end row and steps up through
-# one TopVia2 onto its bus.
+# pair of an array joins on a TopMetal1 pad at both end rows and steps up
+# through one TopVia2 onto its bus. The pad at the far end carries no via.
+# It is there so that the end units of every column see the same metal at
+# both ends, which would otherwise set bit 7 apart from bit 8.
 array set plate {a {0 -1} b {31 1}}
 for {set column 0} {$column < 32} {} {
     set last  [expr {$column == 0 || $column == 31 ? $column : $column + 1}]
     set array [column_array $column]
     lassign $plate($array) row side
     set x [expr {($column_x($column) + $column_x($last)) / 2}]
+    foreach end {0 31} {
+        set y $row_y($end)
+        rect m6 [expr {$column_x($column) - $pad}] [expr {$y - $pad}] [expr {$column_x($last) + $pad}] [expr {$y + $pad}]
+    }
     set y $row_y($row)
-    set bus [expr {$y + $side * ($row_pitch + 1.2)}]
-    rect m6 [expr {$column_x($column) - $pad}] [expr {$y - $pad}] [expr {$column_x($last) + $pad}] [expr {$y + $pad}]
+    set bus [expr {$y + $side * ($row_pitch + $bus_offset)}]
     via via6 $x $y 0.95
     rect m7 [expr {$x - 1.0}] [expr {$y - $side}] [expr {$x + 1.0}] $bus
     reach plate_$array $x $bus
