@@ -21,12 +21,13 @@ array set width {
 set column_pitch    4.2     ;# unit columns of one array
 set boundary_pitch  7.2     ;# across an A|B boundary, around a vss shield
 set row_pitch       4.0
-set line_pitch      0.42    ;# Metal4 bottom-plate lines under a column
+set line_pitch      0.42    ;# Metal3 bottom-plate lines under a column
 set channel_pitch   0.6     ;# Metal3 tracks of the bottom-plate channel
 set slot_pitch      1.5     ;# one switch a slot
 set frame_margin    1.4     ;# vss frame outside the dummy ring
 set bus_offset      6.0     ;# plate buses beyond the dummy rows, kept far
                             ;# from the other array's end units
+set balance         9.1     ;# extra width of the plate_b bus
 set strap           1.64    ;# TopMetal1 over a column of top plates
 set pad             1.1     ;# half of the TopMetal1 pad under a TopVia2
 
@@ -186,8 +187,8 @@ for {set column 0} {$column < 32} {incr column} {
     rect m6 [expr {$x - $strap / 2}] $row_y(0) [expr {$x + $strap / 2}] $row_y(31)
 }
 
-# Bottom plates: a Metal3 line a bit under each column, from the hop to
-# Metal4 under the south dummy row up to the last unit of that bit
+# Bottom plates: a Metal3 line a bit under each column, from its last unit
+# down to the south dummy row, where it hops to Metal4 for the channel
 set hop $row_y(-1)
 set channel_track 0
 foreach array {a b} {
@@ -195,6 +196,7 @@ foreach array {a b} {
         set channel($array$bit) [expr {$channel_y + $channel_track * $channel_pitch}]
         incr channel_track
     }
+    incr channel_track
 }
 set spots {}
 for {set column 0} {$column < 32} {incr column} {
@@ -239,7 +241,7 @@ set outer [expr {1.6 + $frame_margin}]
 set depth [expr {$bus_offset + 1.8}]
 foreach layer {m5 m6} inner {1.6 0.82} {
     rect $layer [expr {$west - $outer}] [expr {$south - $depth}] [expr {$east + $outer}] [expr {$south + $inner}]
-    rect $layer [expr {$west - $outer}] [expr {$north - $inner}] [expr {$east + $outer}] [expr {$north + $depth}]
+    rect $layer [expr {$west - $outer}] [expr {$north - $inner}] [expr {$east + $outer}] [expr {$north + $depth + $balance}]
     rect $layer [expr {$west - $outer}] $south [expr {$west + $inner}] $north
     rect $layer [expr {$east - $inner}] $south [expr {$east + $outer}] $north
 }
@@ -254,10 +256,26 @@ foreach x [list [expr {$west - $frame_via}] [expr {$east + $frame_via}]] {
 # open to the plate_a bus above the south frame.
 rect m5 [expr {$west - $outer}] [expr {$channel_y - 0.6}] [expr {$east + $outer}] [expr {$south - $depth}]
 
-# TopMetal1 shields on vss between the straps of A and of B
+# Shields on vss between A and B: TopMetal1 between their straps, and
+# Metal5 between their bottom plates. Units of the same bit face each other
+# across every boundary, and their plates would otherwise couple the bottom
+# nets of A and B.
 for {set column 1} {$column < 32} {incr column 2} {
     set x [expr {($column_x([expr {$column - 1}]) + $column_x($column)) / 2}]
     rect m6 [expr {$x - $strap / 2}] $south [expr {$x + $strap / 2}] $north
+    rect m5 [expr {$x - 1.4}] $south [expr {$x + 1.4}] $north
+    rect m3 [expr {$x - 0.5}] [expr {$row_y(0) - 0.5}] [expr {$x + 0.5}] [expr {$row_y(31) + 0.5}]
+    for {set row 0} {$row < 32} {incr row 4} { via via3 $x $row_y($row) }
+}
+
+# Metal3 on vss between the channel tracks of A and of B, tied up to the
+# Metal5 over the channel at both ends
+set y [expr {$channel_y + 10 * $channel_pitch}]
+hline m3 $y $west $east 0.1
+foreach x [list $west $east] {
+    rect m4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    via via3 $x $y
+    via via4 $x $y
 }
 
 # Plate buses: TopMetal2 over the vss frame, plate_a's on the south side
@@ -283,9 +301,14 @@ for {set column 0} {$column < 32} {} {
     reach plate_$array $x $bus
     set column [expr {$last + 1}]
 }
+# Both edge columns belong to A and see the dummy ring, which gives plate_a
+# about 20 fF more to vss than plate_b. The plate_b bus is widened outward
+# over the frame until both plates scale their bottom plates alike, because
+# the difference would offset each conversion by some 13 LSB.
 foreach array {a b} {
     lassign $span(plate_$array) x1 x2
-    rect m7 [expr {$x1 - 1.0}] [expr {$track(plate_$array) - 1.0}] [expr {$x2 + 1.0}] [expr {$track(plate_$array) + 1.0}]
+    set outward [expr {$array eq "b" ? 1.0 + $balance : 1.0}]
+    rect m7 [expr {$x1 - 1.0}] [expr {$track(plate_$array) - 1.0}] [expr {$x2 + 1.0}] [expr {$track(plate_$array) + $outward}]
     pin plate_$array m7 [expr {$x1 - 0.5}] $track(plate_$array)
 }
 
