@@ -301,10 +301,11 @@ for {set column 0} {$column < 32} {} {
     reach plate_$array $x $bus
     set column [expr {$last + 1}]
 }
-# Both edge columns belong to A and see the dummy ring, which gives plate_a
-# about 20 fF more to vss than plate_b. The plate_b bus is widened outward
-# over the frame until both plates scale their bottom plates alike, because
-# the difference would offset each conversion by some 13 LSB.
+
+# Both edge columns belong to A and see the dummy ring, so plate_a has more
+# capacitance to vss than plate_b. The plate_b bus is widened outward over
+# the frame until both arrays scale their bottom plates alike, because the
+# difference offsets each conversion by several LSB.
 foreach array {a b} {
     lassign $span(plate_$array) x1 x2
     set outward [expr {$array eq "b" ? 1.0 + $balance : 1.0}]

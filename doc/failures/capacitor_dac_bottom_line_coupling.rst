@@ -22,8 +22,12 @@ half of the array.
 3 Fix
 -----
 
-A 0.32 um Metal5 strip on vss runs along every gap between rows, 0.24 um from
-the plates on either side. The straps now see vss there instead of the lines.
+A 0.32 um Metal5 strip on vss ran along every gap between rows, 0.24 um from
+the plates on either side, so that the straps saw vss there instead of the
+lines. The slits beside the strips still left the lines partly exposed, and
+the strips were later removed when the lines moved to Metal3 under a Metal4
+shield on vss, as described in Bit weights and plate balance of the
+extracted arrays (section 3).
 
 4 Run
 -----

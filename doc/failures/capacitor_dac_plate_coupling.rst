@@ -27,11 +27,15 @@ the whole width of the array.
 Both buses are TopMetal2 over the vss frame of the dummy ring, plate_a's on
 the south side and plate_b's on the north side, so that no route of one
 plate crosses or runs beside the other. The TopMetal1 shields on vss between
-the straps of A and B stay as they were.
+the straps of A and B stay as they were. The buses were later moved 6 um
+beyond the dummy rows, away from the end units of the other array, as
+described in Bit weights and plate balance of the extracted arrays
+(section 3).
 
 4 Run
 -----
 
-``signoff extract signoff/capacitor_dac.toml`` now gives 0.62 fF between the
-plates, and ``signoff sim signoff/capacitor_dac.toml dac_block --corner tt``
-prints ``bit8_step_error_lsb = -0.41`` and ``bit7_step_error_lsb = -0.10``.
+``signoff extract signoff/capacitor_dac.toml`` gave 0.62 fF between the
+plates (0.11 fF with the buses further out), and ``signoff sim
+signoff/capacitor_dac.toml dac_block --corner tt`` printed
+``bit8_step_error_lsb = -0.41`` and ``bit7_step_error_lsb = -0.10``.
