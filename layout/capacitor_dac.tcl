@@ -21,10 +21,13 @@ array set width {
 set column_pitch    4.2     ;# unit columns of one array
 set boundary_pitch  7.2     ;# across an A|B boundary, around a vss shield
 set row_pitch       4.0
-set line_pitch      0.42    ;# Metal4 bottom-plate lines under a column
+set line_pitch      0.42    ;# Metal3 bottom-plate lines under a column
 set channel_pitch   0.6     ;# Metal3 tracks of the bottom-plate channel
 set slot_pitch      1.5     ;# one switch a slot
 set frame_margin    1.4     ;# vss frame outside the dummy ring
+set bus_offset      6.0     ;# plate buses beyond the dummy rows, kept far
+                            ;# from the other array's end units
+set balance         9.1     ;# extra width of the plate_b bus
 set strap           1.64    ;# TopMetal1 over a column of top plates
 set pad             1.1     ;# half of the TopMetal1 pad under a TopVia2
 
@@ -102,15 +105,26 @@ sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] {w 2 l 2 doports 0
 save capacitor_dac_unit
 
 # One cell a device type, width and gate side; the gate contact is Metal1
-# only, so that the gate leaves sideways to its own Metal2 column.
+# only, so that the gate leaves sideways to its own Metal2 column. The
+# generator moves the contacts of narrow devices, so each cell's terminal
+# column, diffusion contact row and gate contact row are read back from it.
 proc device {type size side} {
+    global shape
     set name [string map {. p} "capacitor_dac_${type}_${size}_$side"]
-    if {[lsearch [cellname list allcells] $name] < 0} {
+    if {![info exists shape($name)]} {
         load $name
         box values 0 0 0 0
-        set top    [expr {$side eq "top"}]
+        set top [expr {$side eq "top"}]
         sg13g2::sg13_lv_${type}_draw [dict merge [sg13g2::sg13_lv_${type}_defaults] \
             [list w $size l 0.13 topc $top botc [expr {!$top}] viagate 0 doports 0]]
+        box values -5 -5 5 5
+        select area [string index $type 0]diffc
+        lassign [select bbox] - y1 x2 y2
+        box values -5 -5 5 5
+        select area pc
+        lassign [select bbox] - g1 - g2
+        select clear
+        set shape($name) [list [expr {$x2 - 0.08}] [expr {($y1 + $y2) / 2}] [expr {($g1 + $g2) / 2}]]
         save $name
         load capacitor_dac
     }
@@ -170,17 +184,21 @@ for {set column -1} {$column <= 32} {incr column} {
 # Top plates: one TopMetal1 strap a column
 for {set column 0} {$column < 32} {incr column} {
     set x $column_x($column)
-    rect m6 [expr {$x - $strap / 2}] [expr {$row_y(0) - $strap / 2}] [expr {$x + $strap / 2}] $row_y(31)
+    rect m6 [expr {$x - $strap / 2}] $row_y(0) [expr {$x + $strap / 2}] $row_y(31)
 }
 
-# Bottom plates: a Metal4 line a bit under each column, down to the channel
+# Bottom plates: a Metal3 line a bit under each column, from its last unit
+# down to the south dummy row, where it hops to Metal4 for the channel
+set hop $row_y(-1)
 set channel_track 0
 foreach array {a b} {
     for {set bit 0} {$bit <= 9} {incr bit} {
         set channel($array$bit) [expr {$channel_y + $channel_track * $channel_pitch}]
         incr channel_track
     }
+    incr channel_track
 }
+set spots {}
 for {set column 0} {$column < 32} {incr column} {
     set array [column_array $column]
     set bits {}
@@ -193,19 +211,37 @@ for {set column 0} {$column < 32} {incr column} {
     set count [llength $bits]
     foreach bit $bits {
         set x [expr {$column_x($column) + ([lsearch $bits $bit] - ($count - 1) / 2.0) * $line_pitch}]
-        foreach row $rows($bit) { via via4 $x $row_y($row) }
-        vline m4 $x $channel($array$bit) $row_y([lindex $rows($bit) end])
+        foreach row $rows($bit) { lappend spots $x $row_y($row) }
+        vline m3 $x $hop $row_y([lindex $rows($bit) end])
+        via via3 $x $hop
+        vline m4 $x $channel($array$bit) $hop
         via via3 $x $channel($array$bit)
         reach bottom_$array$bit $x $channel($array$bit)
     }
     array unset rows
 }
 
+# Metal4 shield on vss over the lines, tied to the dummy plates. Each unit
+# rises from its line through a hole in the shield to its own plate, so no
+# line is seen by a top plate anywhere in the array.
+rect m4 [expr {$west - 1.6}] [expr {$hop + 0.4}] [expr {$east + 1.6}] [expr {$north + 1.6}]
+foreach {x y} $spots {
+    box values [grid [expr {$x - 0.44}]] [grid [expr {$y - 0.44}]] [grid [expr {$x + 0.44}]] [grid [expr {$y + 0.44}]]
+    erase m4
+    rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    via via3 $x $y
+    via via4 $x $y
+}
+foreach column {-1 32} {
+    for {set row 0} {$row <= 32} {incr row} { via via4 $column_x($column) $row_y($row) }
+}
+
 # Dummy ring: both plates on a vss frame of Metal5 and TopMetal1
 set outer [expr {1.6 + $frame_margin}]
+set depth [expr {$bus_offset + 1.8}]
 foreach layer {m5 m6} inner {1.6 0.82} {
-    rect $layer [expr {$west - $outer}] [expr {$south - $outer}] [expr {$east + $outer}] [expr {$south + $inner}]
-    rect $layer [expr {$west - $outer}] [expr {$north - $inner}] [expr {$east + $outer}] [expr {$north + $outer}]
+    rect $layer [expr {$west - $outer}] [expr {$south - $depth}] [expr {$east + $outer}] [expr {$south + $inner}]
+    rect $layer [expr {$west - $outer}] [expr {$north - $inner}] [expr {$east + $outer}] [expr {$north + $depth + $balance}]
     rect $layer [expr {$west - $outer}] $south [expr {$west + $inner}] $north
     rect $layer [expr {$east - $inner}] $south [expr {$east + $outer}] $north
 }
@@ -216,41 +252,64 @@ foreach x [list [expr {$west - $frame_via}] [expr {$east + $frame_via}]] {
     }
 }
 
-# Metal5 strips on vss between the rows hide the bottom-plate lines from
-# the straps above them; without them each line would couple into its own
-# top plate in every gap it passes, which weighs more on the small bits.
-for {set row -1} {$row <= 31} {incr row} {
-    set y [expr {$row_y($row) + $row_pitch / 2}]
-    rect m5 $west [expr {$y - 0.16}] $east [expr {$y + 0.16}]
-}
+# The frame's Metal5 also covers the channel, which would otherwise lie
+# open to the plate_a bus above the south frame.
+rect m5 [expr {$west - $outer}] [expr {$channel_y - 0.6}] [expr {$east + $outer}] [expr {$south - $depth}]
 
-# TopMetal1 shields on vss between the straps of A and of B
+# Shields on vss between A and B: TopMetal1 between their straps, and
+# Metal5 between their bottom plates. Units of the same bit face each other
+# across every boundary, and their plates would otherwise couple the bottom
+# nets of A and B.
 for {set column 1} {$column < 32} {incr column 2} {
     set x [expr {($column_x([expr {$column - 1}]) + $column_x($column)) / 2}]
     rect m6 [expr {$x - $strap / 2}] $south [expr {$x + $strap / 2}] $north
+    rect m5 [expr {$x - 1.4}] $south [expr {$x + 1.4}] $north
+    rect m3 [expr {$x - 0.5}] [expr {$row_y(0) - 0.5}] [expr {$x + 0.5}] [expr {$row_y(31) + 0.5}]
+    for {set row 0} {$row < 32} {incr row 4} { via via3 $x $row_y($row) }
+}
+
+# Metal3 on vss between the channel tracks of A and of B, tied up to the
+# Metal5 over the channel at both ends
+set y [expr {$channel_y + 10 * $channel_pitch}]
+hline m3 $y $west $east 0.1
+foreach x [list $west $east] {
+    rect m4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    via via3 $x $y
+    via via4 $x $y
 }
 
 # Plate buses: TopMetal2 over the vss frame, plate_a's on the south side
 # and plate_b's on the north, so that neither crosses the other. Each column
-# pair of an array joins on TopMetal1 at its end row and steps up through
-# one TopVia2 onto its bus.
+# pair of an array joins on a TopMetal1 pad at both end rows and steps up
+# through one TopVia2 onto its bus. The pad at the far end carries no via.
+# It is there so that the end units of every column see the same metal at
+# both ends, which would otherwise set bit 7 apart from bit 8.
 array set plate {a {0 -1} b {31 1}}
 for {set column 0} {$column < 32} {} {
     set last  [expr {$column == 0 || $column == 31 ? $column : $column + 1}]
     set array [column_array $column]
     lassign $plate($array) row side
     set x [expr {($column_x($column) + $column_x($last)) / 2}]
+    foreach end {0 31} {
+        set y $row_y($end)
+        rect m6 [expr {$column_x($column) - $pad}] [expr {$y - $pad}] [expr {$column_x($last) + $pad}] [expr {$y + $pad}]
+    }
     set y $row_y($row)
-    set bus [expr {$y + $side * ($row_pitch + 1.2)}]
-    rect m6 [expr {$column_x($column) - $pad}] [expr {$y - $pad}] [expr {$column_x($last) + $pad}] [expr {$y + $pad}]
+    set bus [expr {$y + $side * ($row_pitch + $bus_offset)}]
     via via6 $x $y 0.95
     rect m7 [expr {$x - 1.0}] [expr {$y - $side}] [expr {$x + 1.0}] $bus
     reach plate_$array $x $bus
     set column [expr {$last + 1}]
 }
+
+# Both edge columns belong to A and see the dummy ring, so plate_a has more
+# capacitance to vss than plate_b. The plate_b bus is widened outward over
+# the frame until both arrays scale their bottom plates alike, because the
+# difference offsets each conversion by several LSB.
 foreach array {a b} {
     lassign $span(plate_$array) x1 x2
-    rect m7 [expr {$x1 - 1.0}] [expr {$track(plate_$array) - 1.0}] [expr {$x2 + 1.0}] [expr {$track(plate_$array) + 1.0}]
+    set outward [expr {$array eq "b" ? 1.0 + $balance : 1.0}]
+    rect m7 [expr {$x1 - 1.0}] [expr {$track(plate_$array) - 1.0}] [expr {$x2 + 1.0}] [expr {$track(plate_$array) + $outward}]
     pin plate_$array m7 [expr {$x1 - 0.5}] $track(plate_$array)
 }
 
@@ -273,24 +332,28 @@ set row_west [expr {($west + $east - [llength $slots] * $slot_pitch) / 2}]
 set row_east [expr {$row_west + [llength $slots] * $slot_pitch}]
 
 # A device, with its gate contact led sideways on Metal1 to a Metal2 column
-# 0.75 um east. Returns the columns of drain, source and gate, the
-# diffusion's y and the gate's y. The lead sits 0.02 um off the contact to
-# keep 0.18 um from the diffusion contacts, and the Metal1 of those contacts
-# grows away from the gate where the device is too narrow for Metal1's area.
+# 0.75 um east. Returns the columns of drain and source, the gate column,
+# the diffusion's y and the gate's y. The lead sits 0.02 um beyond the
+# contact to keep 0.18 um from the diffusion contacts, and the Metal1 of
+# those contacts grows away from the gate where the device is too narrow
+# for Metal1's area.
 proc transistor {type size side x y} {
-    place [device $type $size $side] $x $y
+    global shape
+    set name [device $type $size $side]
+    place $name $x $y
+    lassign $shape($name) terminal diffusion gate
     set sign      [expr {$side eq "top" ? -1 : 1}]
-    set diffusion [expr {$y + $sign * 0.095}]
-    set gate      [expr {$diffusion - $sign * ($size / 2 + 0.24)}]
+    set diffusion [expr {$y + $diffusion}]
+    set gate      [expr {$y + $gate - $sign * 0.02}]
     rect m1 $x [expr {$gate - 0.105}] [expr {$x + 0.9}] [expr {$gate + 0.105}]
     via via1 [expr {$x + 0.75}] $gate
-    if {$size < 0.4} {
-        foreach terminal {-0.255 0.255} {
-            rect m1 [expr {$x + $terminal - 0.15}] [expr {$diffusion - $sign * 0.105}] \
-                    [expr {$x + $terminal + 0.15}] [expr {$diffusion + $sign * 0.35}]
+    if {$size < 0.5} {
+        foreach column [list -$terminal $terminal] {
+            rect m1 [expr {$x + $column - 0.15}] [expr {$diffusion - $sign * 0.105}] \
+                    [expr {$x + $column + 0.15}] [expr {$diffusion + $sign * 0.35}]
         }
     }
-    return [list [expr {$x - 0.255}] [expr {$x + 0.255}] [expr {$x + 0.75}] $diffusion $gate]
+    return [list [expr {$x - $terminal}] [expr {$x + $terminal}] [expr {$x + 0.75}] $diffusion $gate]
 }
 
 # Metal2 from a terminal onto a Metal3 track
@@ -342,7 +405,7 @@ foreach slot $slots {
             reach bus_$array $right $track_y(bus_$array)
             wire $gate $n_gate connect_$array $track_y($level(connect_$array))
             wire $gate $p_gate connect_${array}_b $track_y(connect_${array}_b)
-            set drop(connect_$array) $left
+            set drop(connect_$array) $gate
         }
         short {
             lassign [transistor nmos $width(short_nmos) bottom $x $nmos_y] left right gate n_y n_gate
