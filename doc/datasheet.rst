@@ -187,10 +187,41 @@ ss_cold      0.13 %
 ff_hot       -0.36 %
 ===========  ===================
 
-8 Results
+8 Layout
+========
+
+capacitor_dac is drawn by one Magic Tcl script, layout/capacitor_dac.tcl
+(`make layout`), shown in the figure below (doc/capacitor_dac_layout.png,
+drawn from the built GDS by layout/plot_layout.py). The 1024 units of 2 um by
+2 um stand in 32 columns of 32, with the columns in the order A B B A about
+one centre, so both arrays share one centroid. A placement rule in the script
+pairs every unit with its mirror image through the centre and gives each pair
+a bit, so the units of every bit are placed symmetric about the centre. A ring
+of 132 dummy units with both plates on vss surrounds the array.
+
+.. image:: capacitor_dac_layout.png
+   :width: 60 %
+
+The top plates of each column are joined by a TopMetal1 strap, and the straps
+of A and of B meet on plate buses at opposite ends of the array, so no
+switching line runs beside a top-plate route. Inside the array the
+bottom-plate lines run on Metal3 under a continuous Metal4 shield on vss,
+which keeps every bit's capacitance to its own top plate equal per unit. They
+leave the array through a channel under Metal5 to the switch row, which holds
+the sample, reference, bus and short switches and the control inverters in
+one row below the array. The plate buses are balanced so that plate_a and
+plate_b carry the same capacitance to vss.
+
+The configuration signoff/capacitor_dac.toml checks the layout with the kit's
+KLayout rules (zero errors), matches it against spice/capacitor_dac.spice with
+Magic and netgen, extracts its capacitance, and holds the bit 8 step of the
+extracted arrays (dac_block) within 0.25 LSB at every corner. Every row of the
+sensor whose bench contains capacitor_dac runs on this extracted netlist.
+
+9 Results
 =========
 
 The results of the last sign-off run are in the README, each marked with its
-source. Every figure so far comes from the schematic. No layout is drawn yet,
-and the real-number model does not exist yet, so no figure comes from the
-extracted layout or the model.
+source. Rows whose benches contain capacitor_dac come from its extracted
+layout with every other block as a schematic. The real-number model does not
+exist yet, so no figure comes from it.

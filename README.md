@@ -93,13 +93,21 @@ On a fresh machine with the design tools, two commands do all the set-up:
 
 | Command | What it does |
 |---|---|
-| `make reading` | builds the netlists and the d_cosim controller, runs one reading at the typical corner on transistors, and prints the code and the untrimmed temperature |
+| `make reading` | builds the netlists, the d_cosim controller and the layout, runs one reading at the typical corner on transistors with the extracted capacitor DAC, and prints the code and the untrimmed temperature |
 | `make test` | runs everything that CI runs: pytest, then `signoff run` on each configuration in signoff/ |
 
 `make layout` draws the capacitor DAC with Magic into build/layout, and
 `make layout-plot` redraws doc/capacitor_dac_layout.png from that GDS.
 `make fit` reruns the npn13G2 ideality fit and rewrites tsense/constants.py.
 `.ci/run` installs what CI needs and calls `make test`.
+
+Two longer runs stay outside CI and write their tables into doc/corners.rst,
+misses too:
+
+| Command | What it runs | Cost |
+|---|---|---|
+| `make crossings` | every block bench, the settling and comparator noise benches and the temperature bench at the three corner crossings (corners/crossings.toml) | CROSSINGS_COST |
+| `make mismatch` | the temperature bench over 20 fixed mismatch seeds at tt | MISMATCH_COST |
 
 ## Layout of the repository
 
@@ -110,7 +118,9 @@ On a fresh machine with the design tools, two commands do all the set-up:
 | rtl/ | the controller and its d_cosim wrapper |
 | bench/ | ngspice decks and harnesses |
 | tsense/ | conversion, trim and bench scripts in Python |
+| layout/ | the Magic script of the capacitor DAC and its plot script |
 | flow/ | synthesis of the controller onto sg13g2_stdcell |
-| signoff/ | configuration, locked limits and the pending list |
-| doc/ | datasheet, design review, design failure notes |
+| signoff/ | configurations, locked limits and the pending list |
+| corners/ | the crossing configuration, run outside CI |
+| doc/ | datasheet, design review, corner tables, design failure notes |
 | tests/ | pytest tests and planted faults |
