@@ -103,8 +103,9 @@ signoff: setup all
 test: pytest signoff
 
 # ---------------------------------------------------------------- corners outside CI
-# Both rewrite their table in doc/corners.rst, misses too. RUN_LABEL names the
-# run there.
+# Both rewrite their table in doc/corners.rst, misses too, so a failing run
+# does not stop the table; the table fails on any run that printed no figure.
+# RUN_LABEL names the run there.
 RUN_LABEL ?= $(shell git rev-parse --short HEAD) on $(shell date +%Y-%m-%d)
 
 crossings: setup all
@@ -113,7 +114,7 @@ crossings: setup all
 	    "make crossings on commit $(RUN_LABEL)"
 
 mismatch: setup all
-	signoff sim signoff/autoswapthermometer.toml temperature --corner tt --samples 20 \
+	-signoff sim signoff/autoswapthermometer.toml temperature --corner tt --samples 20 \
 	    > build/mismatch.log
 	$(PYTHON) -m tsense.corners mismatch build/signoff/autoswapthermometer.sim.temperature \
 	    "make mismatch on commit $(RUN_LABEL), 20 mismatch samples at tt"

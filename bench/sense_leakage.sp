@@ -96,7 +96,7 @@ XBUF_DOWN1     down1     low_in       vdd vss sg13g2_buf_2
 XBUF_DOWN0     down0     low_in       vdd vss sg13g2_buf_2
 
 * ---------------------------------------------------------------- device under test
-XFRONT  vdd  vss  ibias  enable  high  sense  bias_p  sensor_front
+XFRONT  vdd  vss  ibias  enable  high  sense  bias_p  bias_ok  sensor_front
 
 * The DAC's sense port through an ammeter
 VPORT   sense  dac_sense  0

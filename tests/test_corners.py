@@ -32,7 +32,7 @@ def test_crossing_values_keep_unmeasured_as_none(tmp_path):
 def write_sample(folder, number, text):
     path = folder / "spec" / "temperature" / f"tt_sample_{number}"
     path.mkdir(parents=True)
-    (path / "run.log").write_text(text)
+    (path / "command.log").write_text(text)
 
 
 def test_sample_errors_in_sample_order(tmp_path):

@@ -82,7 +82,7 @@ def sample_errors(run_folder):
         match = SAMPLE.match(path.name)
         if not match:
             continue
-        text = (path / "run.log").read_text(errors="replace")
+        text = (path / "command.log").read_text(errors="replace")
         figures = read_figures(text, [f"trim_error_{label}_c" for label in LABELS])
         samples[int(match.group(1))] = [figures[f"trim_error_{label}_c"] for label in LABELS]
     if not samples:
@@ -98,12 +98,12 @@ def mismatch_table(run_folder, label):
              "   * - Sample", "     - -40 C", "     - 27 C", "     - 125 C"]
     for number, errors in samples.items():
         lines.append(f"   * - {number}")
-        lines += [f"     - {error:+.3f}" for error in errors]
-    summary = (("mean", statistics.fmean), ("standard deviation", statistics.stdev),
-               ("worst", lambda column: max(column, key=abs)))
-    for name, function in summary:
+        lines += [f"     - {error + 0.0:+.3f}" for error in errors]
+    summary = (("mean", statistics.fmean, "+.3f"), ("standard deviation", statistics.stdev, ".3f"),
+               ("worst", lambda column: max(column, key=abs), "+.3f"))
+    for name, function, style in summary:
         lines.append(f"   * - {name}")
-        lines += [f"     - {function(column):+.3f}" for column in columns]
+        lines += [f"     - {function(column) + 0.0:{style}}" for column in columns]
     return "\n".join(lines)
 
 
