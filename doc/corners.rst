@@ -22,8 +22,9 @@ ff_hot_slow_passives        ff       1.32   125 C        slow (wcs)
 ==========================  =======  =====  ===========  =================
 
 The table is written by ``python3 -m tsense.corners crossings`` from the run
-named in its first line. Every figure comes from the layout and netlists
-named in section 3.
+named in its first line. Every bench that contains capacitor_dac runs on its
+extracted layout, and every other block comes from its schematic. Each cell
+holds the worst figure of the row at that crossing, and a miss is marked.
 
 .. crossings begin
 
@@ -120,8 +121,12 @@ Run: make crossings on commit 6475ed6 on 2026-12-22.
 
 `make mismatch` runs the temperature bench over 20 fixed mismatch seeds at
 the typical corner. Each sample is trimmed at 27 C and 1.2 V on its own
-reading and then read at -40, 27 and 125 C. The table is written by
-``python3 -m tsense.corners mismatch`` from the run named in its first line.
+reading and then read at -40, 27 and 125 C. Because the typical corner is at
+the trim supply of 1.2 V, the 27 C reading is the trim reading itself and its
+error is zero. The table is written by ``python3 -m tsense.corners mismatch``
+from the run named in its first line, on the extracted capacitor_dac with every
+other block from its schematic. No sample comes near the specification's
+3 C.
 
 .. mismatch begin
 
