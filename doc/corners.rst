@@ -28,7 +28,7 @@ holds the worst figure of the row at that crossing, and a miss is marked.
 
 .. crossings begin
 
-Run: make crossings on commit 6475ed6 on 2026-12-22.
+Run: make crossings on commit c0c2477 on 2026-12-22.
 
 .. list-table::
    :header-rows: 1
@@ -85,9 +85,9 @@ Run: make crossings on commit 6475ed6 on 2026-12-22.
      - 0.4079
    * - sense_leakage
      - at least -0.5, at most 0.5 nA
-     - not measured
-     - not measured
-     - not measured
+     - -0.0008203
+     - -0.3794
+     - 0.3175
    * - dac_sample_a
      - at least -10, at most 10 uV
      - -0.01444

@@ -106,8 +106,8 @@ misses too:
 
 | Command | What it runs | Cost |
 |---|---|---|
-| `make crossings` | every block bench, the settling and comparator noise benches and the temperature bench at the three corner crossings (corners/crossings.toml) | CROSSINGS_COST |
-| `make mismatch` | the temperature bench over 20 fixed mismatch seeds at tt | MISMATCH_COST |
+| `make crossings` | every block bench, the settling and comparator noise benches and the temperature bench at the three corner crossings (corners/crossings.toml) | 36 CPU minutes, 5.3 minutes of wall time on 8 cores |
+| `make mismatch` | the temperature bench over 20 fixed mismatch seeds at tt | 127 CPU minutes, 21 minutes of wall time on 8 cores shared with a crossing run |
 
 ## Layout of the repository
 
