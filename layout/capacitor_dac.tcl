@@ -363,6 +363,23 @@ proc wire {x from net y} {
     reach $net $x $y
 }
 
+# Transmission gate between two Metal3 tracks, NMOS below and PMOS above,
+# with its two gates on the control track and its complement's
+proc pass_gate {size x left_net left_track right_net right_track control control_y} {
+    global width nmos_y pmos_y track_y
+    lassign [transistor nmos $width(${size}_nmos) bottom $x $nmos_y] left right gate n_y n_gate
+    lassign [transistor pmos $width(${size}_pmos) top $x $pmos_y] - - - p_y p_gate
+    vline m2 $left $n_y $p_y
+    vline m2 $right $n_y $p_y
+    via via2 $left $track_y($left_track)
+    reach $left_net $left $track_y($left_track)
+    via via2 $right $track_y($right_track)
+    reach $right_net $right $track_y($right_track)
+    wire $gate $n_gate $control $control_y
+    wire $gate $p_gate ${control}_b $track_y(${control}_b)
+    return [list $left $gate]
+}
+
 # Levels of the local control tracks
 array set level {connect_a mid connect_b up short down}
 
@@ -371,16 +388,8 @@ foreach slot $slots {
     lassign $slot kind array bit path
     switch -- $kind {
         sample {
-            lassign [transistor nmos $width(sample_nmos) bottom $x $nmos_y] left right gate n_y n_gate
-            lassign [transistor pmos $width(sample_pmos) top $x $pmos_y] - - - p_y p_gate
-            vline m2 $left $n_y $p_y
-            vline m2 $right $n_y $p_y
-            via via2 $left $track_y(bottom)
-            reach slice_$array$bit $left $track_y(bottom)
-            via via2 $right $track_y(bus_$array)
-            reach bus_$array $right $track_y(bus_$array)
-            wire $gate $n_gate sample_$array $track_y(sample_$array)
-            wire $gate $p_gate sample_${array}_b $track_y(sample_${array}_b)
+            lassign [pass_gate sample $x slice_$array$bit bottom bus_$array bus_$array \
+                sample_$array $track_y(sample_$array)] left
             if {![info exists drop(sample_$array)]} { set drop(sample_$array) $left }
         }
         mid - up - down {
@@ -395,29 +404,12 @@ foreach slot $slots {
             wire $left $n_y slice_$array$bit $track_y(bottom)
         }
         connect {
-            lassign [transistor nmos $width(bus_nmos) bottom $x $nmos_y] left right gate n_y n_gate
-            lassign [transistor pmos $width(bus_pmos) top $x $pmos_y] - - - p_y p_gate
-            vline m2 $left $n_y $p_y
-            vline m2 $right $n_y $p_y
-            via via2 $left $track_y(sense)
-            reach sense $left $track_y(sense)
-            via via2 $right $track_y(bus_$array)
-            reach bus_$array $right $track_y(bus_$array)
-            wire $gate $n_gate connect_$array $track_y($level(connect_$array))
-            wire $gate $p_gate connect_${array}_b $track_y(connect_${array}_b)
+            lassign [pass_gate bus $x sense sense bus_$array bus_$array \
+                connect_$array $track_y($level(connect_$array))] - gate
             set drop(connect_$array) $gate
         }
         short {
-            lassign [transistor nmos $width(short_nmos) bottom $x $nmos_y] left right gate n_y n_gate
-            lassign [transistor pmos $width(short_pmos) top $x $pmos_y] - - - p_y p_gate
-            vline m2 $left $n_y $p_y
-            vline m2 $right $n_y $p_y
-            via via2 $left $track_y(bus_a)
-            reach bus_a $left $track_y(bus_a)
-            via via2 $right $track_y(bus_b)
-            reach bus_b $right $track_y(bus_b)
-            wire $gate $n_gate short $track_y($level(short))
-            wire $gate $p_gate short_b $track_y(short_b)
+            lassign [pass_gate short $x bus_a bus_a bus_b bus_b short $track_y($level(short))] left
             set drop(short) $left
         }
         inverter {
