@@ -145,17 +145,18 @@ reads the part at 27 C and 1.2 V and sets g so that this reading converts to
 
 The average supply current at 1.2 V, 27 C, typical process and one reading
 per millisecond is split as in the next table. The sensor's share comes from
-the transistor reading deck, the controller's from a gate-level simulation
-of its kit-cell netlist priced with the kit's typical Liberty. Both come from
-the supply bench at tt (``signoff sim signoff/autoswapthermometer.toml supply
---corner tt``), with the bench sink delivering 0.5 uA at the pin.
+the transistor reading deck with the extracted capacitor_dac, the
+controller's from a gate-level simulation of its kit-cell netlist priced with
+the kit's typical Liberty. Both come from the supply bench at tt in the
+clean-clone CI run named in the README, with the bench sink delivering 0.5 uA
+at the pin.
 
 =====================================  ===========  ===========
 Consumer                               Budget (uA)  Run (uA)
 =====================================  ===========  ===========
 sensor, comparator, control buffers    0.67         0.705
 controller                             0.15         0.671
-total                                  0.82         1.376
+total                                  0.82         1.377
 =====================================  ===========  ===========
 
 The total meets the specification's 2 uA, but both shares exceed their

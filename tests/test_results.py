@@ -24,6 +24,8 @@ def test_rows_keep_their_figures_and_source():
     ("met on the extracted layout", "extracted layout"),
     ("missed on the model", "model"),
     ("met on the schematic (stretch)", "schematic"),
+    ("met", "kit devices of the bench alone"),
+    ("not measured", "none"),
 ])
 def test_source_words(status, source):
     assert source_of(status) == source

@@ -27,6 +27,8 @@ def source_of(status, extracted=()):
             if extracted and source == "schematic":
                 return "extracted " + ", ".join(sorted(extracted)) + ", schematic elsewhere"
             return source
+    if status.startswith(("met", "missed")):
+        return "kit devices of the bench alone"
     return "none"
 
 
