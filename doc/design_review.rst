@@ -228,3 +228,10 @@ A reading at ss_cold can stop with 'timestep too small' at QS during a
 comparator decision. Every reading of the present design runs to its end, but
 no simulator setting was found that removes the stall rather than moves it,
 so it stays in signoff/pending (reading_qs_stall).
+
+The own row dac_sample_warm (array A's bottom plates after a 6 us window at
+ss, 1.08 V and 27 C, where VBE lies between the two switch thresholds) reads
+-9.96 uV on the extracted capacitor_dac against its bound of 10 uV, a fifth
+of the settling limit, while the schematic read -0.21 uV. The extracted
+capacitance of the bus and bottom-plate nets slows the one bus gate, so a
+wider bus PMOS is the next step if this window has to hold more margin.

@@ -79,6 +79,12 @@ One reading on transistors with the controller in d_cosim took 66 s of analysis 
 The whole CI run took 7.6 minutes of wall time.
 <!-- results end -->
 
+One reading at tt on transistors took 89.8 s of ngspice analysis time with the
+extracted capacitor_dac and 83.1 s with its schematic, 1.08 times as long, both
+run one after the other on this 8-core machine (`signoff sim
+signoff/autoswapthermometer.toml reading --corner tt --samples 0 --at
+bias_current=0.5u`, the second with `--schematic`).
+
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the design
