@@ -43,26 +43,26 @@ Every row that is not measured or not met stands in signoff/pending with its
 reason.
 
 <!-- results begin -->
-Run: .ci/run on a clean clone of commit 30d5404 with an empty HOME, 2026-12-21, on this 8-core machine. Verdict: SIGNOFF OPEN.
+Run: .ci/run on a clean clone of commit 5e6a8d6 with an empty HOME, 2026-12-22, on this 8-core machine. Verdict: SIGNOFF OPEN.
 
 | Row | Limit | Worst | Unit | Where | Status | Source |
 |---|---|---|---|---|---|---|
-| error after one-point gain trim at 27 C and 1.2 V, read at -40 C | at least -3, at most 3 | -0.3446 | degC | tt | met on the schematic | schematic |
-| error after one-point gain trim at 27 C and 1.2 V, read at 27 C | at least -3, at most 3 | 0.4872 | degC | ss_cold | met on the schematic | schematic |
-| error after one-point gain trim at 27 C and 1.2 V, read at 125 C | at least -3, at most 3 | -1.2285 | degC | tt | met on the schematic | schematic |
-| trim_error_m40_stretch | at least -2, at most 2 | -0.3446 | degC | tt | met on the schematic (stretch) | schematic |
-| trim_error_27_stretch | at least -2, at most 2 | 0.4872 | degC | ss_cold | met on the schematic (stretch) | schematic |
-| trim_error_125_stretch | at least -2, at most 2 | -1.2285 | degC | tt | met on the schematic (stretch) | schematic |
-| standard deviation of the untrimmed 27 C reading over mismatch | at most 1.5 | 0.6967 | degC | tt, sigma of 20 samples | met on the schematic | schematic |
-| sensing node error 4 us after each 1x or 16x current step, at -40 C | at most 0.05 | 0.0002 | mV | tt temp=-40 | met on the schematic | schematic |
-| average supply current at one reading per millisecond | at most 2 | 1.5182 | uA | tt | met on the schematic | schematic |
+| error after one-point gain trim at 27 C and 1.2 V, read at -40 C | at least -3, at most 3 | -0.4605 | degC | ss_cold | met on the schematic | extracted capacitor_dac, schematic elsewhere |
+| error after one-point gain trim at 27 C and 1.2 V, read at 27 C | at least -3, at most 3 | -0 | degC | tt | met on the schematic | extracted capacitor_dac, schematic elsewhere |
+| error after one-point gain trim at 27 C and 1.2 V, read at 125 C | at least -3, at most 3 | -0.5934 | degC | ff_hot | met on the schematic | extracted capacitor_dac, schematic elsewhere |
+| trim_error_m40_stretch | at least -2, at most 2 | -0.4605 | degC | ss_cold | met on the schematic (stretch) | extracted capacitor_dac, schematic elsewhere |
+| trim_error_27_stretch | at least -2, at most 2 | -0 | degC | tt | met on the schematic (stretch) | extracted capacitor_dac, schematic elsewhere |
+| trim_error_125_stretch | at least -2, at most 2 | -0.5934 | degC | ff_hot | met on the schematic (stretch) | extracted capacitor_dac, schematic elsewhere |
+| standard deviation of the untrimmed 27 C reading over mismatch | at most 1.5 | 0.71097 | degC | tt, sigma of 20 samples | met on the schematic | extracted capacitor_dac, schematic elsewhere |
+| sensing node error 4 us after each 1x or 16x current step, at -40 C | at most 0.05 | 0.0007 | mV | ss_cold temp=-40 | met on the schematic | extracted capacitor_dac, schematic elsewhere |
+| average supply current at one reading per millisecond | at most 2 | 1.3765 | uA | tt | met on the schematic | extracted capacitor_dac, schematic elsewhere |
 | comparator input-referred noise, an estimate from .noise of the preamplifier at its decision point | at most 100 | 62.262 | uV | ff_hot | met on the schematic | schematic |
 | INL over +-100 mV, on the model | at least -0.5, at most 0.5 |  | LSB |  | not measured | none |
 | model code minus transistor code at -40 C | at least -1, at most 1 |  | LSB |  | not measured | none |
 | model code minus transistor code at 27 C | at least -1, at most 1 |  | LSB |  | not measured | none |
 | model code minus transistor code at 125 C | at least -1, at most 1 |  | LSB |  | not measured | none |
-| reading minus sensed dVBE, typical corner | at least -1, at most 1 | 0.331 | LSB | tt | met on the schematic | schematic |
-| reading minus sensed dVBE, every corner | at least -1, at most 1 | 0.331 | LSB | tt | met on the schematic | schematic |
+| reading minus sensed dVBE, typical corner | at least -1, at most 1 | -0.6158 | LSB | tt | met on the schematic | extracted capacitor_dac, schematic elsewhere |
+| reading minus sensed dVBE, every corner | at least -1, at most 1 | -0.7744 | LSB | ff_hot | met on the schematic | extracted capacitor_dac, schematic elsewhere |
 | self-checking controller bench around the model | at most 0 |  |  |  | not measured | none |
 | controller outputs still unknown after reset, in Icarus | at most 0 |  |  |  | not measured | none |
 | detailed-routing violations of the controller | at most 0 |  |  |  | not measured | none |
@@ -70,14 +70,29 @@ Run: .ci/run on a clean clone of commit 30d5404 with an empty HOME, 2026-12-21, 
 | flow_hold_slow | at least 0 |  | ns |  | not measured | none |
 | flow_setup_fast | at least 0 |  | ns |  | not measured | none |
 | flow_hold_fast | at least 0 |  | ns |  | not measured | none |
-| error flag of a reading with no bias current | at least 1 |  |  |  | not measured | none |
-| bit 8 error 500 ns after its reference switch closes | at least -0.25, at most 0.25 | -0.00023341 | LSB | ss_cold | met on the schematic | schematic |
+| error flag of a reading with no bias current or 10 nA at the pin | at least 1 | 1 |  | tt bias_current=0 | met on the schematic | extracted capacitor_dac, schematic elsewhere |
+| bias-present output between the first sample and the end of the reading | at most 0 | 0 |  | tt bias_current=0 | met on the schematic | extracted capacitor_dac, schematic elsewhere |
+| valid flag of a reading with the bias current 20 % low | at least 1 | 1 |  | tt bias_current=0.4u | met on the schematic | extracted capacitor_dac, schematic elsewhere |
+| pin current at which the bias-present check rises | at least 20, at most 200 | 44.442 | nA | ff_hot | met on the schematic | schematic |
+| sink current minus its set value, pin from 0.3 V to vdd | at least -2, at most 2 | -0.36195 | % | ff_hot | met | kit devices of the bench alone |
+| bit 8 error 500 ns after its reference switch closes | at least -0.25, at most 0.25 | 0.00025727 | LSB | tt | met on the schematic | schematic |
 | wrong decisions at +-0.125 mV and common modes 0.26 V and 0.51 V | at most 0 | 0 |  | tt | met on the schematic | schematic |
-| leakage of the off steering switches into the sensing node | at most 0.5 | 0.4165 | nA | ff_hot | met on the schematic | schematic |
+| leakage of the off steering switches into the sensing node | at most 0.5 | 0.41674 | nA | ff_hot | met on the schematic | schematic |
+| sensing node error at the first sample after enable | at least -0.05, at most 0.05 | -0.0163 | mV | ff_hot | met on the schematic | extracted capacitor_dac, schematic elsewhere |
+| summed leakage into the sensing node while an array samples | at least -0.5, at most 0.5 | 0.36136 | nA | ff_hot | met on the schematic | extracted capacitor_dac, schematic elsewhere |
+| bottom plates of A against the sensing node when top_a opens | at least -10, at most 10 | -2.2598 | uV | ff_hot | met on the schematic | extracted capacitor_dac, schematic elsewhere |
+| bottom plates of B against the sensing node when top_b opens | at least -10, at most 10 | -3.4118 | uV | ff_hot | met on the schematic | extracted capacitor_dac, schematic elsewhere |
+| bottom plates of A at ss, 1.08 V, 27 C with VBE of that temperature | at least -10, at most 10 | -9.9574 | uV | ss_cold temp=27 vbe1=0.62 vbe2=0.69 | met on the schematic | extracted capacitor_dac, schematic elsewhere |
 
-One reading on transistors with the controller in d_cosim took 66 s of analysis time at tt (ngspice rusage).
-The whole CI run took 7.6 minutes of wall time.
+One reading on transistors with the controller in d_cosim took 82 s of analysis time at tt (ngspice rusage).
+The whole CI run took 12.3 minutes of wall time.
 <!-- results end -->
+
+In the same run the configuration of the drawn DAC, signoff/capacitor_dac.toml,
+ended SIGNOFF PASS: zero DRC errors, LVS matched, an area of 36035 um2, and a
+bit 8 step of the extracted arrays 0.024, 0.023 and 0.007 LSB below 256 LSB
+at tt, ss_cold and ff_hot (row bit8_weight, within 0.25 LSB). Its planted
+layout fault, plate_route, was caught.
 
 One reading at tt on transistors took 89.8 s of ngspice analysis time with the
 extracted capacitor_dac and 83.1 s with its schematic, 1.08 times as long, both
