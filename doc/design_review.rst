@@ -217,12 +217,12 @@ The summed leakage into the sensing node meets 0.5 nA at the three corners,
 but at tt, 1.2 V and 125 C, outside them, sense_leakage prints +0.548 nA,
 which lowers dVBE by about 37 uV (0.15 C) at 125 C.
 
-On the extracted capacitor_dac the reading at ff_hot converts 0.90 LSB under
-the sensed dVBE (code 790), against 0.15 LSB on the schematic, which leaves
-0.1 LSB of margin on the function rows. The failure note on the bit weights
-and plate balance of the extracted arrays traces the rest to 16 fF still
-shared by the bottom nets of A and B, which float while the other array
-samples.
+On the extracted capacitor_dac the reading at ff_hot converts 0.77 LSB under
+the sensed dVBE in the clean-clone CI run named in the README, against
+0.15 LSB on the schematic, which leaves 0.23 LSB of margin on the function
+rows. The failure note on the bit weights and plate balance of the extracted
+arrays traces the rest to 16 fF still shared by the bottom nets of A and B,
+which float while the other array samples.
 
 A reading at ss_cold can stop with 'timestep too small' at QS during a
 comparator decision. Every reading of the present design runs to its end, but
