@@ -85,8 +85,9 @@ def reading_seconds(run_folder):
 
 def section(run_folder, config, label, wall_seconds):
     report = json.loads((run_folder / "report.json").read_text())
-    extracted = {row: extracted_cells(run_folder, bench)
-                 for row, bench in row_benches(config).items()}
+    benches = row_benches(config)
+    cells = {bench: extracted_cells(run_folder, bench) for bench in set(benches.values())}
+    extracted = {row: cells[bench] for row, bench in benches.items()}
     rows = table_rows((run_folder / "spec" / "table.md").read_text(), extracted)
     lines = [f"Run: {label}. Verdict: SIGNOFF {report['verdict']}.", ""]
     lines += ["| Row | Limit | Worst | Unit | Where | Status | Source |",
