@@ -43,7 +43,7 @@ Every row that is not measured or not met stands in signoff/pending with its
 reason.
 
 <!-- results begin -->
-Run: .ci/run on a clean clone of commit 5e6a8d6 with an empty HOME, 2026-12-22, on this 8-core machine. Verdict: SIGNOFF OPEN.
+Run: .ci/run on a clean clone of commit 74f38c0 with an empty HOME, 2026-12-22, on this 8-core machine. Verdict: SIGNOFF OPEN.
 
 | Row | Limit | Worst | Unit | Where | Status | Source |
 |---|---|---|---|---|---|---|
@@ -84,8 +84,8 @@ Run: .ci/run on a clean clone of commit 5e6a8d6 with an empty HOME, 2026-12-22, 
 | bottom plates of B against the sensing node when top_b opens | at least -10, at most 10 | -3.4118 | uV | ff_hot | met on the schematic | extracted capacitor_dac, schematic elsewhere |
 | bottom plates of A at ss, 1.08 V, 27 C with VBE of that temperature | at least -10, at most 10 | -9.9574 | uV | ss_cold temp=27 vbe1=0.62 vbe2=0.69 | met on the schematic | extracted capacitor_dac, schematic elsewhere |
 
-One reading on transistors with the controller in d_cosim took 82 s of analysis time at tt (ngspice rusage).
-The whole CI run took 12.3 minutes of wall time.
+One reading on transistors with the controller in d_cosim took 90 s of analysis time at tt (ngspice rusage).
+The whole CI run took 12.0 minutes of wall time.
 <!-- results end -->
 
 In the same run the configuration of the drawn DAC, signoff/capacitor_dac.toml,
