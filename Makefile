@@ -19,7 +19,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists cosim synth layout layout-plot fit setup reading test pytest signoff crossings mismatch clean
+.PHONY: all netlists cosim synth layout layout-plot fit setup reading test pytest signoff crossings mismatch plots clean
 
 all: netlists cosim synth layout
 
@@ -118,6 +118,16 @@ mismatch: setup all
 	    > build/mismatch.log
 	$(PYTHON) -m tsense.corners mismatch build/signoff/autoswapthermometer.sim.temperature \
 	    "make mismatch on commit $(RUN_LABEL), 20 mismatch samples at tt"
+
+# ---------------------------------------------------------------- datasheet curves
+# The PNGs in doc/ are committed and drawn from a finished sign-off run, by
+# default the last one in build/; matplotlib is installed here, where it is used.
+PLOT_RUN ?= build/signoff/autoswapthermometer
+
+plots: setup
+	@$(PYTHON) -c 'import matplotlib' 2> /dev/null || \
+	    $(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
+	$(PYTHON) -m tsense.plots "$(RUN_LABEL)" --run $(PLOT_RUN)
 
 clean:
 	rm -rf build

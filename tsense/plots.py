@@ -1,0 +1,136 @@
+# ============================================================================
+# plots.py    datasheet curves from a sign-off run
+# ============================================================================
+
+import argparse
+import csv
+import io
+import pathlib
+import sys
+
+from .logfile import FigureError, read_figures
+
+ROOT      = pathlib.Path(__file__).resolve().parent.parent
+CORNERS   = ("ss_cold", "tt", "ff_hot")
+TRIM_ROWS = {-40.0: "trim_error_m40", 27.0: "trim_error_27", 125.0: "trim_error_125"}
+PERIOD_US = 1000.0
+
+SUPPLY_FIGURES = ["sensor_reading_charge_pc", "sensor_idle_current_na", "controller_reading_current_ua",
+                  "controller_idle_current_na", "reading_window_us", "current_avg_ua"]
+
+
+# ---------------------------------------------------------------- values of a run
+def row_values(values_csv, row):
+    """Value of one row at each place where it was judged, from signoff's
+    spec/values.csv. A row that is absent or has an unreadable value fails."""
+    values = {}
+    for record in csv.DictReader(io.StringIO(values_csv)):
+        if record.get("row") != row:
+            continue
+        try:
+            values[record["where"]] = float(record["value"])
+        except (TypeError, ValueError):
+            raise FigureError(f"{row} at {record.get('where')} has the value {record.get('value')!r}")
+    if not values:
+        raise FigureError(f"values.csv has no row {row}")
+    return values
+
+
+def trim_errors(values_csv):
+    """Error after trim in C, by corner, as (temperature, error) pairs."""
+    rows = {celsius: row_values(values_csv, row) for celsius, row in TRIM_ROWS.items()}
+    curves = {}
+    for corner in CORNERS:
+        missing = [TRIM_ROWS[celsius] for celsius, values in rows.items() if corner not in values]
+        if missing:
+            raise FigureError(f"no {', '.join(missing)} at {corner}")
+        curves[corner] = [(celsius, rows[celsius][corner]) for celsius in sorted(rows)]
+    return curves
+
+
+def supply_parts(log):
+    """Average current in uA over one period, split into the sensor and the
+    controller, each during the reading window and between readings."""
+    figures = read_figures(log, SUPPLY_FIGURES)
+    window = figures["reading_window_us"]
+    if not 0 < window < PERIOD_US:
+        raise FigureError(f"reading window of {window} us does not fit the period")
+    idle_share = (PERIOD_US - window) / PERIOD_US
+    parts = {
+        "sensor, reading":     figures["sensor_reading_charge_pc"] / PERIOD_US,
+        "sensor, idle":        1e-3 * figures["sensor_idle_current_na"] * idle_share,
+        "controller, reading": figures["controller_reading_current_ua"] * window / PERIOD_US,
+        "controller, idle":    1e-3 * figures["controller_idle_current_na"] * idle_share,
+    }
+    total = sum(parts.values())
+    if abs(total - figures["current_avg_ua"]) > 0.002 * figures["current_avg_ua"] + 1e-4:
+        raise FigureError(f"the parts add up to {total:.4f} uA, the bench printed {figures['current_avg_ua']} uA")
+    return parts
+
+
+# ---------------------------------------------------------------- figures
+def _figure(note):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as pyplot
+    figure, axes = pyplot.subplots(figsize=(5.2, 3.4), dpi=100)
+    figure.text(0.01, 0.01, note, fontsize=6, color="0.35")
+    return pyplot, figure, axes
+
+
+def plot_trim(curves, path, note):
+    pyplot, figure, axes = _figure(note)
+    for corner, points in curves.items():
+        axes.plot([p[0] for p in points], [p[1] for p in points], marker="o", label=corner)
+    for limit in (-3.0, 3.0):
+        axes.axhline(limit, color="red", linewidth=0.8)
+    axes.set_xlabel("die temperature (C)")
+    axes.set_ylabel("error after trim at 27 C (C)")
+    axes.set_ylim(-3.5, 3.5)
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    figure.savefig(path)
+    pyplot.close(figure)
+
+
+def plot_supply(parts, path, note):
+    pyplot, figure, axes = _figure(note)
+    bottom = 0.0
+    for label, value in parts.items():
+        axes.bar(["tt, 1.2 V, 27 C"], [value], bottom=bottom, label=f"{label}: {value:.3f} uA", width=0.4)
+        bottom += value
+    axes.axhline(2.0, color="red", linewidth=0.8)
+    axes.set_ylabel("average supply current (uA)")
+    axes.set_ylim(0, 2.2)
+    axes.legend(fontsize=7, loc="upper right")
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    figure.savefig(path)
+    pyplot.close(figure)
+
+
+# ---------------------------------------------------------------- command line
+def main():
+    parser = argparse.ArgumentParser(description="datasheet curves from a sign-off run")
+    parser.add_argument("label", help="names the run, for example the commit and date")
+    parser.add_argument("--run", default=str(ROOT / "build" / "signoff" / "autoswapthermometer"))
+    parser.add_argument("--out", default=str(ROOT / "doc"))
+    options = parser.parse_args()
+    run = pathlib.Path(options.run)
+    out = pathlib.Path(options.out)
+
+    try:
+        values = (run / "spec" / "values.csv").read_text()
+        curves = trim_errors(values)
+        parts = supply_parts((run / "spec" / "supply" / "tt" / "command.log").read_text(errors="replace"))
+    except (OSError, FigureError) as problem:
+        sys.exit(f"plots: {problem}")
+
+    plot_trim(curves, out / "trim_error.png",
+              f"Drawn by tsense/plots.py from {options.label}; transistors, extracted capacitor_dac.")
+    plot_supply(parts, out / "supply_current.png",
+                f"Drawn by tsense/plots.py from {options.label}; transistors, controller priced by Liberty.")
+
+
+if __name__ == "__main__":
+    main()
