@@ -28,7 +28,7 @@ export FASTROUTE_TCL    = $(FLOW_DIR)/fastroute.tcl
 # ---------------------------------------------------------------- clock tree and repair
 # Liberty's fanout limit of 8 holds on the clock tree as well.
 export CTS_CLUSTER_SIZE       = 8
-export CTS_BUF_DISTANCE       = 100
+export CTS_BUF_DISTANCE       = 50
 export HOLD_SLACK_MARGIN      = 0.1
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(FLOW_DIR)/post_cts.tcl

@@ -30,6 +30,7 @@ proc section {name command} {
 section check_setup {check_setup -verbose}
 section setup {report_checks -path_delay max -format end -endpoint_path_count 1 -group_path_count 100000 -digits 4}
 section hold  {report_checks -path_delay min -format end -endpoint_path_count 1 -group_path_count 100000 -digits 4}
+section electrical {report_check_types -max_slew -max_capacitance -max_fanout -violators}
 
 set report [open $::env(CORNER_REPORT) a]
 puts $report "== end"

@@ -6,12 +6,13 @@ import pathlib
 
 import pytest
 
-from tsense.flow_bench import (ReportError, corner_slack, drc_report_violations, figures,
+from tsense.flow_bench import (ReportError, corner_figures, drc_report_violations, figures,
                                route_log_violations, route_violations, worst_slack)
 
-# The timing report and the routing log are cut from a run of the flow on
-# this controller, with the groups reordered and a final count of 2. The DRC
-# report is written here in the detailed router's format.
+# The timing report and the routing log are cut from runs of the flow on
+# this controller, with the groups reordered and a final count of 2. The
+# fanout row is that of a clock tree built with buffers 100 um apart. The
+# DRC report is written here in the detailed router's format.
 CASES = pathlib.Path(__file__).parent / "cases"
 TIMING = (CASES / "flow_timing_slow.rpt").read_text()
 ROUTE_LOG = (CASES / "flow_route.log").read_text()
@@ -27,15 +28,36 @@ def swap_groups(text, first, second):
 
 
 # ---------------------------------------------------------------- timing
+def slack(text):
+    figures = corner_figures(text, "slow")
+    return figures["setup"], figures["hold"]
+
+
 def test_known_setup_and_hold():
-    assert corner_slack(TIMING, "slow") == (199.4695, 0.2860)
+    assert slack(TIMING) == (199.4695, 0.2860)
+
+
+def test_known_electrical_count():
+    assert corner_figures(TIMING, "slow")["electrical"] == 1
+
+
+def test_clean_electrical_section():
+    start = TIMING.index("== electrical")
+    text = TIMING[:start] + "== electrical\n\n== end\n"
+    assert corner_figures(text, "slow")["electrical"] == 0
+
+
+def test_garbled_electrical_row_fails():
+    text = TIMING.replace("     -8 (VIOLATED)", "     -8 (?)")
+    with pytest.raises(ReportError):
+        corner_figures(text, "slow")
 
 
 def test_groups_in_either_order():
     swapped = swap_groups(TIMING, "max_delay/setup group clk", "max_delay/setup group asynchronous")
     swapped = swap_groups(swapped, "min_delay/hold group asynchronous", "min_delay/hold group clk")
     assert swapped != TIMING
-    assert corner_slack(swapped, "slow") == (199.4695, 0.2860)
+    assert slack(swapped) == (199.4695, 0.2860)
 
 
 @pytest.mark.parametrize("slacks, worst", [
@@ -50,50 +72,51 @@ def test_worst_slack_in_both_orders(slacks, worst):
 
 def test_violated_hold_is_negative():
     text = TIMING.replace("    0.9090    1.2359    0.3269 (MET)", "    1.5000    1.2359   -0.2641 (VIOLATED)")
-    assert corner_slack(text, "slow")[1] == -0.2641
+    assert slack(text)[1] == -0.2641
 
 
 def test_slack_that_does_not_follow_from_its_delays_fails():
     # Required and actual swapped: the slack keeps its value and loses its sign.
     text = TIMING.replace("500.6447  301.1752  199.4695", "301.1752  500.6447  199.4695")
     with pytest.raises(ReportError):
-        corner_slack(text, "slow")
+        corner_figures(text, "slow")
 
 
 def test_wrong_corner_fails():
     with pytest.raises(ReportError):
-        corner_slack(TIMING, "fast")
+        corner_figures(TIMING, "fast")
 
 
-@pytest.mark.parametrize("cut", ["== hold\n", "== end\n", "== check_setup\n"])
+@pytest.mark.parametrize("cut", ["== hold\n", "== electrical\n", "== end\n", "== check_setup\n"])
 def test_missing_section_fails(cut):
     with pytest.raises(ReportError):
-        corner_slack(TIMING.replace(cut, ""), "slow")
+        corner_figures(TIMING.replace(cut, ""), "slow")
 
 
 def test_missing_clock_group_fails():
     text = TIMING.replace("min_delay/hold group clk", "min_delay/hold group strobe")
     with pytest.raises(ReportError):
-        corner_slack(text, "slow")
+        corner_figures(text, "slow")
 
 
 def test_garbled_row_fails():
     text = TIMING.replace("  0.2860 (MET)", "  0.28x0 (MET)")
     with pytest.raises(ReportError):
-        corner_slack(text, "slow")
+        corner_figures(text, "slow")
 
 
 def test_unconstrained_endpoint_fails():
     text = TIMING.replace("== check_setup\n", "== check_setup\nWarning: There is 1 unconstrained endpoint.\n  strobe\n")
     with pytest.raises(ReportError):
-        corner_slack(text, "slow")
+        corner_figures(text, "slow")
 
 
 def test_empty_group_fails():
     start = TIMING.index("min_delay/hold group clk")
-    text = TIMING[:start] + "min_delay/hold group clk\n\n== end\n"
+    end = TIMING.index("== electrical")
+    text = TIMING[:start] + "min_delay/hold group clk\n\n" + TIMING[end:]
     with pytest.raises(ReportError):
-        corner_slack(text, "slow")
+        corner_figures(text, "slow")
 
 
 # ---------------------------------------------------------------- routing

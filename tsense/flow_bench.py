@@ -66,13 +66,15 @@ def route_violations(log_text, report_text):
 
 
 # ---------------------------------------------------------------- corner timing
-SECTIONS = ["check_setup", "setup", "hold", "end"]
+SECTIONS = ["check_setup", "setup", "hold", "electrical", "end"]
 GROUP = {"setup": re.compile(r"^max_delay/setup group (\S+)$"),
          "hold":  re.compile(r"^min_delay/hold group (\S+)$")}
 HEADINGS = [re.compile(r"^\s*Required\s+Actual$"),
             re.compile(r"^Endpoint\s+Delay\s+Delay\s+Slack$"),
             re.compile(r"^-+$")]
 NUMBER = r"(-?\d+\.\d{4})"
+LIMIT_HEADING = re.compile(r"^Pin\s+Limit\s+(Slew|Cap|Fanout)\s+Slack$")
+LIMIT_ROW = re.compile(r"^\S+\s+-?\d+(\.\d+)?\s+-?\d+(\.\d+)?\s+-?\d+(\.\d+)? \(VIOLATED\)$")
 ENDPOINT = re.compile(r"^(\S+) \((\S+)\)\s*" + NUMBER + r"\s*" + NUMBER + r"\s*" + NUMBER
                       + r" \((MET|VIOLATED)\)$")
 
@@ -121,8 +123,21 @@ def section_slack(kind, lines):
     return worst_slack([slack for slacks in groups.values() for slack in slacks])
 
 
-def corner_slack(text, corner):
-    """(setup, hold) least slack in ns from one corner's timing report."""
+def limit_violations(lines):
+    """Pins over a slew, capacitance or fanout limit."""
+    count = 0
+    for line in lines:
+        if not line.strip() or LIMIT_HEADING.match(line) or HEADINGS[2].match(line):
+            continue
+        if not LIMIT_ROW.match(line):
+            raise ReportError(f"unparsed electrical line: {line!r}")
+        count += 1
+    return count
+
+
+def corner_figures(text, corner):
+    """Least setup and hold slack in ns, and the pins over an electrical
+    limit, from one corner's timing report."""
     lines = text.splitlines()
     heading = {}
     for line in lines[:3]:
@@ -155,7 +170,9 @@ def corner_slack(text, corner):
         raise ReportError(f"check_setup is not clean: {problems[0]!r}")
     if any(line.strip() for line in sections["end"]):
         raise ReportError("lines after the end of the report")
-    return section_slack("setup", sections["setup"]), section_slack("hold", sections["hold"])
+    return {"setup": section_slack("setup", sections["setup"]),
+            "hold": section_slack("hold", sections["hold"]),
+            "electrical": limit_violations(sections["electrical"])}
 
 
 # ---------------------------------------------------------------- bench
@@ -167,14 +184,15 @@ def read(path):
 
 
 def figures(run):
-    """The five flow figures of a finished run folder, in print order."""
+    """The flow figures of a finished run folder, in print order."""
     run = pathlib.Path(run)
     found = {"route_violations": route_violations(read(run / "logs" / "5_2_route.log"),
                                                   read(run / "reports" / "5_route_drc.rpt"))}
     for corner in CORNERS:
-        setup, hold = corner_slack(read(run / f"timing_{corner}.rpt"), corner)
-        found[f"setup_slack_{corner}_ns"] = setup
-        found[f"hold_slack_{corner}_ns"] = hold
+        timing = corner_figures(read(run / f"timing_{corner}.rpt"), corner)
+        found[f"setup_slack_{corner}_ns"] = timing["setup"]
+        found[f"hold_slack_{corner}_ns"] = timing["hold"]
+        found[f"electrical_violations_{corner}"] = timing["electrical"]
     return found
 
 
@@ -192,6 +210,8 @@ def main():
     for corner in CORNERS:
         print(f"setup_slack_{corner}_ns = {found[f'setup_slack_{corner}_ns']:.4f}")
         print(f"hold_slack_{corner}_ns = {found[f'hold_slack_{corner}_ns']:.4f}")
+    for corner in CORNERS:
+        print(f"electrical_violations_{corner} = {found[f'electrical_violations_{corner}']}")
 
 
 if __name__ == "__main__":
