@@ -19,7 +19,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists cosim synth layout layout-plot fit setup reading test pytest signoff crossings mismatch clean
+.PHONY: all netlists cosim synth layout layout-plot flow fit setup reading test pytest signoff crossings mismatch clean
 
 all: netlists cosim synth layout
 
@@ -71,6 +71,12 @@ build/layout/capacitor_dac.gds: layout/capacitor_dac.tcl
 # The plot is committed; its script needs KLayout's Python module.
 layout-plot: build/layout/capacitor_dac.gds
 	$(PYTHON_EXE) layout/plot_layout.py $< doc/capacitor_dac_layout.png
+
+# ---------------------------------------------------------------- controller flow
+# The stock OpenROAD flow and the corner timing, in build/flow. RTL_DIR=DIR
+# takes the controller's sources from another folder.
+flow:
+	$(PYTHON) -m tsense.flow_bench
 
 # ---------------------------------------------------------------- fit, reading, tests
 # The ideality fit rewrites tsense/constants.py, which is committed.

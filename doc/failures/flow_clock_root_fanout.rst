@@ -13,7 +13,7 @@ against the Liberty fanout limit of 8, at both the slow and the fast corner.
 
 The tree builder placed buffers 100 um apart (CTS_BUF_DISTANCE). The
 controller's registers span about 130 um, so every level of the H-tree
-between the root and the 16 clusters of eight registers was shorter than
+between the root and its 16 leaf clusters of seven registers was shorter than
 that distance, and no buffer was placed on it. The root then drove all 16
 leaf buffers directly. The cluster size of 8 bounds only the leaves.
 
