@@ -10,9 +10,9 @@ from tsense.flow_bench import (ReportError, corner_figures, drc_report_violation
                                route_log_violations, route_violations, worst_slack)
 
 # The timing report and the routing log are cut from runs of the flow on
-# this controller, with the groups reordered and a final count of 2. The
-# fanout row is that of a clock tree built with buffers 100 um apart. The
-# DRC report is written here in the detailed router's format.
+# this controller, with groups and rows reordered and the router's last count
+# set to 2. The fanout row is that of a clock tree built with buffers 100 um
+# apart. The DRC report is written here in the detailed router's format.
 CASES = pathlib.Path(__file__).parent / "cases"
 TIMING = (CASES / "flow_timing_slow.rpt").read_text()
 ROUTE_LOG = (CASES / "flow_route.log").read_text()
