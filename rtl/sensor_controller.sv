@@ -30,130 +30,130 @@ module sensor_controller (
   output logic        busy
 );
 
-  // ---------------------------------------------------------------- phases
+  // ---------------------------------------------------------------- stages
   // One stage a clock cycle. Conversion 1 runs stages 0 to 40; conversion 2
   // re-enters at stage 14, so it skips the warm-up and is 27 cycles long.
-  localparam int Stages    = 41;
-  localparam int Reenter   = 14;
-  localparam int HoldA     = 20;
-  localparam int JoinB     = 21;
-  localparam int HoldB     = 27;
-  localparam int ShortBus  = 28;
-  localparam int ToMid     = 29;
-  localparam int FirstBit  = 30;
-  localparam int LastBit   = 39;
-  localparam int IdleCycle = 40;
+  localparam logic [5:0] Reenter   = 6'd14;
+  localparam logic [5:0] HoldA     = 6'd20;
+  localparam logic [5:0] JoinB     = 6'd21;
+  localparam logic [5:0] HoldB     = 6'd27;
+  localparam logic [5:0] ShortBus  = 6'd28;
+  localparam logic [5:0] ToMid     = 6'd29;
+  localparam logic [5:0] FirstBit  = 6'd30;
+  localparam logic [5:0] LastBit   = 6'd39;
+  localparam logic [5:0] IdleCycle = 6'd40;
 
-  localparam logic [9:0] Zero    = 10'd512;
-  localparam int         LowEnd  = 400;
-  localparam int         HighEnd = 850;
+  localparam logic [9:0]  Zero    = 10'd512;
+  localparam logic [11:0] LowEnd  = 12'd400;
+  localparam logic [11:0] HighEnd = 12'd850;
 
-  // ---------------------------------------------------------------- start synchroniser
-  // The only registers on the free-running clock. They take the falling edge,
-  // so that start_go is steady half a cycle around the rising edge at which
-  // the registers behind the clock gate, whose clock comes later, load it.
+  logic [5:0] stage_q, stage_d;
+  logic       second_q, second_d;
+  logic       busy_d;
+
+  function automatic logic in_stages(input logic [5:0] stage, input logic [5:0] first,
+                                     input logic [5:0] last);
+    in_stages = (stage >= first) && (stage <= last);
+  endfunction
+
+  // ---------------------------------------------------------------- clock gates
+  // The start request opens the register gate itself, so that no register
+  // sees the clock between readings. start is asynchronous, and the gate's
+  // latch can go metastable and pass a late or short edge. Between readings
+  // every register except start_sync[0] has its own value at its D input, so
+  // such an edge can only disturb that first stage, which the two stages
+  // behind it resolve.
   logic [2:0] start_sync;
   logic       start_go;
+  logic       gated_clk, bit_clk, result_clk;
+  logic       bit_cycle, result_cycle;
 
-  always_ff @(negedge clk or negedge rst_n)
+  clock_gate register_gate (
+    .clk       (clk),
+    .enable    (start | (|start_sync) | busy),
+    .gated_clk (gated_clk)
+  );
+
+  // Bit and result registers load only in the bit cycles and at the last
+  // decision, so they sit behind gates of their own on the gated clock.
+  assign bit_cycle    = busy && in_stages(stage_q, FirstBit, LastBit);
+  assign result_cycle = busy && (stage_q == LastBit);
+
+  clock_gate bit_gate (
+    .clk       (gated_clk),
+    .enable    (bit_cycle),
+    .gated_clk (bit_clk)
+  );
+
+  clock_gate result_gate (
+    .clk       (gated_clk),
+    .enable    (result_cycle),
+    .gated_clk (result_clk)
+  );
+
+  // The strobe is high in the second half of each bit cycle. The stage
+  // decode changes only a clock-to-output delay after the rising edge, when
+  // the inverted clock has already fallen, so the strobe cannot glitch, and
+  // it is low whenever the gated clock stands still.
+  assign strobe = bit_cycle & ~gated_clk;
+
+  // ---------------------------------------------------------------- start synchroniser
+  always_ff @(posedge gated_clk or negedge rst_n)
     if (!rst_n) start_sync <= '0;
     else        start_sync <= {start_sync[1:0], start};
 
   assign start_go = start_sync[1] & ~start_sync[2] & ~busy;
 
-  // ---------------------------------------------------------------- clock gates
-  logic gated_clk;
-  logic strobe_window;
-
-  clock_gate register_gate (
-    .clk       (clk),
-    .enable    (busy | start_go),
-    .gated_clk (gated_clk)
-  );
-
-  // The strobe gate runs on the inverted clock, so the strobe is high in the
-  // second half of each bit cycle and cannot glitch.
-  clock_gate strobe_gate (
-    .clk       (~clk),
-    .enable    (strobe_window),
-    .gated_clk (strobe)
-  );
-
-  // ---------------------------------------------------------------- shared shift register
-  logic [Stages-1:0] stage_q, stage_d;
-  logic              second_q, second_d;
-
+  // ---------------------------------------------------------------- stage counter
   always_comb begin
-    stage_d  = stage_q << 1;
+    stage_d  = stage_q + 6'd1;
     second_d = second_q;
+    busy_d   = busy;
     if (start_go) begin
-      stage_d  = Stages'(1);
+      stage_d  = '0;
       second_d = 1'b0;
-    end else if (stage_q[IdleCycle]) begin
-      stage_d  = second_q ? '0 : Stages'(1) << Reenter;
-      second_d = 1'b1;
+      busy_d   = 1'b1;
+    end else if (!busy) begin
+      stage_d  = stage_q;
+    end else if (stage_q == IdleCycle) begin
+      stage_d  = second_q ? 6'd0 : Reenter;
+      second_d = !second_q;
+      busy_d   = !second_q;
     end
-  end
-
-  assign strobe_window = |stage_q[LastBit:FirstBit];
-
-  // ---------------------------------------------------------------- code register
-  // Bit 9 - k takes the decision of the strobe in stage FirstBit + k.
-  logic [9:0] code_q, code_d;
-  logic [9:0] first_code_q;
-
-  always_comb begin
-    code_d = code_q;
-    for (int k = 0; k < 10; k++)
-      if (stage_q[FirstBit + k]) code_d[9 - k] = decision;
   end
 
   // ---------------------------------------------------------------- bias-present flag
   // bias_ok is sampled in every cycle from hold A of conversion 1, after the
-  // warm-up, to the end of conversion 2, and one low sample voids the reading.
-  // It is not synchronised: it moves only when the bias fails, and the flag
-  // holds whatever a late sample resolves to until the next cycle samples again.
+  // warm-up, to the last decision of conversion 2, and one low sample voids
+  // the reading. It is not synchronised: it moves only when the bias fails,
+  // and the flag holds whatever a late sample resolves to until the next
+  // cycle samples again.
   logic bias_window;
   logic bias_lost_q, bias_lost_d;
 
-  assign bias_window = second_q ? |stage_q : |stage_q[IdleCycle:HoldA];
+  assign bias_window = busy && (second_q || stage_q >= HoldA);
   assign bias_lost_d = start_go ? 1'b0 : bias_lost_q | (bias_window & ~bias_ok);
 
   // ---------------------------------------------------------------- switch decode
-  logic        busy_d;
-  logic        high_d;
-  logic        top_a_d, top_b_d, sample_a_d, sample_b_d;
-  logic        connect_a_d, connect_b_d, short_bus_d;
-  logic [9:0]  mid_d;
-  logic [8:0]  up_d, down_d;
-
-  function automatic logic in_stages(input logic [Stages-1:0] stage, input int first, input int last);
-    in_stages = 1'b0;
-    for (int s = first; s <= last; s++) in_stages |= stage[s];
-  endfunction
+  logic high_d, top_a_d, top_b_d, sample_a_d, sample_b_d;
+  logic connect_a_d, connect_b_d, short_bus_d;
 
   always_comb begin
-    busy_d      = |stage_d;
-    high_d      = second_d ? in_stages(stage_d, Reenter, JoinB)
-                           : in_stages(stage_d, JoinB, IdleCycle);
-    top_a_d     = !busy_d || in_stages(stage_d, 0, HoldA - 1) || stage_d[IdleCycle];
-    top_b_d     = !busy_d || in_stages(stage_d, 0, HoldB - 1) || stage_d[IdleCycle];
-    sample_a_d  = in_stages(stage_d, 0, ShortBus);
-    sample_b_d  = in_stages(stage_d, JoinB, ShortBus);
-    connect_a_d = in_stages(stage_d, 0, HoldA);
-    connect_b_d = in_stages(stage_d, JoinB, HoldB);
-    short_bus_d = stage_d[ShortBus];
-
-    // Bit i leaves vmid in stage FirstBit + 9 - i and returns at the idle cycle.
-    mid_d[9] = !busy_d || in_stages(stage_d, ToMid, IdleCycle);
-    for (int i = 0; i < 9; i++) begin
-      logic switched;
-      switched  = in_stages(stage_d, FirstBit + 9 - i, LastBit);
-      mid_d[i]  = !busy_d || (in_stages(stage_d, ToMid, IdleCycle) && !switched);
-      up_d[i]   = switched && !code_d[i + 1];
-      down_d[i] = switched &&  code_d[i + 1];
-    end
+    high_d      = busy_d && (second_d ? in_stages(stage_d, Reenter, JoinB)
+                                      : in_stages(stage_d, JoinB, IdleCycle));
+    top_a_d     = !busy_d || in_stages(stage_d, 6'd0, HoldA - 6'd1) || stage_d == IdleCycle;
+    top_b_d     = !busy_d || in_stages(stage_d, 6'd0, HoldB - 6'd1) || stage_d == IdleCycle;
+    sample_a_d  = busy_d && in_stages(stage_d, 6'd0, ShortBus);
+    sample_b_d  = busy_d && in_stages(stage_d, JoinB, ShortBus);
+    connect_a_d = busy_d && in_stages(stage_d, 6'd0, HoldA);
+    connect_b_d = busy_d && in_stages(stage_d, JoinB, HoldB);
+    short_bus_d = busy_d && stage_d == ShortBus;
   end
+
+  // A bit is at vmid whenever it is neither sampling nor switched to a
+  // reference. Only one input of each gate moves at any edge, so mid is
+  // glitch-free without a register of its own.
+  assign mid = ~({10{sample_a}} | {1'b0, up | down});
 
   // The preamp stays biased through the whole reading. Switched off at the
   // idle cycle, its source node floats and drifts for tens of microseconds,
@@ -161,44 +161,25 @@ module sensor_controller (
   assign enable    = busy;
   assign preamp_on = busy;
 
-  // ---------------------------------------------------------------- registers behind the gate
-  logic [11:0] difference;
-  logic        in_range;
-  logic        passed;
-
-  assign difference = {2'b00, first_code_q} - {2'b00, code_d};
-  assign in_range   = (first_code_q > Zero) && (code_d < Zero)
-                   && ($signed(difference) >= LowEnd) && ($signed(difference) <= HighEnd);
-  assign passed     = in_range && !bias_lost_d;
-
   always_ff @(posedge gated_clk or negedge rst_n)
     if (!rst_n) begin
-      stage_q      <= '0;
-      second_q     <= 1'b0;
-      code_q       <= '0;
-      first_code_q <= '0;
-      bias_lost_q  <= 1'b0;
-      busy         <= 1'b0;
-      high         <= 1'b0;
-      top_a        <= 1'b1;
-      top_b        <= 1'b1;
-      sample_a     <= 1'b0;
-      sample_b     <= 1'b0;
-      connect_a    <= 1'b0;
-      connect_b    <= 1'b0;
-      short_bus    <= 1'b0;
-      mid          <= '1;
-      up           <= '0;
-      down         <= '0;
-      result       <= '0;
-      valid        <= 1'b0;
-      error        <= 1'b0;
+      stage_q     <= '0;
+      second_q    <= 1'b0;
+      busy        <= 1'b0;
+      bias_lost_q <= 1'b0;
+      high        <= 1'b0;
+      top_a       <= 1'b1;
+      top_b       <= 1'b1;
+      sample_a    <= 1'b0;
+      sample_b    <= 1'b0;
+      connect_a   <= 1'b0;
+      connect_b   <= 1'b0;
+      short_bus   <= 1'b0;
     end else begin
       stage_q     <= stage_d;
       second_q    <= second_d;
-      code_q      <= code_d;
-      bias_lost_q <= bias_lost_d;
       busy        <= busy_d;
+      bias_lost_q <= bias_lost_d;
       high        <= high_d;
       top_a       <= top_a_d;
       top_b       <= top_b_d;
@@ -207,18 +188,54 @@ module sensor_controller (
       connect_a   <= connect_a_d;
       connect_b   <= connect_b_d;
       short_bus   <= short_bus_d;
-      mid         <= mid_d;
-      up          <= up_d;
-      down        <= down_d;
+    end
 
-      if (stage_q[IdleCycle] && !second_q)
-        first_code_q <= code_d;
+  // ---------------------------------------------------------------- bit registers
+  // Bit i leaves vmid in stage LastBit - i with the decision of the stage
+  // before, and every bit returns to vmid at the idle cycle. Each decision
+  // is held only in up and down, so down[8:0] is the code above its LSB.
+  always_ff @(posedge bit_clk or negedge rst_n)
+    if (!rst_n) begin
+      up   <= '0;
+      down <= '0;
+    end else if (stage_q == LastBit) begin
+      up   <= '0;
+      down <= '0;
+    end else begin
+      for (int i = 0; i < 9; i++)
+        if (stage_q == LastBit - 6'd1 - 6'(i)) begin
+          up[i]   <= !decision;
+          down[i] <= decision;
+        end
+    end
 
-      if (stage_q[IdleCycle] && second_q) begin
-        result <= difference[10:0];
-        valid  <= passed;
-        error  <= !passed;
-      end
+  // ---------------------------------------------------------------- result registers
+  // The code is complete with the last decision, so the result is loaded at
+  // the edge into the idle cycle of conversion 2.
+  logic [9:0]  code;
+  logic [9:0]  first_code_q;
+  logic [11:0] difference;
+  logic        in_range;
+  logic        passed;
+
+  assign code       = {down, decision};
+  assign difference = {2'b00, first_code_q} - {2'b00, code};
+  assign in_range   = (first_code_q > Zero) && (code < Zero)
+                   && !difference[11] && (difference >= LowEnd) && (difference <= HighEnd);
+  assign passed     = in_range && !bias_lost_d;
+
+  always_ff @(posedge result_clk or negedge rst_n)
+    if (!rst_n) begin
+      first_code_q <= '0;
+      result       <= '0;
+      valid        <= 1'b0;
+      error        <= 1'b0;
+    end else if (!second_q) begin
+      first_code_q <= code;
+    end else begin
+      result <= difference[10:0];
+      valid  <= passed;
+      error  <= !passed;
     end
 
 endmodule
