@@ -30,7 +30,11 @@ vibias   ibias         ibias_sink  0
 xsink    bench_supply  ibias_sink  vss  bias_sink  current={bias_current}
 
 * ---------------------------------------------------------------- reset and start
-vreset   reset_source  0      pwl(0 0 {reset_time} 0 {reset_time + 2n} {vdd})
+* rst_n rises with the supply and falls 0.1 us after the ramp. Verilator
+* applies the asynchronous reset only on a falling edge, and a reset held low
+* from time zero would leave every cosimulated register at zero.
+vreset   reset_source  0      pwl(0 0 {ramp} {vdd} {ramp + 0.1u} {vdd} {ramp + 0.102u} 0
++                              {reset_time} 0 {reset_time + 2n} {vdd})
 rreset   reset_source  rst_n  1k
 vstart   start_source  0      pwl(0 0 {start_time} 0 {start_time + 2n} {vdd} {start_time + 1.5u} {vdd} {start_time + 1.502u} 0)
 rstart   start_source  start  1k
