@@ -40,3 +40,22 @@ printed ``result_code = 587``, ``dvbe_sensed_mv = 73.4039`` and
 0.2 ns, except that mid rises at power-up in the reworked controller (where
 it is decoded from registers that are all low) and at the reset in the
 earlier one. The plate differences at all 20 strobes agree within 2.5 uV.
+
+The reading deck was then run at each corner with the reworked controller
+by ``signoff sim signoff/autoswapthermometer.toml reading --corner CORNER
+--samples 0``. The next table gives its figures. The earlier tree's figures
+are those of the same deck at tt and of the clean-clone CI run at ff_hot,
+which printed the conversion error of its worst corner alone. Every figure
+comes from the extracted capacitor_dac and the schematic elsewhere.
+
+=======  ============  ==========  ============  ==============
+Corner   Error before  Code after  Error after   dvbe_sensed_mv
+=======  ============  ==========  ============  ==============
+tt       -0.6158 LSB   587         -0.1158 LSB   73.4039
+ss_cold                451         -0.0330 LSB   56.3832
+ff_hot   -0.7744 LSB   791         -0.2756 LSB   98.9439
+=======  ============  ==========  ============  ==============
+
+The missing-bias rows still hold at all three corners: error 1 and
+bias_present 0 at 0 and 10 nA, and valid 1 at 0.4 uA. The codes of the
+readings at 0 and 10 nA differ from the earlier runs.
