@@ -91,11 +91,19 @@ module sensor_controller (
     .gated_clk (result_clk)
   );
 
-  // The strobe is high in the second half of each bit cycle. The stage
-  // decode changes only a clock-to-output delay after the rising edge, when
-  // the inverted clock has already fallen, so the strobe cannot glitch, and
-  // it is low whenever the gated clock stands still.
-  assign strobe = bit_cycle & ~gated_clk;
+  // The strobe is high in the second half of each bit cycle. bit_cycle
+  // rises at a rising edge, in a race with the inverted clock's fall that
+  // the routed controller loses by picoseconds at the fast corner, so it is
+  // also gated by its own copy taken at the falling edge. At every edge of
+  // the gated clock at most one input of the gate then rises, and it is
+  // low whenever the gated clock stands still.
+  logic bit_window;
+
+  always_ff @(negedge gated_clk or negedge rst_n)
+    if (!rst_n) bit_window <= 1'b0;
+    else        bit_window <= bit_cycle;
+
+  assign strobe = bit_cycle & bit_window & ~gated_clk;
 
   // ---------------------------------------------------------------- start synchroniser
   always_ff @(posedge gated_clk or negedge rst_n)
