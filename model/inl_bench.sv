@@ -1,0 +1,74 @@
+// ============================================================================
+// inl_bench.sv    first conversion of the model over a dVBE sweep
+// ============================================================================
+
+`timescale 1ns / 1ps
+
+module inl_bench;
+
+  // ---------------------------------------------------------------- controller and model
+  logic       clk, rst_n, start;
+  logic       decision, bias_ok;
+  logic       enable, high, preamp_on, top_a, top_b, sample_a, sample_b;
+  logic       connect_a, connect_b, short_bus, strobe;
+  logic [9:0] mid;
+  logic [8:0] up, down;
+  logic [10:0] result;
+  logic       valid, error, busy;
+  real        celsius, bias_ua;
+
+  sensor_controller controller (.*);
+  sensor_model      model (.*);
+
+  initial clk = 1'b0;
+  always #500 clk = ~clk;
+
+  // ---------------------------------------------------------------- sweep
+  // The sensor is replaced by two voltages whose difference is the input.
+  // Each point runs conversion 1 alone, and a reset ends the reading there.
+  real    from_mv, to_mv, common_v, input_v;
+  int     points, out;
+  string  codes_path;
+  logic [9:0] code;
+
+  initial begin
+    if (!$value$plusargs("sweep_from_mv=%f", from_mv)) $fatal(1, "inl_bench: no +sweep_from_mv");
+    if (!$value$plusargs("sweep_to_mv=%f", to_mv))     $fatal(1, "inl_bench: no +sweep_to_mv");
+    if (!$value$plusargs("sweep_points=%d", points))   $fatal(1, "inl_bench: no +sweep_points");
+    if (!$value$plusargs("celsius=%f", celsius))       $fatal(1, "inl_bench: no +celsius");
+    if (!$value$plusargs("codes=%s", codes_path))      $fatal(1, "inl_bench: no +codes");
+    if (points < 2) $fatal(1, "inl_bench: at least two points");
+    bias_ua  = 0.5;
+    common_v = 0.70;
+    out = $fopen(codes_path, "w");
+    if (out == 0) $fatal(1, "inl_bench: cannot write %s", codes_path);
+
+    rst_n = 1'b0;
+    start = 1'b0;
+    #2000;
+    for (int k = 0; k < points; k++) begin
+      input_v = 1e-3 * (from_mv + (to_mv - from_mv) * k / (points - 1));
+      model.sense_given = 1'b1;
+      model.sense_1x_v  = common_v;
+      model.sense_16x_v = common_v + input_v;
+
+      @(negedge clk) rst_n = 1'b1;
+      @(negedge clk) start = 1'b1;
+      repeat (2) @(negedge clk);
+      start = 1'b0;
+
+      for (int b = 9; b >= 0; b--) begin
+        @(negedge strobe);
+        code[b] = decision;
+      end
+      $fdisplay(out, "%.9f %0d", 1e3 * input_v, code);
+
+      @(negedge clk) rst_n = 1'b0;
+      @(negedge clk);
+    end
+    $fclose(out);
+    $display("inl_bench: %0d conversions", points);
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,102 @@
+# ============================================================================
+# model.py    parameter files and runs of the real-number model
+# ============================================================================
+
+import math
+import os
+import pathlib
+import subprocess
+
+from .constants import ALPHA, N0
+
+ROOT    = pathlib.Path(__file__).resolve().parent.parent
+SOURCES = ("rtl/clock_gate.sv", "rtl/sensor_controller.sv", "model/sensor_model.sv")
+
+# ---------------------------------------------------------------- nominal values
+# cap_cmim of 2 um by 2 um: 1.5 fF/um2 and 40 aF/um of edge
+UNIT_FF = 1.5 * 4.0 + 0.040 * 8.0
+
+# The references are those of the benches. VBE at 0.5 uA is npn13G2 alone
+# at tt (bench/npn_fit.sp): 0.6103 V at 27 C, a mean slope of -1.617 mV/K
+# from -40 to 125 C. The bias-present threshold is the datasheet's figure
+# at tt from bias_check_block.
+NOMINAL = {
+    "parasitic_a":          280.0,
+    "parasitic_b":          280.0,
+    "plate_coupling":       0.0,
+    "bus_a":                50.0,
+    "bus_b":                50.0,
+    "vcm":                  0.800,
+    "vmid":                 0.200,
+    "vrefp":                0.264,
+    "vrefn":                0.136,
+    "ideality_n0":          N0,
+    "ideality_alpha":       ALPHA,
+    "mirror_ratio":         16.0,
+    "vbe_reference":        0.6103,
+    "vbe_slope":            -1.617e-3,
+    "comparator_offset_uv": 0.0,
+    "comparator_noise_uv":  0.0,
+    "sampling_noise":       0.0,
+    "bias_threshold_na":    82.3,
+}
+
+
+def units(bit):
+    return 1 if bit == 9 else 2 ** bit
+
+
+def nominal_parameters():
+    """Ideal binary weights, the benches' references, no noise, no offset."""
+    values = {}
+    for array in ("a", "b"):
+        for bit in range(10):
+            values[f"cap_{array}_{bit}"] = units(bit) * UNIT_FF
+    values.update(NOMINAL)
+    return values
+
+
+def write_parameters(path, values):
+    """One 'name value' line each, in the order given."""
+    for name, value in values.items():
+        if not math.isfinite(float(value)):
+            raise ValueError(f"parameter {name} is {value!r}")
+    text = "".join(f"{name} {float(value):.9g}\n" for name, value in values.items())
+    pathlib.Path(path).write_text(text)
+    return pathlib.Path(path)
+
+
+def write_nominal_parameters(path):
+    return write_parameters(path, nominal_parameters())
+
+
+# ---------------------------------------------------------------- Icarus
+def compile_bench(bench, out):
+    """Compile a bench of model/ with the controller and the model."""
+    sources = [str(ROOT / name) for name in SOURCES] + [str(ROOT / "model" / f"{bench}.sv")]
+    run = subprocess.run(["iverilog", "-g2012", "-o", str(out), "-s", bench] + sources,
+                         capture_output=True, text=True, check=False)
+    if run.returncode != 0:
+        raise RuntimeError(f"iverilog failed on {bench}:\n{run.stdout}{run.stderr}")
+    return pathlib.Path(out)
+
+
+def run_bench(compiled, plusargs, folder):
+    """Start vvp on a compiled bench in folder; the caller waits."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    arguments = ["vvp", "-n", str(compiled)] + [f"+{name}={value}" for name, value in plusargs.items()]
+    log = open(folder / "vvp.log", "w")
+    process = subprocess.Popen(arguments, cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    return process, log
+
+
+def main():
+    path = pathlib.Path(os.environ.get("MODEL_PARAMETERS", "build/model/nominal.txt"))
+    path.parent.mkdir(parents=True, exist_ok=True)
+    write_nominal_parameters(path)
+    print(f"nominal model parameters in {path}")
+
+
+if __name__ == "__main__":
+    main()
