@@ -1,0 +1,52 @@
+// ============================================================================
+// reading_bench.sv    whole readings of the model and the controller
+// ============================================================================
+
+`timescale 1ns / 1ps
+
+module reading_bench;
+
+  // ---------------------------------------------------------------- controller and model
+  logic        clk, rst_n, start;
+  logic        decision, bias_ok;
+  logic        enable, high, preamp_on, top_a, top_b, sample_a, sample_b;
+  logic        connect_a, connect_b, short_bus, strobe;
+  logic [9:0]  mid;
+  logic [8:0]  up, down;
+  logic [10:0] result;
+  logic        valid, error, busy;
+  real         celsius, bias_ua;
+
+  sensor_controller controller (.*);
+  sensor_model      model (.*);
+
+  initial clk = 1'b0;
+  always #500 clk = ~clk;
+
+  // ---------------------------------------------------------------- readings
+  // result is c1 - c2 in units of half an LSB, printed as read.
+  int readings;
+
+  initial begin
+    if (!$value$plusargs("celsius=%f", celsius)) $fatal(1, "reading_bench: no +celsius");
+    if (!$value$plusargs("bias_ua=%f", bias_ua)) bias_ua = 0.5;
+    if (!$value$plusargs("readings=%d", readings)) readings = 1;
+
+    rst_n = 1'b0;
+    start = 1'b0;
+    #2200 rst_n = 1'b1;
+    for (int k = 0; k < readings; k++) begin
+      @(negedge clk) start = 1'b1;
+      repeat (2) @(negedge clk);
+      start = 1'b0;
+      wait (busy);
+      wait (!busy);
+      @(negedge clk);
+      if ($isunknown(result) || $isunknown(valid) || $isunknown(error)) $fatal(1, "reading_bench: unknown result");
+      $display("reading %0d: result_code = %0d valid = %0d error = %0d",
+               k, $signed(result), valid, error);
+    end
+    $finish;
+  end
+
+endmodule
