@@ -52,7 +52,6 @@ module sensor_model (
   integer seed;
 
   task automatic fail(input string text);
-    $display("sensor_model: %s", text);
     $fatal(1, "sensor_model: %s", text);
   endtask
 

@@ -34,17 +34,21 @@ def expand(text):
     return "\n".join(lines)
 
 
-def extended_reading(header, netlist, edits):
-    """bench/reading.sp for a command bench: the corner's header and the cells'
-    netlist included, and each (anchor, replacement) applied once. A missing
-    anchor fails, so that a changed deck cannot silently drop an edit."""
-    text = expand((ROOT / "bench" / "reading.sp").read_text())
+def extended_deck(deck, header, netlist, edits=()):
+    """A deck of bench/ for a command bench: the corner's header and the
+    cells' netlist included, and each (anchor, replacement) applied once. A
+    missing anchor fails, so that a changed deck cannot silently drop an edit."""
+    text = expand((ROOT / "bench" / deck).read_text())
     title, body = text.split("\n", 1)
     for anchor, replacement in edits:
         if anchor not in body:
-            raise RuntimeError(f"bench/reading.sp has no '{anchor.strip()}' to extend")
+            raise RuntimeError(f"bench/{deck} has no '{anchor.strip()}' to extend")
         body = body.replace(anchor, replacement, 1)
     return f"{title}\n.include {header}\n.include {netlist}\n{body}"
+
+
+def extended_reading(header, netlist, edits):
+    return extended_deck("reading.sp", header, netlist, edits)
 
 
 def reading_deck(header, netlist, celsius, volts):
@@ -55,26 +59,31 @@ def reading_deck(header, netlist, celsius, volts):
         f"set num_threads=1\nalterparam vdd = {volts}\nreset\noption temp = {celsius}\n")])
 
 
-def run_decks(decks, work):
-    """Run each deck in its own folder, all at once, one thread each."""
-    running = []
-    for name, deck in decks.items():
-        folder = pathlib.Path(work) / name
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / ".spiceinit").write_text(spiceinit())
-        (folder / "run.sp").write_text(deck)
-        log = open(folder / "run.log", "w")
-        running.append((name, folder, log,
-                        subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder,
-                                         stdout=log, stderr=subprocess.STDOUT)))
-    logs = {}
-    for name, folder, log, process in running:
+def run_decks(decks, work, limit=None):
+    """Run each deck in its own folder, one thread each, all at once or at
+    most limit at a time."""
+    limit = limit or len(decks)
+    waiting = list(decks.items())
+    running, logs, failed = [], {}, []
+    while waiting or running:
+        while waiting and len(running) < limit:
+            name, deck = waiting.pop(0)
+            folder = pathlib.Path(work) / name
+            folder.mkdir(parents=True, exist_ok=True)
+            (folder / ".spiceinit").write_text(spiceinit())
+            (folder / "run.sp").write_text(deck)
+            log = open(folder / "run.log", "w")
+            running.append((name, folder, log,
+                            subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder,
+                                             stdout=log, stderr=subprocess.STDOUT)))
+        name, folder, log, process = running.pop(0)
         status = process.wait()
         log.close()
-        text = (folder / "run.log").read_text(errors="replace")
+        logs[name] = (folder / "run.log").read_text(errors="replace")
         if status != 0:
-            raise RuntimeError(f"ngspice failed on {folder / 'run.sp'} (exit {status})")
-        logs[name] = text
+            failed.append(f"ngspice failed on {folder / 'run.sp'} (exit {status})")
+    if failed:
+        raise RuntimeError("; ".join(failed))
     return logs
 
 

@@ -5,6 +5,7 @@
 import math
 import os
 import pathlib
+import re
 import subprocess
 
 from .constants import ALPHA, N0
@@ -74,6 +75,7 @@ def write_nominal_parameters(path):
 def compile_bench(bench, out):
     """Compile a bench of model/ with the controller and the model."""
     sources = [str(ROOT / name) for name in SOURCES] + [str(ROOT / "model" / f"{bench}.sv")]
+    pathlib.Path(out).parent.mkdir(parents=True, exist_ok=True)
     run = subprocess.run(["iverilog", "-g2012", "-o", str(out), "-s", bench] + sources,
                          capture_output=True, text=True, check=False)
     if run.returncode != 0:
@@ -81,14 +83,53 @@ def compile_bench(bench, out):
     return pathlib.Path(out)
 
 
-def run_bench(compiled, plusargs, folder):
-    """Start vvp on a compiled bench in folder; the caller waits."""
-    folder = pathlib.Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    arguments = ["vvp", "-n", str(compiled)] + [f"+{name}={value}" for name, value in plusargs.items()]
-    log = open(folder / "vvp.log", "w")
-    process = subprocess.Popen(arguments, cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    return process, log
+def run_benches(compiled, runs, work, limit):
+    """Run vvp on a compiled bench once for each entry of runs (name to
+    plusargs), each in its own folder, at most limit at a time."""
+    waiting = list(runs.items())
+    running, failed = [], []
+    while waiting or running:
+        while waiting and len(running) < limit:
+            name, plusargs = waiting.pop(0)
+            folder = pathlib.Path(work) / name
+            folder.mkdir(parents=True, exist_ok=True)
+            arguments = ["vvp", "-n", str(compiled)] + [f"+{key}={value}" for key, value in plusargs.items()]
+            log = open(folder / "vvp.log", "w")
+            running.append((name, folder, log, subprocess.Popen(
+                arguments, cwd=folder, stdout=log, stderr=subprocess.STDOUT)))
+        name, folder, log, process = running.pop(0)
+        status = process.wait()
+        log.close()
+        text = (folder / "vvp.log").read_text(errors="replace")
+        if status != 0 or "FATAL" in text or "$finish called" not in text:
+            failed.append(f"vvp failed in {folder} (exit {status}): {text[-400:].strip()}")
+    if failed:
+        raise RuntimeError("; ".join(failed))
+
+
+_READING = re.compile(r"^reading (\d+): result_code = (-?\d+) valid = ([01]) error = ([01])$")
+
+
+def read_readings(text, count):
+    """(result_code, valid, error) of each reading that reading_bench printed."""
+    found = {}
+    for line in text.splitlines():
+        match = _READING.match(line.strip())
+        if match:
+            found[int(match.group(1))] = tuple(int(group) for group in match.groups()[1:])
+    if sorted(found) != list(range(count)):
+        raise RuntimeError(f"reading_bench printed readings {sorted(found)}, not 0 to {count - 1}")
+    return [found[k] for k in range(count)]
+
+
+def model_readings(parameters, celsius, work, readings=1, bias_ua=0.5, seed=1):
+    """Whole readings of the model driven by the controller, in Icarus."""
+    work = pathlib.Path(work)
+    compiled = compile_bench("reading_bench", work / "reading_bench.vvp")
+    run_benches(compiled, {"readings": {
+        "model_parameters": pathlib.Path(parameters).resolve(), "model_seed": seed,
+        "celsius": celsius, "bias_ua": bias_ua, "readings": readings}}, work, 1)
+    return read_readings((work / "readings" / "vvp.log").read_text(), readings)
 
 
 def main():
