@@ -59,6 +59,21 @@ def reading_deck(header, netlist, celsius, volts):
         f"set num_threads=1\nalterparam vdd = {volts}\nreset\noption temp = {celsius}\n")])
 
 
+def front_deck(header, netlist, celsius, volts):
+    """The reading's circuit and sequence with the comparator's strobe held
+    low, so that no decision is taken, printing the sensing node at the four
+    sampling instants."""
+    return extended_reading(header, netlist, [
+        ("set num_threads=1\n",
+         f"set num_threads=1\nalterparam vdd = {volts}\nreset\noption temp = {celsius}\n"),
+        ("down0_l strobe_l\n", "down0_l vss\n"),
+        ("rusage time\n", "print sense_a1 sense_b1 sense_a2 sense_b2\nrusage time\n")])
+
+
+def front_figures(log):
+    return read_figures(log, ["sense_a1", "sense_b1", "sense_a2", "sense_b2"])
+
+
 def run_decks(decks, work, limit=None):
     """Run each deck in its own folder, one thread each, all at once or at
     most limit at a time."""

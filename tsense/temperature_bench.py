@@ -3,15 +3,21 @@
 # ============================================================================
 
 import os
+import pathlib
 import sys
 
 from .conversion import reading_to_temperature, trim_gain
-from .decks import reading_deck, reading_figures, run_decks
-from .logfile import FigureError
+from .decks import (
+    extended_deck, front_deck, front_figures, reading_deck, reading_figures, run_decks,
+)
+from .logfile import FigureError, read_figures
+from .model import NOMINAL, model_readings, write_parameters
+from .model_inl_bench import WEIGHT_NAMES
 
 TRIM_CELSIUS = 27.0
 TRIM_VOLTS   = 1.2
 READINGS     = {"m40": -40.0, "27": 27.0, "125": 125.0}
+LIMIT        = 4
 
 
 def trim_errors(trim_reading, readings):
@@ -21,6 +27,33 @@ def trim_errors(trim_reading, readings):
     gain = trim_gain(trim_reading, TRIM_CELSIUS)
     return gain, {label: reading_to_temperature(reading, gain) - celsius
                   for label, (reading, celsius) in readings.items()}
+
+
+def agreement_parameters(weights, front):
+    """Nominal model of one corner and temperature: the bit capacitances of a
+    capacitor_dac run without mismatch, the sensing node of a sensor_front
+    run, no noise and no offset. A nominal comparator has no offset beyond
+    the bisection's few microvolts, and the swap removes any offset from D."""
+    values = {f"cap_{array}_{bit}": weights[f"cap_{array}_{bit}"]
+              for array in "ab" for bit in range(10)}
+    for array in "ab":
+        bits = sum(weights[f"cap_{array}_{bit}"] for bit in range(10))
+        values[f"parasitic_{array}"] = weights[f"plate_total_{array}"] - bits - weights["plate_coupling"]
+        if values[f"parasitic_{array}"] <= 0:
+            raise ValueError(f"plate {array} has no capacitance beyond its bits")
+    values["plate_coupling"] = weights["plate_coupling"]
+    values["bus_a"] = weights["bus_a"]
+    values["bus_b"] = weights["bus_b"]
+    values.update({name: value for name, value in NOMINAL.items() if name not in values})
+    values["comparator_offset_uv"] = 0.0
+    values["comparator_noise_uv"]  = 0.0
+    values["sampling_noise"]       = 0.0
+
+    # Each conversion samples 1x on one array and 16x on the other; D is
+    # their mean difference, so the model takes the mean of each current.
+    values["sense_1x"]  = (front["sense_a1"] + front["sense_b2"]) / 2
+    values["sense_16x"] = (front["sense_b1"] + front["sense_a2"]) / 2
+    return values
 
 
 def main():
@@ -35,9 +68,30 @@ def main():
                  for label, celsius in READINGS.items()}
         if not same_as_trim:
             decks["trim"] = reading_deck(header, netlist, TRIM_CELSIUS, TRIM_VOLTS)
-        logs = run_decks(decks, work)
-        figures = {name: reading_figures(log) for name, log in logs.items()}
-    except (RuntimeError, FigureError) as problem:
+
+        # block runs for the model at the same corner and temperatures
+        for label, celsius in READINGS.items():
+            decks[f"front_{label}"] = front_deck(header, netlist, celsius, volts)
+            decks[f"weights_{label}"] = extended_deck(
+                "dac_weights.sp", header, netlist,
+                [("set num_threads=1\n", f"set num_threads=1\noption temp = {celsius}\n")])
+        logs = run_decks(decks, work, LIMIT)
+        figures = {name: reading_figures(log) for name, log in logs.items()
+                   if name.startswith("read_") or name == "trim"}
+
+        models = {}
+        for label, celsius in READINGS.items():
+            front = front_figures(logs[f"front_{label}"])
+            weights = read_figures(logs[f"weights_{label}"], WEIGHT_NAMES)
+            values = agreement_parameters(weights, front)
+            folder = pathlib.Path(work) / f"model_{label}"
+            folder.mkdir(parents=True, exist_ok=True)
+            path = write_parameters(folder / "parameters.txt", values)
+            code, valid, _ = model_readings(path, celsius, folder)[0]
+            if valid != 1:
+                raise RuntimeError(f"model reading not valid at {celsius} C (code {code})")
+            models[label] = (code / 2, 1e3 * (values["sense_16x"] - values["sense_1x"]))
+    except (RuntimeError, ValueError, FigureError) as problem:
         sys.exit(f"temperature: {problem}")
 
     invalid = [name for name, values in figures.items() if values["valid"] != 1.0]
@@ -55,6 +109,11 @@ def main():
         print(f"reading_{label}_lsb = {readings[label][0]}")
         print(f"conversion_error_{label}_lsb = {figures[f'read_{label}']['conversion_error_lsb']:.4f}")
         print(f"trim_error_{label}_c = {errors[label]:.4f}")
+    for label in READINGS:
+        model_reading, dvbe_mv = models[label]
+        print(f"front_dvbe_{label}_mv = {dvbe_mv:.5f}")
+        print(f"model_reading_{label}_lsb = {model_reading}")
+        print(f"model_error_{label}_lsb = {model_reading - readings[label][0]}")
 
 
 if __name__ == "__main__":
