@@ -19,7 +19,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists cosim synth layout layout-plot fit setup reading test pytest signoff crossings mismatch clean
+.PHONY: all netlists cosim synth layout layout-plot fit setup reading test pytest signoff crossings mismatch accuracy clean
 
 all: netlists cosim synth layout
 
@@ -118,6 +118,11 @@ mismatch: setup all
 	    > build/mismatch.log
 	$(PYTHON) -m tsense.corners mismatch build/signoff/autoswapthermometer.sim.temperature \
 	    "make mismatch on commit $(RUN_LABEL), 20 mismatch samples at tt"
+
+# The model over many parts with noise and mismatch, trimmed on the mean of
+# 64 readings at 27 C; its figures land in build/accuracy/accuracy.txt.
+accuracy: setup netlists layout
+	$(PYTHON) -m tsense.accuracy
 
 clean:
 	rm -rf build

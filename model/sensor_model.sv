@@ -121,8 +121,9 @@ module sensor_model (
   end
 
   // ---------------------------------------------------------------- sensor
-  // VBE of QS for a current i_ua at the die temperature; the 1x current is
-  // the pin current.
+  // VBE of QS at the die temperature: vbe_reference at 0.5 uA and 27 C, so
+  // that dVBE = n(T) (k T / q) ln(mirror_ratio). The 1x current is the pin
+  // current.
   function automatic real thermal_voltage(input real temperature);
     return Boltzmann * (temperature + Kelvin) / Charge;
   endfunction
@@ -246,7 +247,11 @@ module sensor_model (
 
   // ---------------------------------------------------------------- settle
   // After a switch event every driven node takes its source and every
-  // floating group keeps its charge: G v = q, one row a group.
+  // floating group keeps its charge: G v = q, one row a group. Passive CDS
+  // and Vcm-based switching are not written out. They follow from this as
+  // the controller moves the switches: the tops hold their charge from
+  // top_a and top_b opening, and each bit then moves its plate by
+  // C_i / (C_total + C_parasitic) times its bottom plate's step.
   real matrix [Nodes][Nodes + 1];
 
   task automatic settle();
