@@ -361,15 +361,14 @@ module sensor_model (
   // ---------------------------------------------------------------- comparator
   // Offset and noise are referred to the plates. With the preamp off the
   // latch resolves on its own offset and noise.
-  real plate_difference;
-
   initial decision = 1'b0;
 
-  always @(posedge strobe) begin
-    plate_difference = preamp_on ? voltage[TopA] - voltage[TopB] : 0.0;
-    plate_difference += 1e-6 * comparator_offset_uv
-                      + 1e-6 * comparator_noise_uv * $dist_normal(seed, 0, 1000000) / 1.0e6;
-    decision <= (plate_difference > 0.0);
+  always @(posedge strobe) begin : compare
+    real difference;
+    difference = preamp_on ? voltage[TopA] - voltage[TopB] : 0.0;
+    difference += 1e-6 * comparator_offset_uv
+                + 1e-6 * comparator_noise_uv * $dist_normal(seed, 0, 1000000) / 1.0e6;
+    decision <= (difference > 0.0);
   end
 
 endmodule
