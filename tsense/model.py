@@ -19,8 +19,8 @@ UNIT_FF = 1.5 * 4.0 + 0.040 * 8.0
 
 # The references are those of the benches. VBE at 0.5 uA is npn13G2 alone
 # at tt (bench/npn_fit.sp): 0.6103 V at 27 C, a mean slope of -1.617 mV/K
-# from -40 to 125 C. The bias-present threshold is the datasheet's figure
-# at tt from bias_check_block.
+# from -40 to 125 C. The bias-present threshold is the bias_check_block
+# figure at tt, from section 4 of the autoswapthermometer datasheet.
 NOMINAL = {
     "parasitic_a":          280.0,
     "parasitic_b":          280.0,

@@ -10,9 +10,10 @@ import sys
 import numpy as np
 
 from .decks import extended_deck, run_decks
-from .inl import read_codes, transition_levels, inl_lsb, worst
+from .inl import inl_lsb, read_codes, transition_levels, worst
 from .logfile import FigureError, read_figures
-from .model import NOMINAL, compile_bench, run_benches, units, write_parameters
+from .conversion import BOLTZMANN_OVER_Q, KELVIN, LN16, ideality
+from .model import NOMINAL, compile_bench, run_benches, write_parameters
 
 SEEDS         = (1, 2, 3, 4)
 LIMIT         = 4
@@ -67,7 +68,6 @@ def check_own_draws(weights):
 # ---------------------------------------------------------------- parameters
 def common_mode(celsius):
     """Comparator input common mode vcm + vmid - VBEavg at the corner."""
-    from .conversion import BOLTZMANN_OVER_Q, ideality, KELVIN, LN16
     unit = NOMINAL["vbe_reference"] + NOMINAL["vbe_slope"] * (celsius - 27.0)
     dvbe = ideality(celsius + KELVIN) * BOLTZMANN_OVER_Q * (celsius + KELVIN) * LN16
     return NOMINAL["vcm"] + NOMINAL["vmid"] - (unit + dvbe / 2)

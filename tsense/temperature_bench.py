@@ -12,7 +12,7 @@ from .decks import (
 )
 from .logfile import FigureError, read_figures
 from .model import NOMINAL, model_readings, write_parameters
-from .model_inl_bench import WEIGHT_NAMES
+from .model_inl_bench import WEIGHT_NAMES, model_parameters, static
 
 TRIM_CELSIUS = 27.0
 TRIM_VOLTS   = 1.2
@@ -34,20 +34,7 @@ def agreement_parameters(weights, front):
     capacitor_dac run without mismatch, the sensing node of a sensor_front
     run, no noise and no offset. A nominal comparator has no offset beyond
     the bisection's few microvolts, and the swap removes any offset from D."""
-    values = {f"cap_{array}_{bit}": weights[f"cap_{array}_{bit}"]
-              for array in "ab" for bit in range(10)}
-    for array in "ab":
-        bits = sum(weights[f"cap_{array}_{bit}"] for bit in range(10))
-        values[f"parasitic_{array}"] = weights[f"plate_total_{array}"] - bits - weights["plate_coupling"]
-        if values[f"parasitic_{array}"] <= 0:
-            raise ValueError(f"plate {array} has no capacitance beyond its bits")
-    values["plate_coupling"] = weights["plate_coupling"]
-    values["bus_a"] = weights["bus_a"]
-    values["bus_b"] = weights["bus_b"]
-    values.update({name: value for name, value in NOMINAL.items() if name not in values})
-    values["comparator_offset_uv"] = 0.0
-    values["comparator_noise_uv"]  = 0.0
-    values["sampling_noise"]       = 0.0
+    values = static(model_parameters(weights, 0.0, 0.0, NOMINAL["bias_threshold_na"]))
 
     # Each conversion samples 1x on one array and 16x on the other; D is
     # their mean difference, so the model takes the mean of each current.
