@@ -130,6 +130,11 @@ ss_cold    +0.221      3 min 15 s      45.0                        82.1
 ff_hot     +0.255      3 min 25 s      62.3                        44.4
 =========  ==========  ==============  ==========================  ==============
 
+The planted fault capacitor_dac_bit8_unit (one bit-8 unit of array A on the
+bit-7 line) gave an inl_lsb of +1.141 at tt, -1.137 at ss_cold and +1.126 at
+ff_hot, from the same command run in a copy with the patch applied and
+``make layout`` rebuilt, so every corner catches it.
+
 One run of ``signoff sim signoff/autoswapthermometer.toml temperature
 --corner tt`` gave the agreement in the next table. The other corners were
 not run here.

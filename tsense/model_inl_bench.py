@@ -165,6 +165,8 @@ def main():
     print("INL of the first conversion over +-100 mV against the least-squares line, "
           "sampling and comparator noise off, one sample a mismatch seed")
     print(f"bit_ratio_spread = {spread:.3e}")
+    print("comparator_noise_uv is an estimate from .noise of the preamplifier, kept in the "
+          "model_seed parameter files and left out of the INL sweep")
     print(f"comparator_noise_uv = {noise_uv:.2f}")
     print(f"bias_threshold_na = {threshold_na:.2f}")
     for seed, weight, trip in zip(SEEDS, weights, trips):
