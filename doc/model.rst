@@ -125,7 +125,7 @@ The bit capacitances come from the extracted layout.
 =========  ==========  ==============  ==========================  ==============
 Corner     inl_lsb     Wall time       Comparator noise (uV rms)   Threshold (nA)
 =========  ==========  ==============  ==========================  ==============
-tt         -0.219      3 min 50 s      51.7                        82.3
+tt         -0.219      3 min 15 s      51.7                        82.3
 ss_cold    +0.221      3 min 15 s      45.0                        82.1
 ff_hot     +0.255      3 min 25 s      62.3                        44.4
 =========  ==========  ==============  ==========================  ==============
@@ -136,16 +136,22 @@ ff_hot, from the same command run in a copy with the patch applied and
 ``make layout`` rebuilt, so every corner catches it.
 
 One run of ``signoff sim signoff/autoswapthermometer.toml temperature
---corner tt`` gave the agreement in the next table. The other corners were
-not run here.
+--corner CORNER`` at each corner gave the agreement in the next table, in LSB
+of the reading, with the dVBE of the sensor_front run.
 
-=============  ==================  ==================  =============  ===========
-Temperature    Transistor (LSB)    Model (LSB)         Error (LSB)    dVBE (mV)
-=============  ==================  ==================  =============  ===========
--40 C          225.5               225.5               0.0            56.385
-27 C           293.0               293.5               +0.5           73.404
-125 C          395.5               395.5               0.0            98.954
-=============  ==================  ==================  =============  ===========
+=========  =============  ================  ===========  ==============
+Corner     Temperature    Transistor        Model        dVBE (mV)
+=========  =============  ================  ===========  ==============
+tt         -40 C          225.5             225.5        56.385
+tt         27 C           293.0             293.5        73.404
+tt         125 C          395.5             395.5        98.954
+ss_cold    -40 C          225.0             225.5        56.383
+ss_cold    27 C           293.5             293.5        73.406
+ss_cold    125 C          396.0             395.5        98.984
+ff_hot     -40 C          225.5             225.5        56.376
+ff_hot     27 C           293.5             293.5        73.392
+ff_hot     125 C          395.0             395.5        98.944
+=========  =============  ================  ===========  ==============
 
 ``make accuracy`` gave the error after trim in the next table.
 
