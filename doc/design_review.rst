@@ -8,7 +8,8 @@ autoswapthermometer design review
 The plan was reviewed before design work by reviewers who read only the
 specification and the plan and worked concrete cases through it by hand. A
 second review of the plan added two cases (S), and the reviews of the
-first circuit (C) and of the plan for the drawn DAC (D) added more. The
+first circuit (C), of the plan for the drawn DAC (D) and of the model and
+controller with their netlists, benches and routed layout (M) added more. The
 table below gives each finding, the fix taken in the design, and the
 bench, row or pending item that covers it in this project.
 
@@ -43,15 +44,17 @@ bench, row or pending item that covers it in this project.
        3.9 C.
      - high
      - Comparator designed for 50 uV; trim on the mean of 64 readings.
-     - comparator_noise row; the accuracy table from the model with noise
-       is pending with the model (model_inl).
+     - comparator_noise row; `make accuracy` (the model over 40 parts with
+       mismatch and noise, each trimmed on 64 readings), recorded in the
+       datasheet's accuracy section.
    * - R4
      - Units in weak inversion mismatch by 1.2 % and leave 1.15 C (3 sigma)
        at 125 C after trim.
      - medium
      - Units of 7 um by 4.5 um (31.5 um2), gm/Id near 15 per volt.
-     - untrimmed_sigma row (20 mismatch samples); the model run with unit
-       mismatch over temperature is pending with the model.
+     - untrimmed_sigma row (20 mismatch samples); `make accuracy`, whose
+       parts take their sensing node from sensor_front with mismatch at
+       each temperature.
    * - R5
      - Transmission-gate steering leaks 1 nA to several nA into the sensing
        node at ff, 125 C.
@@ -68,7 +71,7 @@ bench, row or pending item that covers it in this project.
        from 400 to 850; otherwise valid stays low and error rises.
      - own rows missing_bias and missing_bias_check (transistor readings
        with 0 and 10 nA at the pin, every corner); see C1. The logic bench
-       case is pending with logic_bench.
+       cases missing_bias_0na and missing_bias_10na.
    * - R7
      - The npn13G2 self-heating network stalls ngspice at zero current and
        in the cold.
@@ -104,7 +107,9 @@ bench, row or pending item that covers it in this project.
      - The model must take each bit capacitance of both arrays from
        capacitor_dac block runs with the kit's mismatch on, over fixed
        seeds at each corner, and report the worst signed INL.
-     - not built yet: model_inl in signoff/pending carries the rule.
+     - model_inl at every corner (four mismatch seeds of the extracted
+       capacitor_dac and of the comparator); the fault
+       capacitor_dac_bit8_unit moves it to about 1.1 LSB.
    * - S2
      - After the 16x-to-1x step of conversion 2, array B joins from vmid at
        0.5 uA and must slew 0.42 V across 4 pF, about 4.3 us against 4 us.
@@ -172,10 +177,15 @@ bench, row or pending item that covers it in this project.
        between readings from the start synchroniser and two clock gates on
        the free-running clock.
      - medium
-     - Left to the controller work that follows the drawn DAC. With the
-       0.5 uA sink of C2 the total is already 1.376 uA, under the 1.4 uA
-       goal, but the controller's share (0.671 uA) is unchanged.
-     - supply bench at tt, which prints the controller's share.
+     - A 6-bit stage counter replaces the 41-stage one-hot register, the
+       decisions are held in the up and down registers, and the start
+       request opens the register clock gate, behind which the synchroniser
+       now sits. Bit and result registers have gates of their own. 62
+       registers remain, and only the register gate sees the clock between
+       readings. The total fell to 0.895 uA with the controller at
+       0.190 uA, still over its 0.15 uA budget, which the plan changes to
+       the measured figure.
+     - supply_current row at tt, which prints the controller's share.
    * - C5
      - The crossings and the trimmed error over mismatch were never run on
        transistors.
@@ -192,6 +202,21 @@ bench, row or pending item that covers it in this project.
        dac_sample_warm, and bit8_weight in the configuration of the drawn
        DAC; the converter and its test are removed.
      - the CI log, which lists no bench as not run.
+   * - D3
+     - The model-agreement rows would compare two circuits: nominal,
+       noiseless transistor readings against a model with mismatch draws
+       and seeded noise, and a dVBE from bare npn13G2 and mirror runs that
+       misses the sensing node's leakage and the units' drain voltages.
+       With D in 0.5 LSB steps the 1 LSB row would pass or fail by seed.
+     - medium
+     - For agreement the model runs with nominal bit capacitances of the
+       extracted capacitor_dac, no noise and no offset, and takes the
+       sensing node at 1x and 16x from a run of the reading's circuit and
+       sequence with the strobe held low, at the corner and temperature of
+       each reading. Mismatch and noise serve model_inl and the accuracy
+       run.
+     - model_agreement_m40, model_agreement_27 and model_agreement_125 at
+       every corner.
    * - D4
      - The crossings ran only the temperature bench, and the warm-up error
        was printed but never judged.
@@ -209,6 +234,78 @@ bench, row or pending item that covers it in this project.
        control track of the switch row, whose coupling follows the code.
      - fault plate_route in signoff/capacitor_dac.toml, caught by the row
        bit8_weight on the extracted layout.
+
+   * - M1
+     - In every cosimulated deck rst_n was low from time zero, and Verilator
+       applies an asynchronous reset only on its falling edge, so the
+       controller was never reset. Every switch was off until 3.5 us and
+       the mid switches until 32.5 us, and the plates and bottom plates
+       floated before the reading.
+     - high
+     - rst_n rises with the supply and falls 0.1 us after the ramp
+       (bench/sensor_harness.spice). The reading at tt moved from -0.62 to
+       -0.12 LSB of conversion error.
+     - every row of the reading, temperature and supply benches; the
+       failure note on the cosimulated reset.
+   * - M2
+     - The strobe was the bit-cycle decode ANDed with the inverted gated
+       clock. In the routed controller the decode reached the gate
+       0.0015 ns before the latest clock edge at the fast corner, so a
+       runt strobe, and a decision, could start each bit cycle. OpenSTA
+       makes no clock-gating check on such a gate.
+     - high
+     - The decode is also gated by its own copy taken at the falling edge
+       (bit_window), so at every edge of the gated clock no input of the
+       strobe gate rises against a falling one.
+     - flow rows (the new register is timed); logic_bench. No check times
+       the gate's inputs against each other.
+   * - M3
+     - The start request enables the register gate's latch
+       asynchronously, and a metastable latch can pass a short edge.
+     - medium
+     - Between readings every register but the first synchroniser stage
+       holds its own value at its input, so such an edge can disturb only
+       that stage. The constraints time start as launched on clk by the
+       chip's logic.
+     - argued from the RTL; no metastable latch was simulated.
+   * - M4
+     - model_inl sweeps the model with its sampling and comparator noise
+       off, so the seeded noise serves only the accuracy run.
+     - low
+     - None. INL is a static figure, and a code-density estimate with
+       0.3 LSB of noise would need about 100 000 conversions a seed to hold
+       0.05 LSB. Mismatch of the bits and the comparator offset stay on.
+     - model_inl; `make accuracy` with noise on.
+   * - M5
+     - model_inl costs about 12 CPU minutes a corner against 6 CPU minutes
+       in all in the plan, and its planted fault reruns it at every corner.
+     - low
+     - The plan's budget is changed to the measured figure.
+     - CI wall time in the README.
+   * - M6
+     - A backup copy of the layout script, left by applying a patch, was
+       committed with the drawn DAC.
+     - low
+     - Removed; backup files of patches are ignored.
+     - the file list of the repository.
+   * - M7
+     - The specification describes the controller as a shared shift
+       register and a code register. The 41-stage one-hot register was the
+       largest consumer of C4.
+     - low
+     - The plan is changed: a 6-bit stage counter is shared by both
+       conversions, with the same re-entry at stage 14, and the code is
+       held in the down register. Old and new controllers were compared
+       over 30 readings in Icarus, outside CI, with no difference at any
+       switch output.
+     - logic_bench; every reading row.
+   * - M8
+     - Slow and fast timing of the routed controller both read the flow's
+       one nominal extraction.
+     - low
+     - None: the kit's flow platform gives one RC set. The worst hold
+       slack, 0.12 ns at the fast corner, is set by cell delays.
+     - flow_hold_fast and flow_hold_slow.
 
 2 Open items
 ============

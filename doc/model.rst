@@ -108,7 +108,7 @@ sees capacitor_dac, the comparator's loads and the leakage of a reading. It
 runs without noise or offset. model_error is the model's reading minus the
 transistor reading in LSB of the reading.
 
-``make accuracy`` runs the model over 20 parts (seeds 101 to 120) at tt and
+``make accuracy`` runs the model over 40 parts (seeds 101 to 140) at tt and
 1.2 V, outside CI. Each part takes its bit capacitances and comparator offset
 as model_inl does, and its sensing node at 1x and 16x at each temperature
 from an operating point of sensor_front with mismatch (bench/front_levels.sp).

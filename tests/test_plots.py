@@ -5,7 +5,7 @@
 import pytest
 
 from tsense.logfile import FigureError
-from tsense.plots import row_values, supply_parts, trim_errors
+from tsense.plots import accuracy_errors, inl_curves, row_values, supply_parts, trim_errors
 
 VALUES = """row,where,value,unit,netlist
 trim_error_m40,tt,0.42,degC,schematic
@@ -72,3 +72,32 @@ def test_supply_parts_that_disagree_with_the_total_fail():
 def test_supply_missing_figure_fails():
     with pytest.raises(FigureError):
         supply_parts(SUPPLY.replace("reading_window_us = 74.000\n", ""))
+
+
+# ---------------------------------------------------------------- INL and accuracy
+def test_inl_curves_of_an_ideal_sweep(tmp_path):
+    folder = tmp_path / "inl_seed1"
+    folder.mkdir()
+    lines = [f"{0.125 * k:.4f} {k // 8}" for k in range(8 * 20)]
+    (folder / "codes.txt").write_text("\n".join(lines) + "\n")
+    curves = inl_curves(tmp_path)
+    boundaries, inl = curves["seed1"]
+    assert list(boundaries) == list(range(1, 20))
+    assert max(abs(value) for value in inl) < 1e-9
+
+
+def test_inl_curves_need_a_sweep(tmp_path):
+    with pytest.raises(FigureError):
+        inl_curves(tmp_path)
+
+
+def test_accuracy_errors_by_temperature():
+    errors = accuracy_errors("temperature,error_c\n-40,0.5\n125,-0.25\n-40,0.1\n")
+    assert errors == {-40.0: [0.5, 0.1], 125.0: [-0.25]}
+
+
+def test_garbled_accuracy_fails():
+    with pytest.raises(FigureError):
+        accuracy_errors("temperature,error_c\n-40,warm\n")
+    with pytest.raises(FigureError):
+        accuracy_errors("temperature,error_c\n")

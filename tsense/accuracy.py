@@ -24,7 +24,7 @@ from .model_inl_bench import (
     WEIGHT_NAMES, common_mode, mismatch_header, model_parameters,
 )
 
-PARTS         = 20
+PARTS         = 40
 FIRST_SEED    = 101
 TRIM_READINGS = 64
 READINGS      = 8
@@ -151,6 +151,8 @@ def main():
         lines.append(f"trim_error_{label}_mean_c = {mean:.4f}")
         lines.append(f"trim_error_{label}_3sigma_c = {three_sigma:.4f}")
     (OUT / "accuracy.txt").write_text("\n".join(lines) + "\n")
+    (OUT / "errors.csv").write_text("temperature,error_c\n" + "".join(
+        f"{TEMPERATURES[label]:g},{error:.5f}\n" for label, values in errors.items() for error in values))
     print("\n".join(lines))
 
 

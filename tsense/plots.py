@@ -8,6 +8,7 @@ import io
 import pathlib
 import sys
 
+from .inl import inl_lsb, read_codes, transition_levels
 from .logfile import FigureError, read_figures
 
 ROOT      = pathlib.Path(__file__).resolve().parent.parent
@@ -68,6 +69,35 @@ def supply_parts(log):
     return parts
 
 
+def inl_curves(folder):
+    """INL in LSB of every code boundary, one curve a mismatch seed, from
+    the swept codes that model_inl left in its run folder."""
+    sweeps = sorted(pathlib.Path(folder).glob("inl_seed*/codes.txt"))
+    if not sweeps:
+        raise FigureError(f"{folder} holds no inl_seed*/codes.txt")
+    curves = {}
+    for path in sweeps:
+        try:
+            boundaries, levels = transition_levels(*read_codes(path))
+            curves[path.parent.name.replace("inl_", "")] = (boundaries, inl_lsb(boundaries, levels))
+        except ValueError as problem:
+            raise FigureError(str(problem)) from None
+    return curves
+
+
+def accuracy_errors(text):
+    """Errors after trim in C by temperature, from make accuracy's errors.csv."""
+    errors = {}
+    for record in csv.DictReader(io.StringIO(text)):
+        try:
+            errors.setdefault(float(record["temperature"]), []).append(float(record["error_c"]))
+        except (KeyError, TypeError, ValueError):
+            raise FigureError(f"garbled accuracy record {record}") from None
+    if not errors:
+        raise FigureError("errors.csv holds no records")
+    return errors
+
+
 # ---------------------------------------------------------------- figures
 def _figure(note):
     import matplotlib
@@ -109,11 +139,46 @@ def plot_supply(parts, path, note):
     pyplot.close(figure)
 
 
+def plot_inl(curves, path, note):
+    pyplot, figure, axes = _figure(note)
+    for label, (boundaries, inl) in curves.items():
+        axes.plot(boundaries, inl, linewidth=0.7, label=label)
+    for limit in (-0.5, 0.5):
+        axes.axhline(limit, color="red", linewidth=0.8)
+    axes.set_xlabel("code")
+    axes.set_ylabel("INL (LSB)")
+    axes.set_ylim(-0.6, 0.6)
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=7, ncol=4)
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    figure.savefig(path)
+    pyplot.close(figure)
+
+
+def plot_accuracy(errors, path, note):
+    pyplot, figure, axes = _figure(note)
+    bins = [x / 8 for x in range(-24, 25)]
+    for celsius in sorted(errors):
+        axes.hist(errors[celsius], bins=bins, histtype="step", label=f"{celsius:g} C")
+    for limit in (-3.0, 3.0):
+        axes.axvline(limit, color="red", linewidth=0.8)
+    axes.set_xlabel("error after trim at 27 C (C)")
+    axes.set_ylabel("readings")
+    axes.legend(fontsize=7)
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    figure.savefig(path)
+    pyplot.close(figure)
+
+
 # ---------------------------------------------------------------- command line
 def main():
     parser = argparse.ArgumentParser(description="datasheet curves from a sign-off run")
     parser.add_argument("label", help="names the run, for example the commit and date")
     parser.add_argument("--run", default=str(ROOT / "build" / "signoff" / "autoswapthermometer"))
+    parser.add_argument("--accuracy", default=str(ROOT / "build" / "accuracy"),
+                        help="the folder of a make accuracy run")
+    parser.add_argument("--accuracy-label", default="make accuracy",
+                        help="names the accuracy run")
     parser.add_argument("--out", default=str(ROOT / "doc"))
     options = parser.parse_args()
     run = pathlib.Path(options.run)
@@ -123,6 +188,8 @@ def main():
         values = (run / "spec" / "values.csv").read_text()
         curves = trim_errors(values)
         parts = supply_parts((run / "spec" / "supply" / "tt" / "command.log").read_text(errors="replace"))
+        inl = inl_curves(run / "spec" / "model_inl" / "tt")
+        errors = accuracy_errors((pathlib.Path(options.accuracy) / "errors.csv").read_text())
     except (OSError, FigureError) as problem:
         sys.exit(f"plots: {problem}")
 
@@ -130,6 +197,12 @@ def main():
               f"Drawn by tsense/plots.py from {options.label}; transistors, extracted capacitor_dac.")
     plot_supply(parts, out / "supply_current.png",
                 f"Drawn by tsense/plots.py from {options.label}; transistors, controller priced by Liberty.")
+    plot_inl(inl, out / "model_inl.png",
+             f"Drawn by tsense/plots.py from model_inl at tt in {options.label}; model, "
+             f"bit capacitances of the extracted layout.")
+    plot_accuracy(errors, out / "accuracy.png",
+                  f"Drawn by tsense/plots.py from {options.accuracy_label}; model, "
+                  f"{sum(len(v) for v in errors.values())} readings.")
 
 
 if __name__ == "__main__":
