@@ -40,7 +40,8 @@ capacitor_dac        SPICE            two 512-unit arrays, switches, buses
 comparator           SPICE            preamp, latches, top-plate switches to vcm
 tsense_core          SPICE            sensor_front, capacitor_dac and comparator
 control_buffers      SPICE            one kit sg13g2_buf_2 per control line
-sensor_controller    SystemVerilog    shift register, code register, swap and average
+sensor_controller    SystemVerilog    stage counter, bit and result registers, swap and average
+sensor_model         SystemVerilog    real-number model of the analog core, for verification
 ===================  ===============  =================================================
 
 3 Ports
@@ -67,9 +68,9 @@ busy                            output     a reading is under way
 4 Operation
 ===========
 
-A reading takes 68 clock cycles from the first gated clock edge. The
-controller's one-hot register steps through the stages below, and
-conversion 2 re-enters the register at stage 14, so it reuses the phases of
+A reading takes 68 clock cycles from the stage counter's first step. The
+controller's 6-bit stage counter steps through the stages below, and
+conversion 2 re-enters it at stage 14, so it reuses the phases of
 conversion 1 without the warm-up.
 
 =============  =============  ============================================================
@@ -89,17 +90,16 @@ The current steps from 1x to 16x when bus B joins in conversion 1 (cycle
 21). In conversion 2 bus B joins while the current is still 16x (cycle 48)
 and the current steps back to 1x one cycle later (cycle 49). The 16x current
 thus precharges array B from vmid, and the node has 5 us to settle before
-top_b opens. The comparator strobes in the second half of each bit cycle
-through a kit clock gate on the inverted clock. Its preamp is biased through
-the whole reading, because a preamp switched off at the idle cycle leaves its
-source node floating, and the drift of that node couples onto plate A alone
-while A holds and B samples in conversion 2. The start synchroniser takes
-the falling clock edge, so that its output is steady around the rising edge
-at which the registers behind the clock gate load it.
+top_b opens. The comparator strobes in the second half of each bit cycle.
+Its preamp is biased through the whole reading, because a preamp switched
+off at the idle cycle leaves its source node floating, and the drift of that
+node couples onto plate A alone while A holds and B samples in
+conversion 2. The result, valid and error change at the start of the idle
+cycle of conversion 2, one cycle before busy falls.
 
 Between readings enable is low, the top plates stay at vcm, every bottom
-plate stays at vmid, and every register but the start synchroniser sits
-behind a kit clock gate. The range check requires c1 above 512, c2 below 512
+plate stays at vmid, and the clock stops at the register clock gate, which
+the start request opens. The range check requires c1 above 512, c2 below 512
 and a result from 400 to 850 (50 mV to 106 mV). A reading that fails it
 leaves valid low and raises error, so a missing bias current cannot look like
 a cold die.
@@ -110,7 +110,8 @@ bias-present check in sensor_front therefore compares a copy of the bias
 reference (7 um by 4.5 um, gate on the mirror's gate line) with a stack of
 five 0.15 um by 50 um NMOS gated by enable, and a NAND with enable and an
 inverter give bias_ok. The controller samples bias_ok in every cycle from
-hold A of conversion 1, after the warm-up, to the end of conversion 2. One
+hold A of conversion 1, after the warm-up, to the last decision of
+conversion 2. One
 low sample leaves valid low and raises error at the end of the reading.
 Between readings the copy is off with its gate at vdd, the stack is off and
 bias_ok is low, so the check draws only leakage. Its threshold, the pin

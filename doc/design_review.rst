@@ -71,7 +71,7 @@ bench, row or pending item that covers it in this project.
        from 400 to 850; otherwise valid stays low and error rises.
      - own rows missing_bias and missing_bias_check (transistor readings
        with 0 and 10 nA at the pin, every corner); see C1. The logic bench
-       cases missing_bias_0na and missing_bias_10na.
+       cases missing_bias and bias_leftover_10na.
    * - R7
      - The npn13G2 self-heating network stalls ngspice at zero current and
        in the cold.

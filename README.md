@@ -22,8 +22,8 @@ offset. The datasheet is doc/datasheet.rst.
       enable high            control_buffers (kit buf_2)    decision
            |  |                       ^                        |
   +--------+--+-----------------------+------------------------v---------+
-  | sensor_controller: one-hot stages, code register, swap and average,  |
-  | range check, kit clock gates                                         |
+  | sensor_controller: stage counter, bit and result registers, swap and |
+  | average, range check, kit clock gates woken by start                 |
   +----------------------------------------------------------------------+
       clk  rst_n  start                 result[10:0] valid error busy
 ```
@@ -34,8 +34,11 @@ The table below is written by `python3 -m tsense.results` from the report of the
 sign-off run named under it. Every row whose bench contains capacitor_dac runs on
 its extracted layout (capacitance only, from `make layout`), with the other
 blocks as schematics; signoff's status words for such a row still say
-"schematic", so the Source column names the extracted DAC itself. The real-number
-model is not built yet, so no figure comes from it. Two figures are estimates.
+"schematic", so the Source column names the extracted DAC itself. model_inl is a
+figure of the real-number model (model/sensor_model.sv) with bit capacitances
+from mismatch runs of the extracted DAC, and the model_agreement rows compare the
+model with the transistor readings (doc/model.rst). The flow rows come from the
+controller routed by the kit's stock OpenROAD flow. Two figures are estimates.
 The comparator noise comes from .noise of the preamplifier, and the controller's
 share of the supply current comes from a gate-level simulation of its kit-cell
 netlist priced with the kit's typical Liberty (doc/datasheet.rst, section 6).
@@ -120,15 +123,22 @@ On a fresh machine with the design tools, two commands do all the set-up:
 `make layout` draws the capacitor DAC with Magic into build/layout, and
 `make layout-plot` redraws doc/capacitor_dac_layout.png from that GDS.
 `make fit` reruns the npn13G2 ideality fit and rewrites tsense/constants.py.
-`.ci/run` installs what CI needs and calls `make test`.
+`make flow` takes the controller through the stock OpenROAD flow in build/flow.
+`make plots` redraws the datasheet's curves in doc/ from the last sign-off run
+and the last `make accuracy` run, and installs matplotlib for it.
+`.ci/run` installs what CI needs and calls `make test`. Besides ngspice, xschem,
+Magic, Netgen, KLayout, Yosys, Icarus Verilog and Verilator, CI needs OpenROAD
+with its flow scripts at $FLOW_HOME.
 
-Two longer runs stay outside CI and write their tables into doc/corners.rst,
-misses too:
+Three longer runs stay outside CI. The first two write their tables into
+doc/corners.rst, misses too, and the third writes build/accuracy/accuracy.txt,
+whose figures the datasheet gives:
 
 | Command | What it runs | Cost |
 |---|---|---|
 | `make crossings` | every block bench, the settling and comparator noise benches and the temperature bench at the three corner crossings (corners/crossings.toml) | 36 CPU minutes, 5.3 minutes of wall time on 8 cores |
 | `make mismatch` | the temperature bench over 20 fixed mismatch seeds at tt | 127 CPU minutes, 21 minutes of wall time on 8 cores shared with a crossing run |
+| `make accuracy` | the real-number model over 40 parts with mismatch and noise, each trimmed on the mean of 64 readings at 27 °C | 5.6 minutes of wall time with 4 processes (on commit 6d79d0f) |
 
 ## Layout of the repository
 
@@ -137,10 +147,11 @@ misses too:
 | xschem/ | leaf schematics and symbols |
 | spice/ | hand-written SPICE levels above the leaves |
 | rtl/ | the controller and its d_cosim wrapper |
+| model/ | the real-number model and its Icarus benches |
 | bench/ | ngspice decks and harnesses |
-| tsense/ | conversion, trim and bench scripts in Python |
+| tsense/ | conversion, trim, INL, bench and plot scripts in Python |
 | layout/ | the Magic script of the capacitor DAC and its plot script |
-| flow/ | synthesis of the controller onto sg13g2_stdcell |
+| flow/ | synthesis, power pricing and the OpenROAD flow of the controller |
 | signoff/ | configurations, locked limits and the pending list |
 | corners/ | the crossing configuration, run outside CI |
 | doc/ | datasheet, design review, corner tables, design failure notes |
