@@ -156,17 +156,24 @@ at the pin.
 Consumer                               Budget (uA)  Run (uA)
 =====================================  ===========  ===========
 sensor, comparator, control buffers    0.67         0.705
-controller                             0.15         0.671
-total                                  0.82         1.377
+controller                             0.15         0.190
+total                                  0.82         0.895
 =====================================  ===========  ===========
 
-The total meets the specification's 2 uA, but both shares exceed their
-budgets. The preamp is biased for the whole reading of 68 us rather than for
-the 25 us that the budget allowed. The controller's 115 flip-flops draw
-5.7 uA while a reading runs, and the start synchroniser and the two clock
-gates, which see the clock between readings, draw 268 nA. The controller's
-budget is therefore changed to the measured 0.67 uA until its register count
-or the clock of its synchroniser is reduced.
+The figure below gives the same parts, each split into the reading window
+(74 us) and the rest of the period (doc/supply_current.png, drawn by
+tsense/plots.py from that run's supply log).
+
+.. image:: supply_current.png
+   :width: 60 %
+
+The total is 55 % under the specification's 2 uA. The sensor exceeds its
+budget because the preamp is biased for the whole reading of 68 us rather
+than for the 25 us that the budget allowed. The controller draws 1.73 uA
+while a reading runs and 67 nA between readings, 80 % of it leakage by the
+idle window's power report, since only the register clock gate sees the
+clock then. Its share stays above the 0.15 uA of the plan, whose budget is
+changed to the measured figure.
 
 7 Testbench bias
 ================
@@ -220,10 +227,141 @@ Magic and netgen, extracts its capacitance, and holds the bit 8 step of the
 extracted arrays (dac_block) within 0.25 LSB at every corner. Every row of the
 sensor whose bench contains capacitor_dac runs on this extracted netlist.
 
-9 Results
-=========
+9 Controller
+============
+
+The controller is synthesized onto sg13g2_stdcell. Its registers are listed
+in the next table. Every register sits behind one of three kit clock gates
+(sg13g2_lgcp_1): the register gate on the clock, which start or a reading in
+progress opens, and the bit and result gates on the gated clock, which open
+in the bit cycles and at the last decision of each conversion.
+
+=====================  ====  =================  ================================================
+Register               Bits  Clock              Content
+=====================  ====  =================  ================================================
+start_sync             3     gated clock        start synchroniser, rising edge
+stage, second, busy    8     gated clock        stage counter, conversion, reading in progress
+switch registers       8     gated clock        high, top_a, top_b, sample_a, sample_b, connect_a, connect_b, short_bus
+bias_lost              1     gated clock        a low bias_ok sample since the start
+bit_window             1     gated clock, fall  bit cycles, taken at the falling edge
+up, down               18    bit gate           decisions of bits 8 to 0; down holds the code
+first_code             10    result gate        code of conversion 1
+result, valid, error   13    result gate        outputs of the reading
+=====================  ====  =================  ================================================
+
+The mid switches are the NOR of sample_a, up and down and need no register.
+The strobe is the bit-cycle decode gated by bit_window and the inverted
+gated clock, so it is high in the second half of each bit cycle and no edge
+of the gated clock meets a rising input of its gate. start is expected from
+the chip's logic on clk and must be high across a rising edge. It opens the
+register gate directly, and a metastable gate latch can disturb only the
+first synchroniser stage, since every other register holds its own value
+between readings. A start while busy is ignored.
+
+The controller's checks are given in the next table, each from the
+clean-clone CI run named in the README. logic_bench runs the controller's
+RTL in Icarus around the real-number model with nominal parameters. Its
+cases are readings at -40, 27 and 125 C against the code that the model's
+dVBE gives (within 1 code), the cycle of each top-plate opening and the
+number of strobes, the current order of both conversions, a missing bias and
+a 10 nA leftover, a start while busy, a reset in cycle 35 and a reading after
+it, and the idle state of every switch after each case. reset_test counts
+the outputs still unknown after reset in Icarus, on the RTL and on the
+kit-cell netlist with the kit's Verilog models, with every other input
+unknown. The flow takes the RTL through the kit's stock OpenROAD flow at
+1 MHz (flow/run_flow.sh) and times the routed design with its extracted
+parasitics at the slow (1.08 V, 125 C) and the fast (1.32 V, -40 C) corner,
+one loaded at a time, with a 5 % derate.
+
+==============================  ==============  ====================
+Check                           Limit           Run
+==============================  ==============  ====================
+logic_bench failures            0               0 of 18 cases
+reset_test unknown outputs      0               0
+routing violations              0               0
+setup slack, slow               0 ns or more    199.23 ns
+hold slack, slow                0 ns or more    0.30 ns
+setup slack, fast               0 ns or more    199.68 ns
+hold slack, fast                0 ns or more    0.12 ns
+==============================  ==============  ====================
+
+The planted logic fault current_order_unswapped, which leaves the current
+order of conversion 2 unswapped, is caught by logic_bench in that run.
+
+10 Real-number model and accuracy
+=================================
+
+model/sensor_model.sv models the analog core in SystemVerilog with real
+numbers, driven by the controller's own switch signals. It holds both top
+plates, both buses and every bottom plate of both arrays as nodes joined by
+the bit capacitances and parasitics, keeps the charge of every floating
+group at each switch event, and adds k T C noise to each sample and offset
+and noise to each decision. doc/model.rst gives its equations, parameters
+and benches. Its parameters come from block runs at the same corner: the
+bit capacitances of both arrays from the extracted capacitor_dac with the
+kit's mismatch on (seeds 1 to 4), the comparator offset from mismatch runs of
+the comparator with the same seeds, and the comparator noise from the .noise
+estimate.
+
+The model's INL over +-100 mV, against the least-squares line of its
+transitions and worst over the four seeds, and its agreement with the
+transistor readings are given in the next table, from the CI run named in
+the README. For agreement the model runs with nominal bit capacitances of the
+extracted DAC, no noise and no offset, and takes the sensing node from a run
+of the reading's circuit with the strobe held low at the same corner and
+temperature. The error is the model's reading minus the transistor reading,
+in LSB of the reading (0.5 LSB steps).
+
+===========  ==============  ===============  ===============  ===============
+Corner       INL (LSB)       Error -40 C      Error 27 C       Error 125 C
+===========  ==============  ===============  ===============  ===============
+tt           -0.219          0.0              0.0              -0.5
+ss_cold      +0.221          0.0              0.0              -0.5
+ff_hot       +0.255          -0.5             0.0              0.0
+===========  ==============  ===============  ===============  ===============
+
+The INL of the four seeds at tt is drawn below (doc/model_inl.png, by
+tsense/plots.py from the same run). The planted circuit fault
+capacitor_dac_bit8_unit, one bit-8 unit of array A drawn on the bit-7 line,
+moves the INL past 0.5 LSB at every corner and is caught in that run.
+
+.. image:: model_inl.png
+   :width: 60 %
+
+The error after trim over parts comes from ``make accuracy`` (on commit
+6d79d0f, outside CI): the model over 40 parts at tt and 1.2 V, each with its
+own mismatch seed for the bit capacitances, the comparator offset and the
+sensing node at 1x and 16x (an operating point of sensor_front with
+mismatch at each temperature), with sampling and comparator noise on. Each
+part is trimmed on the mean of 64 readings at 27 C and read 8 times at each
+temperature. The results are given in the next table and drawn below
+(doc/accuracy.png).
+
+=============  ===========  ===========
+Temperature    Mean (C)     3 sigma (C)
+=============  ===========  ===========
+-40 C          +0.05        0.97
+27 C           +0.01        0.83
+125 C          +0.08        1.09
+=============  ===========  ===========
+
+.. image:: accuracy.png
+   :width: 60 %
+
+The error after trim on transistors at each corner, from the CI run named in
+the README, is drawn below (doc/trim_error.png). These readings are nominal
+and noiseless, so they show the systematic part of the error alone. ss_cold
+reads the same codes as tt at all three temperatures, so their curves
+coincide.
+
+.. image:: trim_error.png
+   :width: 60 %
+
+11 Results
+==========
 
 The results of the last sign-off run are in the README, each marked with its
 source. Rows whose benches contain capacitor_dac come from its extracted
-layout with every other block as a schematic. The real-number model does not
-exist yet, so no figure comes from it.
+layout with every other block as a schematic. model_inl comes from the
+model, the flow rows from the routed controller, and logic_bench and
+reset_test from logic simulation.

@@ -53,25 +53,25 @@ line each, and +model_seed=N seeds the noise (1 by default). A missing,
 repeated, unknown or unreadable name stops the simulation. The names are
 given in the next table.
 
-======================  ======  ====================================================
-Name                    Unit    Meaning
-======================  ======  ====================================================
-cap_a_0 to cap_a_9      fF      bit capacitance of array A to plate_a (9 is the dummy)
-cap_b_0 to cap_b_9      fF      bit capacitance of array B to plate_b
-parasitic_a, _b         fF      plate to ground beyond its bits
-plate_coupling          fF      plate_a to plate_b
-bus_a, bus_b            fF      sampling bus to ground
-vcm, vmid, vrefp, vrefn V       references
-ideality_n0, _alpha             n(T) of the conversion
-mirror_ratio                    16x current over 1x current
-vbe_reference           V       VBE0, at 0.5 uA and 27 C
-vbe_slope               V/K     s
-comparator_offset_uv    uV      added to the plate difference
-comparator_noise_uv     uV      rms noise of each decision
-sampling_noise                  1 for k T C noise of each sample, 0 for none
-bias_threshold_na       nA      pin current at which bias_ok rises
-sense_1x, sense_16x     V       optional pair, the sensing node taken from a run
-======================  ======  ====================================================
+========================  ======  ====================================================
+Name                      Unit    Meaning
+========================  ======  ====================================================
+cap_a_0 to cap_a_9        fF      bit capacitance of array A to plate_a (9 is the dummy)
+cap_b_0 to cap_b_9        fF      bit capacitance of array B to plate_b
+parasitic_a, _b           fF      plate to ground beyond its bits
+plate_coupling            fF      plate_a to plate_b
+bus_a, bus_b              fF      sampling bus to ground
+vcm, vmid, vrefp, vrefn   V       references
+ideality_n0, _alpha               n(T) of the conversion
+mirror_ratio                      16x current over 1x current
+vbe_reference             V       VBE0, at 0.5 uA and 27 C
+vbe_slope                 V/K     s
+comparator_offset_uv      uV      added to the plate difference
+comparator_noise_uv       uV      rms noise of each decision
+sampling_noise                    1 for k T C noise of each sample, 0 for none
+bias_threshold_na         nA      pin current at which bias_ok rises
+sense_1x, sense_16x       V       optional pair, the sensing node taken from a run
+========================  ======  ====================================================
 
 ``python3 -m tsense.model`` writes a nominal file to build/model/nominal.txt:
 ideal binary weights of 6.32 fF units, the benches' references, the ideality
@@ -130,35 +130,41 @@ ss_cold    +0.221      3 min 15 s      45.0                        82.1
 ff_hot     +0.255      3 min 25 s      62.3                        44.4
 =========  ==========  ==============  ==========================  ==============
 
+The clean-clone CI run named in the README gave the same three figures of
+inl_lsb.
+
 The planted fault capacitor_dac_bit8_unit (one bit-8 unit of array A on the
 bit-7 line) gave an inl_lsb of +1.141 at tt, -1.137 at ss_cold and +1.126 at
 ff_hot, from the same command run in a copy with the patch applied and
 ``make layout`` rebuilt, so every corner catches it.
 
-One run of ``signoff sim signoff/autoswapthermometer.toml temperature
---corner CORNER`` at each corner gave the agreement in the next table, in LSB
-of the reading, with the dVBE of the sensor_front run.
+The temperature bench of the clean-clone CI run named in the README gave
+the agreement in the next table, in LSB of the reading, with the dVBE of the
+sensor_front run. The controller had by then been reset from power-up in the
+reading decks, and the transistor readings differ by up to 0.5 LSB from runs
+made before that fix.
 
 =========  =============  ================  ===========  ==============
 Corner     Temperature    Transistor        Model        dVBE (mV)
 =========  =============  ================  ===========  ==============
 tt         -40 C          225.5             225.5        56.385
-tt         27 C           293.0             293.5        73.404
-tt         125 C          395.5             395.5        98.954
-ss_cold    -40 C          225.0             225.5        56.383
+tt         27 C           293.5             293.5        73.404
+tt         125 C          396.0             395.5        98.954
+ss_cold    -40 C          225.5             225.5        56.383
 ss_cold    27 C           293.5             293.5        73.406
 ss_cold    125 C          396.0             395.5        98.984
-ff_hot     -40 C          225.5             225.5        56.376
+ff_hot     -40 C          226.0             225.5        56.376
 ff_hot     27 C           293.5             293.5        73.392
-ff_hot     125 C          395.0             395.5        98.944
+ff_hot     125 C          395.5             395.5        98.944
 =========  =============  ================  ===========  ==============
 
-``make accuracy`` gave the error after trim in the next table.
+``make accuracy`` on commit 6d79d0f, over 40 parts, gave the error after trim
+in the next table.
 
 =============  ===========  ===========
 Temperature    Mean (C)     3 sigma (C)
 =============  ===========  ===========
--40 C          +0.07        0.95
-27 C           +0.01        0.79
-125 C          +0.05        1.08
+-40 C          +0.05        0.97
+27 C           +0.01        0.83
+125 C          +0.08        1.09
 =============  ===========  ===========

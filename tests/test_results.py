@@ -55,3 +55,15 @@ def test_extracted_cells_read_from_the_runs(tmp_path):
                                      "* mirror_unit\n")
     assert extracted_cells(tmp_path, "reading") == {"capacitor_dac"}
     assert extracted_cells(tmp_path, "settling") == set()
+
+
+def test_model_logic_and_flow_rows_name_their_source():
+    rows = table_rows(TABLE, {"error at 125 C": {"capacitor_dac"}},
+                      {"error at 125 C": "model_inl.inl_lsb"})
+    assert rows[0][-1].startswith("model,")
+    assert source_of("met", (), "flow.hold_slack_fast_ns").startswith("controller routed")
+    assert source_of("met", (), "reset_test.unknown_outputs").endswith("Icarus")
+    assert source_of("met on the schematic", {"capacitor_dac"},
+                     "temperature.model_error_27_lsb").startswith("model against transistors")
+    assert source_of("met on the schematic", {"capacitor_dac"},
+                     "temperature.trim_error_27_c").startswith("extracted capacitor_dac")

@@ -110,8 +110,13 @@ def _figure(note):
 
 def plot_trim(curves, path, note):
     pyplot, figure, axes = _figure(note)
+    # Corners that read the same codes would hide each other, so each has
+    # its own marker and line.
+    styles = {"ss_cold": ("s", "--", 8), "tt": ("o", "-", 5), "ff_hot": ("^", "-.", 6)}
     for corner, points in curves.items():
-        axes.plot([p[0] for p in points], [p[1] for p in points], marker="o", label=corner)
+        marker, line, size = styles.get(corner, ("x", ":", 5))
+        axes.plot([p[0] for p in points], [p[1] for p in points], marker=marker, linestyle=line,
+                  markersize=size, markerfacecolor="none", label=corner)
     for limit in (-3.0, 3.0):
         axes.axhline(limit, color="red", linewidth=0.8)
     axes.set_xlabel("die temperature (C)")

@@ -14,14 +14,28 @@ BEGIN  = "<!-- results begin -->"
 END    = "<!-- results end -->"
 SOURCE = (("extracted", "extracted layout"), ("model", "model"), ("schematic", "schematic"))
 
+# Benches whose figures come from neither a circuit simulation nor the
+# schematic alone, by the figure's prefix; the first match wins.
+SOURCE_OF_FIGURE = (
+    ("model_inl.", "model, bit capacitances from mismatch runs of the extracted capacitor_dac"),
+    ("temperature.model_error", "model against transistors, extracted capacitor_dac in both"),
+    ("logic_bench.", "controller RTL around the model, Icarus"),
+    ("reset_test.", "controller RTL and kit-cell netlist, Icarus"),
+    ("flow.", "controller routed by the stock OpenROAD flow, extracted parasitics"),
+)
+
 _TIME = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)\s*$", re.M)
 _EXTRACTED = re.compile(r"^\* (\S+), extracted by Magic\s*$", re.M)
 
 
-def source_of(status, extracted=()):
+def source_of(status, extracted=(), figure=""):
     """The source of a row's figure. signoff's status names the schematic as
     soon as any block of the bench is one, so the blocks that its runs took
-    from an extracted layout are named beside it."""
+    from an extracted layout are named beside it. The model, the logic
+    simulations and the flow are named by the figure's bench."""
+    for prefix, source in SOURCE_OF_FIGURE:
+        if figure.startswith(prefix):
+            return source
     for word, source in SOURCE:
         if word in status:
             if extracted and source == "schematic":
@@ -32,16 +46,17 @@ def source_of(status, extracted=()):
     return "none"
 
 
-def row_benches(config):
+def row_figures(config):
     """Label in spec/table.md of every row of a configuration and its
-    includes, with the bench whose figure it judges."""
+    includes, with the figure that it judges."""
     rows = {}
     settings = tomllib.loads(pathlib.Path(config).read_text())
     if "include" in settings:
-        rows.update(row_benches(ROOT / settings["include"]))
+        rows.update(row_figures(ROOT / settings["include"]))
     for row in settings.get("spec", []):
-        rows[row.get("about", row["name"])] = row["figure"].split(".")[0]
+        rows[row.get("about", row["name"])] = row["figure"]
     return rows
+
 
 
 def extracted_cells(run_folder, bench):
@@ -52,10 +67,12 @@ def extracted_cells(run_folder, bench):
     return cells
 
 
-def table_rows(table_text, extracted=None):
+def table_rows(table_text, extracted=None, figures=None):
     """Rows of signoff's spec/table.md, as lists of cells. extracted maps a
-    row's label to the blocks that its runs took from a layout."""
+    row's label to the blocks that its runs took from a layout, and figures
+    a row's label to its figure."""
     extracted = extracted or {}
+    figures = figures or {}
     rows = [line for line in table_text.splitlines() if line.startswith("|")]
     if len(rows) < 3:
         raise ValueError("spec/table.md holds no rows")
@@ -70,7 +87,7 @@ def table_rows(table_text, extracted=None):
         if len(cells) != len(header):
             raise ValueError(f"garbled table line: {line}")
         row = dict(zip(header, cells))
-        source = source_of(row["Status"], extracted.get(row["Row"], ()))
+        source = source_of(row["Status"], extracted.get(row["Row"], ()), figures.get(row["Row"], ""))
         result.append([row[name] for name in wanted] + [source])
     return result
 
@@ -85,10 +102,11 @@ def reading_seconds(run_folder):
 
 def section(run_folder, config, label, wall_seconds):
     report = json.loads((run_folder / "report.json").read_text())
-    benches = row_benches(config)
+    figures = row_figures(config)
+    benches = {row: figure.split(".")[0] for row, figure in figures.items()}
     cells = {bench: extracted_cells(run_folder, bench) for bench in set(benches.values())}
     extracted = {row: cells[bench] for row, bench in benches.items()}
-    rows = table_rows((run_folder / "spec" / "table.md").read_text(), extracted)
+    rows = table_rows((run_folder / "spec" / "table.md").read_text(), extracted, figures)
     lines = [f"Run: {label}. Verdict: SIGNOFF {report['verdict']}.", ""]
     lines += ["| Row | Limit | Worst | Unit | Where | Status | Source |",
               "|---|---|---|---|---|---|---|"]

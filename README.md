@@ -46,33 +46,33 @@ Every row that is not measured or not met stands in signoff/pending with its
 reason.
 
 <!-- results begin -->
-Run: .ci/run on a clean clone of commit 74f38c0 with an empty HOME, 2026-12-22, on this 8-core machine. Verdict: SIGNOFF OPEN.
+Run: clean-clone CI run of commit 258c033 on 2026-12-22 (.ci/run, empty HOME, 8 cores). Verdict: SIGNOFF PASS.
 
 | Row | Limit | Worst | Unit | Where | Status | Source |
 |---|---|---|---|---|---|---|
-| error after one-point gain trim at 27 C and 1.2 V, read at -40 C | at least -3, at most 3 | -0.4605 | degC | ss_cold | met on the schematic | extracted capacitor_dac, schematic elsewhere |
+| error after one-point gain trim at 27 C and 1.2 V, read at -40 C | at least -3, at most 3 | 0.5348 | degC | ff_hot | met on the schematic | extracted capacitor_dac, schematic elsewhere |
 | error after one-point gain trim at 27 C and 1.2 V, read at 27 C | at least -3, at most 3 | -0 | degC | tt | met on the schematic | extracted capacitor_dac, schematic elsewhere |
-| error after one-point gain trim at 27 C and 1.2 V, read at 125 C | at least -3, at most 3 | -0.5934 | degC | ff_hot | met on the schematic | extracted capacitor_dac, schematic elsewhere |
-| trim_error_m40_stretch | at least -2, at most 2 | -0.4605 | degC | ss_cold | met on the schematic (stretch) | extracted capacitor_dac, schematic elsewhere |
+| error after one-point gain trim at 27 C and 1.2 V, read at 125 C | at least -3, at most 3 | 0.3519 | degC | tt | met on the schematic | extracted capacitor_dac, schematic elsewhere |
+| trim_error_m40_stretch | at least -2, at most 2 | 0.5348 | degC | ff_hot | met on the schematic (stretch) | extracted capacitor_dac, schematic elsewhere |
 | trim_error_27_stretch | at least -2, at most 2 | -0 | degC | tt | met on the schematic (stretch) | extracted capacitor_dac, schematic elsewhere |
-| trim_error_125_stretch | at least -2, at most 2 | -0.5934 | degC | ff_hot | met on the schematic (stretch) | extracted capacitor_dac, schematic elsewhere |
-| standard deviation of the untrimmed 27 C reading over mismatch | at most 1.5 | 0.71097 | degC | tt, sigma of 20 samples | met on the schematic | extracted capacitor_dac, schematic elsewhere |
+| trim_error_125_stretch | at least -2, at most 2 | 0.3519 | degC | tt | met on the schematic (stretch) | extracted capacitor_dac, schematic elsewhere |
+| standard deviation of the untrimmed 27 C reading over mismatch | at most 1.5 | 0.6586 | degC | tt, sigma of 20 samples | met on the schematic | extracted capacitor_dac, schematic elsewhere |
 | sensing node error 4 us after each 1x or 16x current step, at -40 C | at most 0.05 | 0.0007 | mV | ss_cold temp=-40 | met on the schematic | extracted capacitor_dac, schematic elsewhere |
-| average supply current at one reading per millisecond | at most 2 | 1.3765 | uA | tt | met on the schematic | extracted capacitor_dac, schematic elsewhere |
+| average supply current at one reading per millisecond | at most 2 | 0.8948 | uA | tt | met on the schematic | extracted capacitor_dac, schematic elsewhere |
 | comparator input-referred noise, an estimate from .noise of the preamplifier at its decision point | at most 100 | 62.262 | uV | ff_hot | met on the schematic | schematic |
-| INL over +-100 mV, on the model | at least -0.5, at most 0.5 |  | LSB |  | not measured | none |
-| model code minus transistor code at -40 C | at least -1, at most 1 |  | LSB |  | not measured | none |
-| model code minus transistor code at 27 C | at least -1, at most 1 |  | LSB |  | not measured | none |
-| model code minus transistor code at 125 C | at least -1, at most 1 |  | LSB |  | not measured | none |
-| reading minus sensed dVBE, typical corner | at least -1, at most 1 | -0.6158 | LSB | tt | met on the schematic | extracted capacitor_dac, schematic elsewhere |
-| reading minus sensed dVBE, every corner | at least -1, at most 1 | -0.7744 | LSB | ff_hot | met on the schematic | extracted capacitor_dac, schematic elsewhere |
-| self-checking controller bench around the model | at most 0 |  |  |  | not measured | none |
-| controller outputs still unknown after reset, in Icarus | at most 0 |  |  |  | not measured | none |
-| detailed-routing violations of the controller | at most 0 |  |  |  | not measured | none |
-| flow_setup_slow | at least 0 |  | ns |  | not measured | none |
-| flow_hold_slow | at least 0 |  | ns |  | not measured | none |
-| flow_setup_fast | at least 0 |  | ns |  | not measured | none |
-| flow_hold_fast | at least 0 |  | ns |  | not measured | none |
+| INL over +-100 mV, on the model | at least -0.5, at most 0.5 | 0.2554 | LSB | ff_hot | met on the schematic | model, bit capacitances from mismatch runs of the extracted capacitor_dac |
+| model code minus transistor code at -40 C | at least -1, at most 1 | -0.5 | LSB | ff_hot | met on the schematic | model against transistors, extracted capacitor_dac in both |
+| model code minus transistor code at 27 C | at least -1, at most 1 | 0 | LSB | tt | met on the schematic | model against transistors, extracted capacitor_dac in both |
+| model code minus transistor code at 125 C | at least -1, at most 1 | -0.5 | LSB | tt | met on the schematic | model against transistors, extracted capacitor_dac in both |
+| reading minus sensed dVBE, typical corner | at least -1, at most 1 | -0.1158 | LSB | tt | met on the schematic | extracted capacitor_dac, schematic elsewhere |
+| reading minus sensed dVBE, every corner | at least -1, at most 1 | -0.2756 | LSB | ff_hot | met on the schematic | extracted capacitor_dac, schematic elsewhere |
+| self-checking controller bench around the model | at most 0 | 0 |  | tt | met | controller RTL around the model, Icarus |
+| controller outputs still unknown after reset, in Icarus | at most 0 | 0 |  | tt | met | controller RTL and kit-cell netlist, Icarus |
+| detailed-routing violations of the controller | at most 0 | 0 |  | tt | met | controller routed by the stock OpenROAD flow, extracted parasitics |
+| flow_setup_slow | at least 0 | 199.23 | ns | tt | met | controller routed by the stock OpenROAD flow, extracted parasitics |
+| flow_hold_slow | at least 0 | 0.2995 | ns | tt | met | controller routed by the stock OpenROAD flow, extracted parasitics |
+| flow_setup_fast | at least 0 | 199.68 | ns | tt | met | controller routed by the stock OpenROAD flow, extracted parasitics |
+| flow_hold_fast | at least 0 | 0.1242 | ns | tt | met | controller routed by the stock OpenROAD flow, extracted parasitics |
 | error flag of a reading with no bias current or 10 nA at the pin | at least 1 | 1 |  | tt bias_current=0 | met on the schematic | extracted capacitor_dac, schematic elsewhere |
 | bias-present output between the first sample and the end of the reading | at most 0 | 0 |  | tt bias_current=0 | met on the schematic | extracted capacitor_dac, schematic elsewhere |
 | valid flag of a reading with the bias current 20 % low | at least 1 | 1 |  | tt bias_current=0.4u | met on the schematic | extracted capacitor_dac, schematic elsewhere |
@@ -86,22 +86,31 @@ Run: .ci/run on a clean clone of commit 74f38c0 with an empty HOME, 2026-12-22, 
 | bottom plates of A against the sensing node when top_a opens | at least -10, at most 10 | -2.2598 | uV | ff_hot | met on the schematic | extracted capacitor_dac, schematic elsewhere |
 | bottom plates of B against the sensing node when top_b opens | at least -10, at most 10 | -3.4118 | uV | ff_hot | met on the schematic | extracted capacitor_dac, schematic elsewhere |
 | bottom plates of A at ss, 1.08 V, 27 C with VBE of that temperature | at least -10, at most 10 | -9.9574 | uV | ss_cold temp=27 vbe1=0.62 vbe2=0.69 | met on the schematic | extracted capacitor_dac, schematic elsewhere |
+| controller pins over a slew, capacitance or fanout limit at the slow corner | at most 0 | 0 |  | tt | met | controller routed by the stock OpenROAD flow, extracted parasitics |
+| controller pins over a slew, capacitance or fanout limit at the fast corner | at most 0 | 0 |  | tt | met | controller routed by the stock OpenROAD flow, extracted parasitics |
 
-One reading on transistors with the controller in d_cosim took 90 s of analysis time at tt (ngspice rusage).
-The whole CI run took 12.0 minutes of wall time.
+One reading on transistors with the controller in d_cosim took 150 s of analysis time at tt (ngspice rusage).
+The whole CI run took 22.1 minutes of wall time.
 <!-- results end -->
 
-In the same run the configuration of the drawn DAC, signoff/capacitor_dac.toml,
-ended SIGNOFF PASS: zero DRC errors, LVS matched, an area of 36035 um2, and a
-bit 8 step of the extracted arrays 0.024, 0.023 and 0.007 LSB below 256 LSB
-at tt, ss_cold and ff_hot (row bit8_weight, within 0.25 LSB). Its planted
-layout fault, plate_route, was caught.
+In the same run every planted fault was caught. current_order_unswapped (the
+current order of conversion 2 left unswapped) gave 6 failures of logic_bench,
+preamp_cross_load raised comparator_noise to 170.6 uV to 220.7 uV at the three
+corners, and capacitor_dac_bit8_unit (one bit-8 unit of array A drawn on the
+bit-7 line) moved model_inl to -1.137 LSB to +1.141 LSB at the three corners.
+The configuration of the drawn DAC, signoff/capacitor_dac.toml, ended SIGNOFF
+PASS: zero DRC errors, LVS matched, an area of 36035 um2, and a bit 8 step of
+the extracted arrays 0.024, 0.023 and 0.007 LSB below 256 LSB at tt, ss_cold
+and ff_hot (row bit8_weight, within 0.25 LSB). Its planted layout fault,
+plate_route, was caught.
 
-One reading at tt on transistors took 89.8 s of ngspice analysis time with the
-extracted capacitor_dac and 83.1 s with its schematic, 1.08 times as long, both
-run one after the other on this 8-core machine (`signoff sim
+Before the controller's power rework and the harness's reset fix, one reading
+at tt on transistors took 89.8 s of ngspice analysis time with the extracted
+capacitor_dac and 83.1 s with its schematic, 1.08 times as long, both run one
+after the other on this 8-core machine (`signoff sim
 signoff/autoswapthermometer.toml reading --corner tt --samples 0 --at
-bias_current=0.5u`, the second with `--schematic`).
+bias_current=0.5u`, the second with `--schematic`). The 150 s above was
+measured with every core of the machine busy with the other benches of CI.
 
 ## Sign-off
 
