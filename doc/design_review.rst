@@ -314,12 +314,15 @@ The summed leakage into the sensing node meets 0.5 nA at the three corners,
 but at tt, 1.2 V and 125 C, outside them, sense_leakage prints +0.548 nA,
 which lowers dVBE by about 37 uV (0.15 C) at 125 C.
 
-On the extracted capacitor_dac the reading at ff_hot converts 0.77 LSB under
-the sensed dVBE in the clean-clone CI run named in the README, against
-0.15 LSB on the schematic, which leaves 0.23 LSB of margin on the function
-rows. The failure note on the bit weights and plate balance of the extracted
-arrays traces the rest to 16 fF still shared by the bottom nets of A and B,
-which float while the other array samples.
+On the extracted capacitor_dac the reading at ff_hot converted 0.77 LSB under
+the sensed dVBE before the cosimulated controller was reset from power-up
+(M1). In the clean-clone CI run named in the README the function rows read
+-0.28 LSB at worst (ff_hot, 27 C), and the temperature bench's readings lie
+within 0.50 LSB of the sensed dVBE at every corner and temperature, the
+largest at ff_hot and -40 C. The failure
+note on the bit weights and plate balance of the extracted arrays traces part
+of the error to 16 fF still shared by the bottom nets of A and B, which float
+while the other array samples.
 
 A reading at ss_cold can stop with 'timestep too small' at QS during a
 comparator decision. Every reading of the present design runs to its end, but
@@ -330,5 +333,14 @@ The own row dac_sample_warm (array A's bottom plates after a 6 us window at
 ss, 1.08 V and 27 C, where VBE lies between the two switch thresholds) reads
 -9.96 uV on the extracted capacitor_dac against its bound of 10 uV, a fifth
 of the settling limit, while the schematic read -0.21 uV. The extracted
-capacitance of the bus and bottom-plate nets slows the one bus gate, so a
-wider bus PMOS is the next step if this window has to hold more margin.
+capacitance of the bus and bottom-plate nets slows the one bus gate. A wider
+bus PMOS would add its off leakage to the sensing node, where sense_leakage
+already reads +0.36 nA of its 0.5 nA at ff_hot, so the gate was left as it is.
+
+The planted circuit fault on the model, capacitor_dac_bit8_unit, is a slip in
+the drawn DAC (layout/capacitor_dac.tcl), because the models configuration
+takes capacitor_dac, and with it every bit capacitance of the model, from its
+extracted layout alone. A slip in the DAC's schematic would not reach the
+model. LVS of the drawn DAC reports it as well. The second circuit fault,
+preamp_cross_load, sits in the preamp's schematic, and the layout fault,
+plate_route, is a routing slip that LVS passes.
