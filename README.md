@@ -109,8 +109,10 @@ at tt on transistors took 89.8 s of ngspice analysis time with the extracted
 capacitor_dac and 83.1 s with its schematic, 1.08 times as long, both run one
 after the other on this 8-core machine (`signoff sim
 signoff/autoswapthermometer.toml reading --corner tt --samples 0 --at
-bias_current=0.5u`, the second with `--schematic`). The 150 s above was
-measured with every core of the machine busy with the other benches of CI.
+bias_current=0.5u`, the second with `--schematic`). The same command with
+`-j 1`, run alone on commit 258c033, took 104 s with the extracted
+capacitor_dac. The 150 s above came from the CI run, whose readings took 102 s
+to 267 s while the other benches shared the cores.
 
 ## Sign-off
 
