@@ -56,10 +56,10 @@ Port                            Direction  Description
 vdd, vss                        supply     1.08 V to 1.32 V
 clk                             input      1 MHz clock
 rst_n                           input      asynchronous reset, active low
-start                           input      requests one reading on its rising edge, ignored while busy
+start                           input      requests one reading on its rising edge, launched on clk and ignored while busy
 ibias                           input      0.5 uA sunk from the IP while it draws it
 vcm, vmid, vrefp, vrefn         input      0.800 V, 0.200 V, 0.264 V, 0.136 V
-result[10:0]                    output     c1 - c2, dVBE in units of 0.125 mV
+result[10:0]                    output     c1 - c2, dVBE in units of 0.125 mV, loaded one cycle before busy falls
 valid                           output     result holds a reading that passed the range check with the bias present
 error                           output     the last reading failed the range check or lost the bias
 busy                            output     a reading is under way
