@@ -74,32 +74,42 @@ def front_figures(log):
     return read_figures(log, ["sense_a1", "sense_b1", "sense_a2", "sense_b2"])
 
 
+def run_processes(jobs, limit):
+    """Run each job (folder, arguments, log name) in its folder with its
+    output in the log, at most limit at a time. Returns the exit status and
+    the log's text of each job, in the order given."""
+    waiting = list(enumerate(jobs))
+    running, results = [], [None] * len(jobs)
+    while waiting or running:
+        while waiting and len(running) < limit:
+            index, (folder, arguments, log_name) = waiting.pop(0)
+            log = open(pathlib.Path(folder) / log_name, "w")
+            running.append((index, log, subprocess.Popen(arguments, cwd=folder, stdout=log,
+                                                         stderr=subprocess.STDOUT)))
+        index, log, process = running.pop(0)
+        status = process.wait()
+        log.close()
+        folder, _, log_name = jobs[index]
+        results[index] = (status, (pathlib.Path(folder) / log_name).read_text(errors="replace"))
+    return results
+
+
 def run_decks(decks, work, limit=None):
     """Run each deck in its own folder, one thread each, all at once or at
     most limit at a time."""
-    limit = limit or len(decks)
-    waiting = list(decks.items())
-    running, logs, failed = [], {}, []
-    while waiting or running:
-        while waiting and len(running) < limit:
-            name, deck = waiting.pop(0)
-            folder = pathlib.Path(work) / name
-            folder.mkdir(parents=True, exist_ok=True)
-            (folder / ".spiceinit").write_text(spiceinit())
-            (folder / "run.sp").write_text(deck)
-            log = open(folder / "run.log", "w")
-            running.append((name, folder, log,
-                            subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder,
-                                             stdout=log, stderr=subprocess.STDOUT)))
-        name, folder, log, process = running.pop(0)
-        status = process.wait()
-        log.close()
-        logs[name] = (folder / "run.log").read_text(errors="replace")
-        if status != 0:
-            failed.append(f"ngspice failed on {folder / 'run.sp'} (exit {status})")
+    jobs = []
+    for name, deck in decks.items():
+        folder = pathlib.Path(work) / name
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / ".spiceinit").write_text(spiceinit())
+        (folder / "run.sp").write_text(deck)
+        jobs.append((folder, ["ngspice", "-b", "run.sp"], "run.log"))
+    results = run_processes(jobs, limit or len(jobs))
+    failed = [f"ngspice failed on {folder / 'run.sp'} (exit {status})"
+              for (folder, _, _), (status, _) in zip(jobs, results) if status != 0]
     if failed:
         raise RuntimeError("; ".join(failed))
-    return logs
+    return {name: text for name, (_, text) in zip(decks, results)}
 
 
 def reading_figures(log):

@@ -9,6 +9,7 @@ import re
 import subprocess
 
 from .constants import ALPHA, N0
+from .decks import run_processes
 
 ROOT    = pathlib.Path(__file__).resolve().parent.parent
 SOURCES = ("rtl/clock_gate.sv", "rtl/sensor_controller.sv", "model/sensor_model.sv")
@@ -86,23 +87,15 @@ def compile_bench(bench, out):
 def run_benches(compiled, runs, work, limit):
     """Run vvp on a compiled bench once for each entry of runs (name to
     plusargs), each in its own folder, at most limit at a time."""
-    waiting = list(runs.items())
-    running, failed = [], []
-    while waiting or running:
-        while waiting and len(running) < limit:
-            name, plusargs = waiting.pop(0)
-            folder = pathlib.Path(work) / name
-            folder.mkdir(parents=True, exist_ok=True)
-            arguments = ["vvp", "-n", str(compiled)] + [f"+{key}={value}" for key, value in plusargs.items()]
-            log = open(folder / "vvp.log", "w")
-            running.append((name, folder, log, subprocess.Popen(
-                arguments, cwd=folder, stdout=log, stderr=subprocess.STDOUT)))
-        name, folder, log, process = running.pop(0)
-        status = process.wait()
-        log.close()
-        text = (folder / "vvp.log").read_text(errors="replace")
-        if status != 0 or "FATAL" in text or "$finish called" not in text:
-            failed.append(f"vvp failed in {folder} (exit {status}): {text[-400:].strip()}")
+    jobs = []
+    for name, plusargs in runs.items():
+        folder = pathlib.Path(work) / name
+        folder.mkdir(parents=True, exist_ok=True)
+        arguments = ["vvp", "-n", str(compiled)] + [f"+{key}={value}" for key, value in plusargs.items()]
+        jobs.append((folder, arguments, "vvp.log"))
+    failed = [f"vvp failed in {folder} (exit {status}): {text[-400:].strip()}"
+              for (folder, _, _), (status, text) in zip(jobs, run_processes(jobs, limit))
+              if status != 0 or "FATAL" in text or "$finish called" not in text]
     if failed:
         raise RuntimeError("; ".join(failed))
 
