@@ -108,6 +108,12 @@ def _figure(note):
     return pyplot, figure, axes
 
 
+def _save(pyplot, figure, path):
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    figure.savefig(path)
+    pyplot.close(figure)
+
+
 def plot_trim(curves, path, note):
     pyplot, figure, axes = _figure(note)
     # Corners that read the same codes would hide each other, so each has
@@ -124,9 +130,7 @@ def plot_trim(curves, path, note):
     axes.set_ylim(-3.5, 3.5)
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=7)
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
-    figure.savefig(path)
-    pyplot.close(figure)
+    _save(pyplot, figure, path)
 
 
 def plot_supply(parts, path, note):
@@ -139,9 +143,7 @@ def plot_supply(parts, path, note):
     axes.set_ylabel("average supply current (uA)")
     axes.set_ylim(0, 2.2)
     axes.legend(fontsize=7, loc="upper right")
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
-    figure.savefig(path)
-    pyplot.close(figure)
+    _save(pyplot, figure, path)
 
 
 def plot_inl(curves, path, note):
@@ -155,9 +157,7 @@ def plot_inl(curves, path, note):
     axes.set_ylim(-0.6, 0.6)
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=7, ncol=4)
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
-    figure.savefig(path)
-    pyplot.close(figure)
+    _save(pyplot, figure, path)
 
 
 def plot_accuracy(errors, path, note):
@@ -170,9 +170,7 @@ def plot_accuracy(errors, path, note):
     axes.set_xlabel("error after trim at 27 C (C)")
     axes.set_ylabel("readings")
     axes.legend(fontsize=7)
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
-    figure.savefig(path)
-    pyplot.close(figure)
+    _save(pyplot, figure, path)
 
 
 # ---------------------------------------------------------------- command line
