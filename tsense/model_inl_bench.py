@@ -12,14 +12,14 @@ import numpy as np
 from .decks import extended_deck, run_decks
 from .inl import inl_lsb, read_codes, transition_levels, worst
 from .logfile import FigureError, read_figures
-from .conversion import BOLTZMANN_OVER_Q, KELVIN, LN16, ideality
+from .conversion import BOLTZMANN_OVER_Q, KELVIN, LN16, LSB_VOLT, ideality
 from .model import NOMINAL, compile_bench, run_benches, write_parameters
 
 SEEDS         = (1, 2, 3, 4)
 LIMIT         = 4
 RANGE_MV      = 100.0
 STEPS_PER_LSB = 8
-LSB_MV        = 1e3 * (0.264 - 0.136) / 512
+LSB_MV        = 1e3 * LSB_VOLT
 
 WEIGHT_NAMES = ([f"cap_{array}_{bit}" for array in "ab" for bit in range(10)]
                 + ["plate_total_a", "plate_total_b", "plate_coupling", "bus_a", "bus_b"])
