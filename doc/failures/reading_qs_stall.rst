@@ -48,7 +48,10 @@ into the deck, was taken out again after the nominal ss_cold stall. No
 circuit was changed. The reading deck keeps the project's settings (gear,
 reltol = 1e-4), with which every reading of the current tree listed in the
 note on the missing bias ran to its end, including 0 and 10 nA at ss_cold.
-The stall stays listed in signoff/pending.
+The stall was listed in signoff/pending until now. No reading of the
+present design stops, so it now stands as an open item of the design
+review, and a reading that stops would fail its rows in CI for want of a
+figure.
 
 4 Run
 -----
