@@ -46,7 +46,7 @@ Every row that is not measured or not met stands in signoff/pending with its
 reason.
 
 <!-- results begin -->
-Run: clean-clone CI run of commit 5f835ea on 2026-12-22 (.ci/run, empty HOME, 8 cores). Verdict: SIGNOFF PASS.
+Run: clean-clone CI run of commit 310c25e on 2026-12-22 (.ci/run, empty HOME, 8 cores). Verdict: SIGNOFF PASS.
 
 | Row | Limit | Worst | Unit | Where | Status | Source |
 |---|---|---|---|---|---|---|
@@ -89,8 +89,8 @@ Run: clean-clone CI run of commit 5f835ea on 2026-12-22 (.ci/run, empty HOME, 8 
 | controller pins over a slew, capacitance or fanout limit at the slow corner | at most 0 | 0 |  | tt | met | controller routed by the stock OpenROAD flow, extracted parasitics |
 | controller pins over a slew, capacitance or fanout limit at the fast corner | at most 0 | 0 |  | tt | met | controller routed by the stock OpenROAD flow, extracted parasitics |
 
-One reading on transistors with the controller in d_cosim took 157 s of analysis time at tt (ngspice rusage).
-The whole CI run took 21.6 minutes of wall time.
+One reading on transistors with the controller in d_cosim took 137 s of analysis time at tt (ngspice rusage).
+The whole CI run took 21.3 minutes of wall time.
 <!-- results end -->
 
 In the same run every planted fault was caught. current_order_unswapped (the
@@ -110,9 +110,9 @@ capacitor_dac and 83.1 s with its schematic, 1.08 times as long, both run one
 after the other on this 8-core machine (`signoff sim
 signoff/autoswapthermometer.toml reading --corner tt --samples 0 --at
 bias_current=0.5u`, the second with `--schematic`). The same command with
-`-j 1`, run alone on the circuits of commit 5f835ea, took 104 s with the
-extracted capacitor_dac. The 157 s above came from the CI run, whose readings
-took 95 s to 273 s while the other benches shared the cores.
+`-j 1`, run alone on the circuits of commit 310c25e, took 104 s with the
+extracted capacitor_dac. The 137 s above came from the CI run, whose readings
+took 89 s to 261 s while the other benches shared the cores.
 
 ## Sign-off
 
