@@ -44,7 +44,16 @@ XBCONB   connect_b conb_s    vdd  vss  sg13g2_buf_2
 XBMIDB   mid_b     midb_s    vdd  vss  sg13g2_buf_2
 
 * ---------------------------------------------------------------- device under test
-XDUT     vdd  vss  ibias  enable  high  sense  bias_p  bias_ok  sensor_front
+* The sensing node leaves the block through an ammeter, since a drawn block
+* keeps no device names but its npn13G2s.
+XDUT     vdd  vss  ibias  enable  high  sense_pin  bias_p  bias_ok  sensor_front
+VSENSE   sense_pin  sense  0
+
+* ---------------------------------------------------------------- wire load estimates
+* estimate, sensing node out to the bus switches of the DAC
+CWSENSE  sense   vss  100f
+* estimate, gate line out to the preamp tail
+CWBIAS   bias_p  vss  100f
 
 * ---------------------------------------------------------------- preamp tail load
 * Three unit-size tail gates of the comparator, drains at vdd as when the preamp
@@ -67,10 +76,12 @@ XCB      vcm    bus_b  cap_cmim   w=47u  l=47u
 set num_threads=1
 
 * ---------------------------------------------------------------- transient
-save v(sense) v(xdut.xu0.drain)
-save @n.xdut.xu0.xm1.nsg13_lv_pmos[ide]
+let units = 16
+save v(sense) v(xdut.dummy) i(vsense)
+save @q.xdut.xqs.qnpn13g2[ic] @q.xdut.xqs.qnpn13g2[ib]
+save @q.xdut.xqd.qnpn13g2[ic] @q.xdut.xqd.qnpn13g2[ib]
 foreach unit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  save @n.xdut.xu{$unit}.xm2.nsg13_lv_pmos[ide]
+  save v(xdut.xu{$unit}.drain)
 end
 tran 10n 110u
 
@@ -92,23 +103,38 @@ meas tran down_1x    find error_1x  at=34u
 meas tran hold_1x    find error_1x  at=60u
 meas tran hold_16x   find error_16x at=100u
 
-* ---------------------------------------------------------------- sense currents
-* ide is the current leaving a drain, and every sense switch has its drain on
-* the sensing node.
-let isense = @n.xdut.xu0.xm2.nsg13_lv_pmos[ide]
-let leak   = 0*isense
-foreach unit 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let leak = leak + @n.xdut.xu{$unit}.xm2.nsg13_lv_pmos[ide]
-end
-let isense = isense + leak
-let iunit = @n.xdut.xu0.xm1.nsg13_lv_pmos[ide]
-let drop  = v(xdut.xu0.drain) - v(sense)
+* ---------------------------------------------------------------- sense and dummy currents
+* Only the pin and the two diodes are read, so the bench runs unchanged on an
+* extracted block. The sensing node takes QS and the pin, the dummy line QD.
+let isense = @q.xdut.xqs.qnpn13g2[ic] + @q.xdut.xqs.qnpn13g2[ib] + i(vsense)
+let idummy = @q.xdut.xqd.qnpn13g2[ic] + @q.xdut.xqd.qnpn13g2[ib]
+let itotal = isense + idummy
 meas tran isense_1x  find isense at=70u
 meas tran isense_16x find isense at=110u
-meas tran iunit_1x   find iunit  at=70u
-meas tran iunit_16x  find iunit  at=110u
-meas tran drop_1x    find drop   at=70u
-meas tran leak_1x    find leak   at=70u
+meas tran itotal_1x  find itotal at=70u
+meas tran itotal_16x find itotal at=110u
+meas tran drain0_1x  find v(xdut.xu0.drain) at=70u
+meas tran drain0_16x find v(xdut.xu0.drain) at=110u
+meas tran sense_1x   find v(sense) at=70u
+
+* ---------------------------------------------------------------- unit currents
+* Every unit current ends in QS or QD, so the two sums give the units' drain
+* conductance g, taken as equal for all sixteen. Unit 0's own 1x current
+* follows from the 16x sum and the change of its drain voltage, and what QS
+* takes beyond it at 1x is the leakage of the off steering switches.
+let drain_step = 0
+let drain_mean_16x = 0
+foreach unit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  meas tran drain_a find v(xdut.xu{$unit}.drain) at=70u
+  meas tran drain_b find v(xdut.xu{$unit}.drain) at=110u
+  let drain_step = drain_step + drain_a - drain_b
+  let drain_mean_16x = drain_mean_16x + drain_b/units
+end
+let imean_16x = itotal_16x/units
+let conductance = (itotal_16x - itotal_1x)/drain_step
+let iunit_1x  = imean_16x - conductance*(drain0_1x - drain_mean_16x)
+let leak_1x   = isense_1x - iunit_1x
+let drop_1x   = drain0_1x - sense_1x
 
 * ---------------------------------------------------------------- figures
 let dvbe_mv               = 1000*(vsense_16x - vsense_1x)
@@ -118,7 +144,7 @@ let step_down_error_mv    = down_1x - base_1x
 let hold_drift_mv         = max(abs(hold_1x - base_1x), abs(hold_16x - base_16x))
 let sense_current_1x_ua   = 1e6*isense_1x
 let ratio_error_pct       = 100*(isense_16x/(16*isense_1x) - 1)
-let drain_ratio_error_pct = 100*(iunit_16x/iunit_1x - 1)
+let drain_ratio_error_pct = 100*((imean_16x - conductance*(drain0_16x - drain_mean_16x))/iunit_1x - 1)
 let switch_drop_mv        = 1000*drop_1x
 let leak_na               = 1e9*leak_1x
 echo "vbe_1x_v = $&vsense_1x"

@@ -19,4 +19,14 @@ xdac plate_a plate_b sense vrefp vrefn vmid sample_a sample_b connect_a connect_
 
 xcomparator plate_a plate_b vcm top_a top_b preamp_on strobe decision bias_p vdd vss comparator
 
+* ---------------------------------------------------------------- wire load estimates
+* Estimates of the wires between the three blocks, until the core is drawn
+* estimate, sensing node from the front to the DAC's bus switches
+CWSENSE    sense    vss  100f
+* estimate, gate line from the reference to the preamp tail
+CWBIAS     bias_p   vss  100f
+* estimate, each top plate from the DAC to the comparator's switches
+CWPLATE_A  plate_a  vss  10f
+CWPLATE_B  plate_b  vss  10f
+
 .ends tsense_core
