@@ -6,6 +6,7 @@ sense_leakage: leakage into the sensing node in the four sampling states of a re
 
 .include $ROOT/spice/sensor_front.spice
 .include $ROOT/spice/capacitor_dac.spice
+.include $ROOT/bench/bias_sink.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param t_rise = 2n
@@ -24,10 +25,9 @@ RREFP  vrefp_src  vrefp  100
 RREFN  vrefn_src  vrefn  100
 
 * ---------------------------------------------------------------- bias sink
-* 0.5 uA through a long kit NMOS mirror, as in mirror_block
-IBIAS  vdd    nbias  0.5u
-XMB1   nbias  nbias  vss  vss  sg13_lv_nmos  w=0.3u  l=20u
-XMB2   ibias  nbias  vss  vss  sg13_lv_nmos  w=0.3u  l=20u
+* the chip's 0.5 uA, as in the reading bench
+VBENCH  bench_supply  0  {vdd}
+XSINK   bench_supply  ibias  vss  bias_sink  current=0.5u
 
 * ---------------------------------------------------------------- controls
 * Each state is held far longer than in a reading, so that the charging
@@ -100,6 +100,12 @@ XFRONT  vdd  vss  ibias  enable  high  sense  bias_p  bias_ok  sensor_front
 
 * The DAC's sense port through an ammeter
 VPORT   sense  dac_sense  0
+
+* ---------------------------------------------------------------- wire load estimates
+* estimate, sensing node out to the bus switches of the DAC
+CWSENSE sense   vss  100f
+* estimate, gate line out to the preamp tail
+CWBIAS  bias_p  vss  100f
 XDAC plate_a plate_b dac_sense vrefp vrefn vmid sample_a sample_b connect_a connect_b
 + short mid9 mid8 mid7 mid6 mid5 mid4 mid3 mid2 mid1 mid0
 + up8 up7 up6 up5 up4 up3 up2 up1 up0 down8 down7 down6 down5 down4 down3
@@ -115,30 +121,64 @@ CIN_B   plate_b  vss  20f
 set num_threads=1
 
 * ---------------------------------------------------------------- transient
+let units = 16
 save v(sense) i(vport)
-foreach unit 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  save @n.xfront.xu{$unit}.xm2.nsg13_lv_pmos[ide]
+save @q.xfront.xqs.qnpn13g2[ic] @q.xfront.xqs.qnpn13g2[ib]
+save @q.xfront.xqd.qnpn13g2[ic] @q.xfront.xqd.qnpn13g2[ib]
+foreach unit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  save v(xfront.xu{$unit}.drain)
 end
 tran 10n 78u
 
 * ---------------------------------------------------------------- currents into the sensing node
-* ide of these PMOS is the current leaving the drain, which sits on the
-* sensing node. At 16x every unit is on and none of them counts.
-let steering = 0*i(vport)
-foreach unit 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let steering = steering + @n.xfront.xu{$unit}.xm2.nsg13_lv_pmos[ide]
-end
-let dac = -i(vport)
+* Only the DAC's port and the two diodes are read, so the bench runs
+* unchanged on an extracted front. What the front delivers into the node goes
+* to QS and the port, and every unit current ends in QS, QD or the port.
+let front = @q.xfront.xqs.qnpn13g2[ic] + @q.xfront.xqs.qnpn13g2[ib] + i(vport)
+let total = front + @q.xfront.xqd.qnpn13g2[ic] + @q.xfront.xqd.qnpn13g2[ib]
+let dac   = -i(vport)
 
 * averaged over the last microsecond of each state, clear of the next edge
-meas tran dac_a1x       avg dac      from=25.9u to=26.9u
-meas tran steering_a1x  avg steering from=25.9u to=26.9u
-meas tran dac_b16x      avg dac      from=41.9u to=42.9u
-meas tran dac_a16x      avg dac      from=59.9u to=60.9u
-meas tran dac_b1x       avg dac      from=76.9u to=77.9u
-meas tran steering_b1x  avg steering from=76.9u to=77.9u
-meas tran vbe_1x_v      find v(sense) at=26.9u
-meas tran vbe_16x_v     find v(sense) at=42.9u
+meas tran dac_a1x     avg dac   from=25.9u to=26.9u
+meas tran front_a1x   avg front from=25.9u to=26.9u
+meas tran total_a1x   avg total from=25.9u to=26.9u
+meas tran dac_b16x    avg dac   from=41.9u to=42.9u
+meas tran total_b16x  avg total from=41.9u to=42.9u
+meas tran dac_a16x    avg dac   from=59.9u to=60.9u
+meas tran total_a16x  avg total from=59.9u to=60.9u
+meas tran dac_b1x     avg dac   from=76.9u to=77.9u
+meas tran front_b1x   avg front from=76.9u to=77.9u
+meas tran total_b1x   avg total from=76.9u to=77.9u
+meas tran vbe_1x_v    find v(sense) at=26.9u
+meas tran vbe_16x_v   find v(sense) at=42.9u
+
+* ---------------------------------------------------------------- unit 0 at 1x
+* The units' drain conductance g follows from the sums at 1x and at the 16x
+* state next to it, taken as equal for all sixteen. Unit 0's own 1x current
+* is then the 16x mean moved by g over its drain step, and what the front
+* delivers beyond it at 1x is the steering switches' leakage.
+let step_a = 0
+let step_b = 0
+let mean_b16x = 0
+let mean_a16x = 0
+foreach unit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  meas tran drain_a1x  avg v(xfront.xu{$unit}.drain) from=25.9u to=26.9u
+  meas tran drain_b16x avg v(xfront.xu{$unit}.drain) from=41.9u to=42.9u
+  meas tran drain_a16x avg v(xfront.xu{$unit}.drain) from=59.9u to=60.9u
+  meas tran drain_b1x  avg v(xfront.xu{$unit}.drain) from=76.9u to=77.9u
+  let step_a = step_a + drain_a1x - drain_b16x
+  let step_b = step_b + drain_b1x - drain_a16x
+  let mean_b16x = mean_b16x + drain_b16x/units
+  let mean_a16x = mean_a16x + drain_a16x/units
+  if $unit = 0
+    let unit0_a1x = drain_a1x
+    let unit0_b1x = drain_b1x
+  end
+end
+let g_a = (total_b16x - total_a1x)/step_a
+let g_b = (total_a16x - total_b1x)/step_b
+let steering_a1x = front_a1x - (total_b16x/units - g_a*(unit0_a1x - mean_b16x))
+let steering_b1x = front_b1x - (total_a16x/units - g_b*(unit0_b1x - mean_a16x))
 
 * ---------------------------------------------------------------- figures
 let leak_a1x_na  = 1e9*(dac_a1x + steering_a1x)
