@@ -4,7 +4,6 @@
 * ============================================================================
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include $ROOT/spice/comparator.spice
 
 * Input common mode 0.51 V, the hot end of the range in use, at every corner.
 * The tail has least headroom there and the hot corner has least gm.
@@ -39,16 +38,23 @@ Xbuf_preamp  preamp_on control_high  vdd 0  sg13g2_buf_2
 Xbuf_strobe  strobe    strobe_in     vdd 0  sg13g2_buf_2
 
 * ---------------------------------------------------------------- comparator and its load
-Xcomparator  plate_a plate_b vcm top_a top_b preamp_on strobe decision bias_p vdd 0  comparator
-Xbuf_load    decision_out decision vdd 0  sg13g2_buf_2
+* The comparator's leaves are placed here as its own netlist places them, so
+* that the noise stays an estimate on the preamp and latch schematics once the
+* comparator is drawn.
+Xtop_a    plate_a vcm top_a vdd 0  transmission_gate
+Xtop_b    plate_b vcm top_b vdd 0  transmission_gate
+Xpreamp   plate_a plate_b preamp_on decided bias_p pre_p pre_n vdd 0  preamp
+Xlatch    pre_p pre_n strobe set_n reset_n decided vdd 0  strongarm_latch
+Xhold     set_n reset_n decision decision_b vdd 0  sr_latch
+Xbuf_load decision_out decision vdd 0  sg13g2_buf_2
 
 .control
 set num_threads=1
-save v(vdd) v(strobe) v(xcomparator.pre_p) v(xcomparator.pre_n) v(xcomparator.xlatch.oa) v(xcomparator.xlatch.ob)
+save v(vdd) v(strobe) v(pre_p) v(pre_n) v(xlatch.oa) v(xlatch.ob)
 
 * ---------------------------------------------------------------- gain at low frequency
 ac dec 10 1k 10k
-let gain_vector = mag(v(xcomparator.pre_p) - v(xcomparator.pre_n))
+let gain_vector = mag(v(pre_p) - v(pre_n))
 let preamp_gain = gain_vector[0]
 set gain_value = "$&preamp_gain"
 
@@ -62,8 +68,8 @@ let edge = -10
 let leave_a = -10
 let leave_b = -10
 meas tran edge when v(strobe)=$&half_supply rise=1
-meas tran leave_a when v(xcomparator.xlatch.oa)=0.05 rise=1 td=0.99u
-meas tran leave_b when v(xcomparator.xlatch.ob)=0.05 rise=1 td=0.99u
+meas tran leave_a when v(xlatch.oa)=0.05 rise=1 td=0.99u
+meas tran leave_b when v(xlatch.ob)=0.05 rise=1 td=0.99u
 let leave = leave_a
 if (leave_b > -5) & ((leave_b < leave) | (leave < -5))
   let leave = leave_b
@@ -80,7 +86,7 @@ set integration_value = "$&integration_time"
 * bandwidth and divided by the gain. Slower noise stays nearly constant over a
 * reading and cancels with the offset.
 save all
-noise v(xcomparator.pre_p, xcomparator.pre_n) Vinput_a dec 20 1k 10g
+noise v(pre_p, pre_n) Vinput_a dec 20 1k 10g
 setplot noise1
 let preamp_gain = $gain_value
 let integration_time = $integration_value
