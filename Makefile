@@ -91,8 +91,10 @@ setup:
 
 READING_RUN := build/signoff/autoswapthermometer.sim.reading/spec/reading/tt
 
+# Only the nominal bias point; the rows' other bias points run under make test.
 reading: setup all
-	signoff sim signoff/autoswapthermometer.toml reading --corner tt --samples 0 > build/reading.log
+	signoff sim signoff/autoswapthermometer.toml reading --corner tt --samples 0 \
+	    --at bias_current=0.5u > build/reading.log
 	@grep -E '^(result_code|reading_lsb|valid|error_flag|dvbe_sensed_mv|conversion_error_lsb) = ' $(READING_RUN)/run.log
 	@SIGNOFF_DIR=$(READING_RUN) $(PYTHON) -m tsense.reading_post
 

@@ -80,9 +80,8 @@ let units = 16
 save v(sense) v(xdut.dummy) i(vsense)
 save @q.xdut.xqs.qnpn13g2[ic] @q.xdut.xqs.qnpn13g2[ib]
 save @q.xdut.xqd.qnpn13g2[ic] @q.xdut.xqd.qnpn13g2[ib]
-foreach unit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  save v(xdut.xu{$unit}.drain)
-end
+save v(xdut.xu0.drain) v(xdut.xu1.drain) v(xdut.xu2.drain) v(xdut.xu3.drain) v(xdut.xu4.drain) v(xdut.xu5.drain) v(xdut.xu6.drain) v(xdut.xu7.drain)
+save v(xdut.xu8.drain) v(xdut.xu9.drain) v(xdut.xu10.drain) v(xdut.xu11.drain) v(xdut.xu12.drain) v(xdut.xu13.drain) v(xdut.xu14.drain) v(xdut.xu15.drain)
 tran 10n 110u
 
 * ---------------------------------------------------------------- final values
@@ -122,14 +121,14 @@ meas tran sense_1x   find v(sense) at=70u
 * conductance g, taken as equal for all sixteen. Unit 0's own 1x current
 * follows from the 16x sum and the change of its drain voltage, and what QS
 * takes beyond it at 1x is the leakage of the off steering switches.
-let drain_step = 0
-let drain_mean_16x = 0
-foreach unit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  meas tran drain_a find v(xdut.xu{$unit}.drain) at=70u
-  meas tran drain_b find v(xdut.xu{$unit}.drain) at=110u
-  let drain_step = drain_step + drain_a - drain_b
-  let drain_mean_16x = drain_mean_16x + drain_b/units
-end
+* Probes are written out in full, as an extracted block's names need
+let drain_sum = v(xdut.xu0.drain) + v(xdut.xu1.drain) + v(xdut.xu2.drain) + v(xdut.xu3.drain) + v(xdut.xu4.drain) + v(xdut.xu5.drain)
+let drain_sum = drain_sum + v(xdut.xu6.drain) + v(xdut.xu7.drain) + v(xdut.xu8.drain) + v(xdut.xu9.drain) + v(xdut.xu10.drain)
+let drain_sum = drain_sum + v(xdut.xu11.drain) + v(xdut.xu12.drain) + v(xdut.xu13.drain) + v(xdut.xu14.drain) + v(xdut.xu15.drain)
+meas tran sum_1x  find drain_sum at=70u
+meas tran sum_16x find drain_sum at=110u
+let drain_step = sum_1x - sum_16x
+let drain_mean_16x = sum_16x/units
 let imean_16x = itotal_16x/units
 let conductance = (itotal_16x - itotal_1x)/drain_step
 let iunit_1x  = imean_16x - conductance*(drain0_1x - drain_mean_16x)

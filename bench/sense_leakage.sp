@@ -125,9 +125,8 @@ let units = 16
 save v(sense) i(vport)
 save @q.xfront.xqs.qnpn13g2[ic] @q.xfront.xqs.qnpn13g2[ib]
 save @q.xfront.xqd.qnpn13g2[ic] @q.xfront.xqd.qnpn13g2[ib]
-foreach unit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  save v(xfront.xu{$unit}.drain)
-end
+save v(xfront.xu0.drain) v(xfront.xu1.drain) v(xfront.xu2.drain) v(xfront.xu3.drain) v(xfront.xu4.drain) v(xfront.xu5.drain) v(xfront.xu6.drain) v(xfront.xu7.drain)
+save v(xfront.xu8.drain) v(xfront.xu9.drain) v(xfront.xu10.drain) v(xfront.xu11.drain) v(xfront.xu12.drain) v(xfront.xu13.drain) v(xfront.xu14.drain) v(xfront.xu15.drain)
 tran 10n 78u
 
 * ---------------------------------------------------------------- currents into the sensing node
@@ -157,24 +156,20 @@ meas tran vbe_16x_v   find v(sense) at=42.9u
 * state next to it, taken as equal for all sixteen. Unit 0's own 1x current
 * is then the 16x mean moved by g over its drain step, and what the front
 * delivers beyond it at 1x is the steering switches' leakage.
-let step_a = 0
-let step_b = 0
-let mean_b16x = 0
-let mean_a16x = 0
-foreach unit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  meas tran drain_a1x  avg v(xfront.xu{$unit}.drain) from=25.9u to=26.9u
-  meas tran drain_b16x avg v(xfront.xu{$unit}.drain) from=41.9u to=42.9u
-  meas tran drain_a16x avg v(xfront.xu{$unit}.drain) from=59.9u to=60.9u
-  meas tran drain_b1x  avg v(xfront.xu{$unit}.drain) from=76.9u to=77.9u
-  let step_a = step_a + drain_a1x - drain_b16x
-  let step_b = step_b + drain_b1x - drain_a16x
-  let mean_b16x = mean_b16x + drain_b16x/units
-  let mean_a16x = mean_a16x + drain_a16x/units
-  if $unit = 0
-    let unit0_a1x = drain_a1x
-    let unit0_b1x = drain_b1x
-  end
-end
+* Probes are written out in full, as an extracted block's names need
+let drain_sum = v(xfront.xu0.drain) + v(xfront.xu1.drain) + v(xfront.xu2.drain) + v(xfront.xu3.drain) + v(xfront.xu4.drain) + v(xfront.xu5.drain)
+let drain_sum = drain_sum + v(xfront.xu6.drain) + v(xfront.xu7.drain) + v(xfront.xu8.drain) + v(xfront.xu9.drain) + v(xfront.xu10.drain)
+let drain_sum = drain_sum + v(xfront.xu11.drain) + v(xfront.xu12.drain) + v(xfront.xu13.drain) + v(xfront.xu14.drain) + v(xfront.xu15.drain)
+meas tran sum_a1x    avg drain_sum from=25.9u to=26.9u
+meas tran sum_b16x   avg drain_sum from=41.9u to=42.9u
+meas tran sum_a16x   avg drain_sum from=59.9u to=60.9u
+meas tran sum_b1x    avg drain_sum from=76.9u to=77.9u
+meas tran unit0_a1x  avg v(xfront.xu0.drain) from=25.9u to=26.9u
+meas tran unit0_b1x  avg v(xfront.xu0.drain) from=76.9u to=77.9u
+let step_a = sum_a1x - sum_b16x
+let step_b = sum_b1x - sum_a16x
+let mean_b16x = sum_b16x/units
+let mean_a16x = sum_a16x/units
 let g_a = (total_b16x - total_a1x)/step_a
 let g_b = (total_a16x - total_b1x)/step_b
 let steering_a1x = front_a1x - (total_b16x/units - g_a*(unit0_a1x - mean_b16x))
