@@ -59,18 +59,29 @@ $(GATES): $(RTL) flow/synth.tcl
 	TMPDIR=/tmp LIBERTY=$(LIBERTY) yosys -q -l build/synth/yosys.log -c flow/synth.tcl
 
 # ---------------------------------------------------------------- layout
-# Magic writes the cells it draws beside the GDS, in build/layout only.
-layout: build/layout/capacitor_dac.gds
+# Magic writes the cells it draws beside the GDS, in build/layout. Each rule
+# removes only its own block's files, since both blocks share the folder.
+layout: build/layout/capacitor_dac.gds build/layout/sensor_front.gds
 
 build/layout/capacitor_dac.gds: layout/capacitor_dac.tcl
-	rm -rf $(@D) && mkdir -p $(@D)
+	mkdir -p $(@D) && rm -f $(@D)/capacitor_dac*
 	LAYOUT_DIR=$(@D) magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout.log 2>&1 || (tail -20 build/layout.log; false)
 	grep -q '^capacitor_dac: ' build/layout.log
 	test -s $@
 
-# The plot is committed; its script needs KLayout's Python module.
-layout-plot: build/layout/capacitor_dac.gds
-	$(PYTHON_EXE) layout/plot_layout.py $< doc/capacitor_dac_layout.png
+# QS and QD are the kit's npn13G2 PCell from KLayout, read into Magic as a
+# read-only cell, because Magic's own npn generator fails the kit's deck.
+build/layout/sensor_front.gds: layout/sensor_front.tcl layout/sensor_front_npn.py
+	mkdir -p $(@D) && rm -f $(@D)/sensor_front*
+	$(PYTHON_EXE) layout/sensor_front_npn.py $(@D)/sensor_front_npn.gds > build/sensor_front_layout.log 2>&1 || (tail -20 build/sensor_front_layout.log; false)
+	LAYOUT_DIR=$(@D) magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null >> build/sensor_front_layout.log 2>&1 || (tail -20 build/sensor_front_layout.log; false)
+	grep -q '^sensor_front: ' build/sensor_front_layout.log
+	test -s $@
+
+# The plots are committed; their script needs KLayout's Python module.
+layout-plot: build/layout/capacitor_dac.gds build/layout/sensor_front.gds
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/capacitor_dac.gds doc/capacitor_dac_layout.png
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/sensor_front.gds doc/sensor_front_layout.png
 
 # ---------------------------------------------------------------- controller flow
 # The stock OpenROAD flow and the corner timing, in build/flow. RTL_DIR=DIR

@@ -50,10 +50,4 @@ XU15     vdd  bias_p  sense  dummy  high_b    high_d  mirror_unit
 XQS      sense  sense  vss  vss  npn13G2  Nx=4  selft=0
 XQD      dummy  dummy  vss  vss  npn13G2  Nx=4  selft=0
 
-* ---------------------------------------------------------------- wire load estimates
-* estimate, sensing node from the units to the bus switches
-CWSENSE  sense   vss  100f
-* estimate, gate line across the units and out to the preamp tail
-CWBIAS   bias_p  vss  100f
-
 .ends sensor_front
