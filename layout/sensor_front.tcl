@@ -108,7 +108,7 @@ proc wire {x from y} {
 # One cell a device type, size and gate side, with the gate contact on
 # Metal1 only. Terminal column, diffusion contact row and gate contact row
 # are read back from the generated cell.
-proc device {type w l side} {
+proc device {type w l side {extra {}}} {
     global shape
     set name [string map {. p} "sensor_front_${type}_${w}_${l}_$side"]
     if {![info exists shape($name)]} {
@@ -116,7 +116,7 @@ proc device {type w l side} {
         box values 0 0 0 0
         set top [expr {$side eq "top"}]
         sg13g2::sg13_lv_${type}_draw [dict merge [sg13g2::sg13_lv_${type}_defaults] \
-            [list w $w l $l topc $top botc [expr {!$top}] viagate 0 doports 0]]
+            [list w $w l $l topc $top botc [expr {!$top}] viagate 0 doports 0] $extra]
         box values -30 -30 30 30
         select area [string index $type 0]diffc
         lassign [select bbox] - y1 x2 y2
@@ -169,7 +169,7 @@ foreach {device y} $npn_y {
     # Collector to base on Metal1, emitter on Metal2 out to the west ring
     rect m1 [expr {$npn_x + 6.45}] [expr {$y - 1.26}] [expr {$npn_x + $npn_tap + 0.2}] [expr {$y + 1.46}]
     via via1 [expr {$npn_x + $npn_tap}] [expr {$y + 0.1}]
-    rect m2 [lindex $ring 0] [expr {$y - 0.6}] [expr {$npn_x - 0.8}] [expr {$y + 0.6}]
+    rect m2 [expr {[lindex $ring 0] - 0.2}] [expr {$y - 0.6}] [expr {$npn_x - 0.8}] [expr {$y + 0.6}]
     via via1 [lindex $ring 0] $y
 }
 
@@ -267,8 +267,10 @@ foreach net {vdd_1 vdd_2 vdd_3} { via via2 $source $track_y($net) }
 
 # ---------------------------------------------------------------- bias check stack
 # Five 0.15/50 um NMOS in series, folded: copy enters the top row at its
-# west end, and vss leaves the bottom row at its east end.
-set stack_cell [device nmos 0.15 50 top]
+# west end, and vss leaves the bottom row at its east end. The gate contact
+# covers only the middle of each gate, because the generator's full-length
+# contact comes within 0.15 um of the narrow drain and source contacts.
+set stack_cell [device nmos 0.15 50 top {polycov 4}]
 lassign $shape($stack_cell) stack_terminal stack_diffusion stack_gate
 set stack_gate [expr {$stack_gate + 0.02}]
 set row 0
@@ -276,6 +278,9 @@ foreach y $stack_y {
     place $stack_cell $stack_x $y "XCHECK_MN[incr row]"
     rect m1 [expr {$stack_x - 0.5}] [expr {$y + $stack_gate - 0.105}] [expr {$stack_x + 0.5}] [expr {$y + $stack_gate + 0.105}]
     via via1 $stack_x [expr {$y + $stack_gate}]
+    foreach x [list [expr {$stack_x - $stack_terminal}] [expr {$stack_x + $stack_terminal}]] {
+        rect m1 [expr {$x - 0.15}] [expr {$y + $stack_diffusion + 0.105}] [expr {$x + 0.15}] [expr {$y + $stack_diffusion - 0.35}]
+    }
 }
 vline m2 $stack_x [expr {[lindex $stack_y end] + $stack_gate}] [expr {[lindex $stack_y 0] + $stack_gate}]
 via via2 $stack_x $track_y(enable)
@@ -404,10 +409,12 @@ tap ntap [expr {$slot_x - 0.9}] [expr {$pull_vdd + 0.6}] $ntap_y
 rect nwell [expr {$slot_x - 1.3}] [expr {$pmos_y - 1.2}] [expr {$pull_vdd + 1.0}] [expr {$ntap_y + 0.6}]
 
 lassign $ring ring_west ring_south ring_east ring_north
-tap  ptap $ring_west $ring_east $ring_south
-tap  ptap $ring_west $ring_east $ring_north
-vtap ptap $ring_west [expr {$ring_south + 0.25}] [expr {$ring_north - 0.25}]
-vtap ptap $ring_east [expr {$ring_south + 0.25}] [expr {$ring_north - 0.25}]
+foreach y [list $ring_south $ring_north] {
+    tap ptap [expr {$ring_west - 0.25}] [expr {$ring_east + 0.25}] $y
+}
+foreach x [list $ring_west $ring_east] {
+    vtap ptap $x [expr {$ring_south - 0.25}] [expr {$ring_north + 0.25}]
+}
 
 # The logic's ptap strip up to the ring, and the logic's ntap strip down
 # the east dummy's drain column to the array's strap
