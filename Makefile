@@ -81,7 +81,7 @@ build/layout/sensor_front.gds: layout/sensor_front.tcl layout/sensor_front_npn.p
 # The plots are committed; their script needs KLayout's Python module.
 layout-plot: build/layout/capacitor_dac.gds build/layout/sensor_front.gds
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/capacitor_dac.gds doc/capacitor_dac_layout.png
-	$(PYTHON_EXE) layout/plot_layout.py build/layout/sensor_front.gds doc/sensor_front_layout.png
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/sensor_front.gds doc/sensor_front_layout.png 1400 330
 
 # ---------------------------------------------------------------- controller flow
 # The stock OpenROAD flow and the corner timing, in build/flow. RTL_DIR=DIR

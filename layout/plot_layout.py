@@ -1,7 +1,8 @@
 # ============================================================================
-# plot_layout.py    draws doc/capacitor_dac_layout.png from the built GDS
+# plot_layout.py    draws a block's layout plot from its built GDS
 # ============================================================================
-# Generated doc/capacitor_dac_layout.png; rerun with `make layout-plot`.
+# Draws the plots in doc/; rerun with `make layout-plot`. Optional width
+# and height in pixels follow the two paths.
 
 import sys
 
@@ -24,7 +25,7 @@ LAYERS = [
 ]
 
 
-def main(gds, png, size=900):
+def main(gds, png, width=900, height=900):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
@@ -39,8 +40,8 @@ def main(gds, png, size=900):
         props.dither_pattern = dither
         view.insert_layer(view.end_layers(), props)
     view.zoom_fit()
-    view.save_image(png, size, size)
+    view.save_image(png, width, height)
 
 
 if __name__ == "__main__":
-    main(sys.argv[1], sys.argv[2])
+    main(sys.argv[1], sys.argv[2], *(int(size) for size in sys.argv[3:5]))

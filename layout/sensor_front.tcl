@@ -229,6 +229,7 @@ foreach {role x} $units {
     lassign [transistor pmos 0.3 0.13 top [expr {$axis + 0.9}] $switch_y  1] - to_dummy dummy_gate
     vline m2 $axis 3.4 $diffusion
     hline m2 $diffusion [expr {$axis - 0.6}] [expr {$axis + 0.6}] 0.1
+    lappend drains x$role $axis
 
     wire $to_sense $diffusion $track_y(sense)
     wire $to_dummy $diffusion $track_y(dummy)
@@ -436,6 +437,12 @@ pin sense   m3 $line_east $track_y(sense)
 pin enable  m3 [lindex [lsort -real $reach(enable)] end] $track_y(enable)
 pin high    m3 [lindex [lsort -real $reach(high)] end] $track_y(high)
 pin bias_ok m2 $output_column [expr {($nmos_y + $pmos_y) / 2}]
+
+# Unit drains carry their schematic names, so that benches can probe them
+foreach {unit x} $drains {
+    box values [grid [expr {$x - 0.05}]] 5.95 [grid [expr {$x + 0.05}]] 6.05
+    label $unit.drain c m2
+}
 
 # ---------------------------------------------------------------- output
 select top cell
