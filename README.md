@@ -131,8 +131,10 @@ On a fresh machine with the design tools, two commands do all the set-up:
 | `make reading` | builds the netlists, the d_cosim controller and the layout, runs one reading at the typical corner on transistors with the extracted capacitor DAC, and prints the code and the untrimmed temperature |
 | `make test` | runs everything that CI runs: pytest, then `signoff run` on each configuration in signoff/ |
 
-`make layout` draws the capacitor DAC with Magic into build/layout, and
-`make layout-plot` redraws doc/capacitor_dac_layout.png from that GDS.
+`make layout` draws the capacitor DAC and the sensor front with Magic into
+build/layout (the front's QS and QD come from KLayout's npn13G2 PCell), and
+`make layout-plot` redraws doc/capacitor_dac_layout.png and
+doc/sensor_front_layout.png from those GDS files.
 `make fit` reruns the npn13G2 ideality fit and rewrites tsense/constants.py.
 `make flow` takes the controller through the stock OpenROAD flow in build/flow.
 `make plots` redraws the datasheet's curves in doc/ from the last sign-off run
