@@ -100,11 +100,12 @@ setup:
 	@$(PYTHON) -c 'import pytest, numpy' 2> /dev/null || \
 	    $(PYTHON) -m pip install -q --disable-pip-version-check pytest numpy
 
-READING_RUN := build/signoff/autoswapthermometer.sim.reading/spec/reading/tt
+READING_RUN := build/signoff/autoswapthermometer.sim.reading/spec/reading/tt_bias_current_0.5u
 
-# Only the nominal bias point; the rows' other bias points run under make test.
+# Only the nominal bias point, so the rows of the other bias points miss here
+# and the command's status is left to the figures below; make test runs them all.
 reading: setup all
-	signoff sim signoff/autoswapthermometer.toml reading --corner tt --samples 0 \
+	-signoff sim signoff/autoswapthermometer.toml reading --corner tt --samples 0 \
 	    --at bias_current=0.5u > build/reading.log
 	@grep -E '^(result_code|reading_lsb|valid|error_flag|dvbe_sensed_mv|conversion_error_lsb) = ' $(READING_RUN)/run.log
 	@SIGNOFF_DIR=$(READING_RUN) $(PYTHON) -m tsense.reading_post
