@@ -25,8 +25,7 @@ xu0_drain.
 -----
 
 Each unit's drain is labelled in the layout with its schematic name
-(xu1.drain and so on), which the extraction keeps as xu1_drain. The bench
-itself must still name the sixteen drains literally rather than in a loop.
-A copy of the bench with the two loops written out, run outside the
-repository, printed leak_na = 0.0068 nA at tt and 0.251 nA at ff_hot on
-the extracted block.
+(xu1.drain and so on), which the extraction keeps as xu1_drain, and
+mirror_block and sense_leakage name the sixteen drains literally rather than
+in a loop. signoff/sensor_front.toml then printed leak_na = -0.023 nA,
+0.0068 nA and 0.251 nA at ss_cold, tt and ff_hot on the extracted block.
