@@ -10,6 +10,8 @@ specification and the plan and worked concrete cases through it by hand. A
 second review of the plan added two cases (S), and the reviews of the
 first circuit (C), of the plan for the drawn DAC (D) and of the model and
 controller with their netlists, benches and routed layout (M) added more. The
+review of the model and logic landing (E) and of the plan for the drawn
+front and comparator and the thermal monitor (F) added the last. The
 table below gives each finding, the fix taken in the design, and the
 bench, row or pending item that covers it in this project.
 
@@ -306,6 +308,78 @@ bench, row or pending item that covers it in this project.
      - None: the kit's flow platform gives one RC set. The worst hold
        slack, 0.12 ns at the fast corner, is set by cell delays.
      - flow_hold_fast and flow_hold_slow.
+   * - E1
+     - The pending row source_label_extracted blamed signoff for the label
+       "met on the schematic" on rows whose benches still held the front and
+       the comparator as schematics. The label was true and nothing failed
+       under the row.
+     - medium
+     - The row is removed. The Status column reads "met" on the layout
+       only for a row whose every cell is drawn.
+     - signoff/pending; the README's Status column.
+   * - E2
+     - dac_sample_warm read -9.96 uV against its 10 uV bound on the
+       extracted DAC, 0.4 % margin, and the drawn front adds capacitance on
+       the same path.
+     - medium
+     - See the failure note on the bus switch at ss and room temperature.
+     - dac_sample_warm with the drawn front and DAC.
+   * - E3
+     - `make reading` ran every bias point of the reading's rows, four
+       readings, where it promised one.
+     - low
+     - It runs the nominal bias point alone (`--at bias_current=0.5u`) and
+       prints the same figures.
+     - `make reading`, timed in the README.
+   * - E4
+     - sense_leakage kept its own ideal source and long NMOS mirror as the
+       bias.
+     - low
+     - The bench takes bench/bias_sink.spice like every other deck.
+     - sense_leakage at every corner.
+   * - E5
+     - The DAC's switch widths stood in two tables, the netlist generator's
+       and the layout script's.
+     - low
+     - One table, spice/capacitor_dac_switches.txt, read by both.
+     - LVS of the drawn DAC.
+   * - E6
+     - The drawn DAC's DRC ran without density and antenna rules, and the
+       datasheet did not say so.
+     - low
+     - The density rules were run once on each drawn block outside CI, and
+       the datasheet's layout section gives the per-layer densities, the
+       rules missed and the antenna check left to the chip.
+     - the datasheet's layout section.
+   * - F2
+     - mirror_block and sense_leakage read currents of devices inside the
+       mirror units, which an extracted, flat sensor_front does not keep.
+     - high
+     - Both benches read only the sense pin through a zero-volt source, QS
+       and QD through the probe names that signoff keeps, and the unit drain
+       voltages by their labelled nets. The units' drain conductance follows
+       from the sums of all unit currents at 1x and 16x, which gives unit 0's
+       own 1x current and so the leakage. On the schematic at ff_hot the old
+       sum of the fifteen off switches' drain currents read 0.417 nA and
+       the new figure reads 0.248 nA. The net current that the front
+       delivers into the node beyond unit 0's own device current, read on
+       the schematic from that device, is 0.266 nA: the device-level drain
+       currents do not close the node's current balance by 0.23 nA, so the
+       old figure overstated the leakage, and the new one lies within
+       0.02 nA of the net. Where nothing leaks (tt, ss_cold) the estimate
+       reads within 0.05 nA of zero, either sign, so both leakage rows
+       bound it on both sides.
+     - steering_leakage, steering_leakage_block and sense_leakage on the
+       drawn front at every corner.
+   * - F3
+     - The planted fault preamp_cross_load would escape once the comparator
+       is drawn, since comparator_noise placed the comparator cell.
+     - medium
+     - comparator_noise places the transmission gates, preamp,
+       strongarm_latch and sr_latch leaves itself and stays on their
+       schematics (62.26 uV at ff_hot before and after).
+     - the faults check of the sensor's configuration with the comparator
+       drawn.
 
 2 Open items
 ============
