@@ -59,18 +59,26 @@ $(GATES): $(RTL) flow/synth.tcl
 	TMPDIR=/tmp LIBERTY=$(LIBERTY) yosys -q -l build/synth/yosys.log -c flow/synth.tcl
 
 # ---------------------------------------------------------------- layout
-# Magic writes the cells it draws beside the GDS, in build/layout only.
-layout: build/layout/capacitor_dac.gds
+# Magic writes the cells it draws beside the GDS, in build/layout only, all
+# named after their block, so each rule removes only its own block's files.
+layout: build/layout/capacitor_dac.gds build/layout/comparator.gds
 
 build/layout/capacitor_dac.gds: layout/capacitor_dac.tcl
-	rm -rf $(@D) && mkdir -p $(@D)
-	LAYOUT_DIR=$(@D) magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout.log 2>&1 || (tail -20 build/layout.log; false)
-	grep -q '^capacitor_dac: ' build/layout.log
+	mkdir -p $(@D) && rm -f $(@D)/capacitor_dac*.mag $(@D)/capacitor_dac.gds
+	LAYOUT_DIR=$(@D) magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/capacitor_dac.log 2>&1 || (tail -20 $(@D)/capacitor_dac.log; false)
+	grep -q '^capacitor_dac: ' $(@D)/capacitor_dac.log
 	test -s $@
 
-# The plot is committed; its script needs KLayout's Python module.
-layout-plot: build/layout/capacitor_dac.gds
-	$(PYTHON_EXE) layout/plot_layout.py $< doc/capacitor_dac_layout.png
+build/layout/comparator.gds: layout/comparator.tcl
+	mkdir -p $(@D) && rm -f $(@D)/comparator.mag $(@D)/comparator.gds
+	LAYOUT_DIR=$(@D) magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/comparator.log 2>&1 || (tail -20 $(@D)/comparator.log; false)
+	grep -q '^comparator: ' $(@D)/comparator.log
+	test -s $@
+
+# The plots are committed; their script needs KLayout's Python module.
+layout-plot: build/layout/capacitor_dac.gds build/layout/comparator.gds
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/capacitor_dac.gds doc/capacitor_dac_layout.png
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/comparator.gds doc/comparator_layout.png
 
 # ---------------------------------------------------------------- controller flow
 # The stock OpenROAD flow and the corner timing, in build/flow. RTL_DIR=DIR
