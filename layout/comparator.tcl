@@ -277,7 +277,7 @@ set fixed_columns [list \
     vss     [expr {$east_switch - 0.7}]  vss     [expr {$east_switch - 2.3}] \
     vdd     $west                        vdd     $east \
     common  0.0                          decided 0.0 \
-    strobe_b -0.6                        strobe_b 0.6 \
+    strobe_b -4.8                        strobe_b 4.8 \
     pre_p   -1.2                         pre_n   1.2 \
     latch_source -1.8                    latch_source 1.8 \
     oa      -2.4                         ob      2.4 \
@@ -403,8 +403,20 @@ foreach channel $channels {
         }
         # The upper net of a pair has the longer Metal2 drops, so the order
         # alternates from one channel to the next to even them out.
+        # Other nets that cross the axis get a second track on the far side
+        # of the pairs, so that each pair sees them alike from both sides.
+        if {[llength $crossing]} {
+            foreach entry $order {
+                lassign $entry net x1 x2 other
+                if {$other ne "" || $net eq "vss"} continue
+                lappend list [list $net $x1 [expr {-$x1}] $level]
+                incr level
+            }
+        }
         foreach entry $crossing {
             lassign $entry net x1 x2 other
+            set pair_of($channel,$net) $other
+            set pair_of($channel,$other) $net
             if {[incr crossings($net)] % 2 == 0} {
                 lassign [list $other [expr {-$x2}] [expr {-$x1}] $net] net x1 x2 other
             }
@@ -476,6 +488,17 @@ proc track_y {channel level} {
     global track_base track_pitch
     expr {$track_base($channel) + $level * $track_pitch}
 }
+# Where the Metal2 drop of a pin ends: at its own track, or for a net of a
+# crossing pair at the farther track of the two, so both nets of the pair
+# carry the same length of Metal2.
+proc drop_end {channel net x} {
+    global pair_of
+    set y [net_track $channel $net $x]
+    if {![info exists pair_of($channel,$net)]} { return $y }
+    set other [net_track $channel $pair_of($channel,$net) [expr {-$x}]]
+    expr {[string match *.g $channel] ? max($y, $other) : min($y, $other)}
+}
+
 proc net_track {channel net x} {
     global tracks
     foreach entry $tracks($channel) {
@@ -511,7 +534,7 @@ foreach name [array names device] {
             rect m1 [expr {$x - 0.15}] [expr {$top + 0.25}] [expr {$x + 0.15}] [expr {$top + 0.55}]
             if {$net ne "dummy"} {
                 via via1 $x [expr {$top + 0.4}]
-                vline m2 $x [expr {$top + 0.4}] [net_track $row.g $net $x]
+                vline m2 $x [expr {$top + 0.4}] [drop_end $row.g $net $x]
                 via via2 $x [net_track $row.g $net $x]
             }
         } else {
@@ -522,7 +545,7 @@ foreach name [array names device] {
                 vline m2 $x [expr {$y0 + 0.15}] $rail_y($row)
                 via via1 $x $rail_y($row)
             } else {
-                vline m2 $x [expr {$y0 + 0.15}] [net_track $row.t $net $x]
+                vline m2 $x [expr {$y0 + 0.15}] [drop_end $row.t $net $x]
                 via via2 $x [net_track $row.t $net $x]
             }
         }
