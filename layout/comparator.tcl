@@ -404,11 +404,18 @@ foreach channel $channels {
         # The upper net of a pair has the longer Metal2 drops, so the order
         # alternates from one channel to the next to even them out.
         # Other nets that cross the axis get a second track on the far side
-        # of the pairs, so that each pair sees them alike from both sides.
+        # of the pairs, so that each pair sees them alike from both sides,
+        # where a Metal4 column joins the two.
         if {[llength $crossing]} {
             foreach entry $order {
                 lassign $entry net x1 x2 other
                 if {$other ne "" || $net eq "vss"} continue
+                set joined 0
+                foreach column $columns {
+                    lassign $column column_net x low high
+                    if {$column_net eq $net && $index >= $low && $index <= $high && abs($x) <= -$x1} { set joined 1 }
+                }
+                if {!$joined} continue
                 lappend list [list $net $x1 [expr {-$x1}] $level]
                 incr level
             }
