@@ -227,6 +227,61 @@ Magic and netgen, extracts its capacitance, and holds the bit 8 step of the
 extracted arrays (dac_block) within 0.25 LSB at every corner. Every row of the
 sensor whose bench contains capacitor_dac runs on this extracted netlist.
 
+The comparator is drawn by layout/comparator.tcl (`make layout`), shown in
+the figure below (doc/comparator_layout.png). Its devices stand in five rows
+of diffusions, from south to north: the strobe inverter, the latch's tail
+device, the clear gate and the hold latch; the StrongARM's NMOS; its PMOS;
+the preamplifier's loads; the input pair with a top-plate switch on each
+side; and the preamplifier's tail and enable. Each row has a tie strip
+below it, a Metal3 channel for the terminals and another for the gates, and
+the rows are joined by Metal4 columns. The input pair (eight 5 um by 1 um
+fingers each) is interdigitated A B B A A B B A about one centre in its own
+n-well on the common node, with a dummy finger at each end. The loads are
+placed as matched pairs mirrored about the axis, with the clear gate on the
+axis between them.
+
+.. image:: comparator_layout.png
+   :width: 60 %
+
+The latch, load and pair rows are mirror images about the axis down to
+their tracks, each net against its partner (oa and ob, pa and pb, set_n and
+reset_n, pre_p and pre_n, and the two plates with their switch controls).
+Where the tracks of a pair overlap they lie between two vss shields, with
+drops of equal length and the upper net alternating between channels,
+because the StrongARM's regenerative nodes carry little more than wiring
+and a fraction of a femtofarad between oa and ob outweighs the preamplifier's
+output. The plates rise to the pair's gates between Metal4 columns on vss
+and run on their own tracks between three vss shields, away from the strobe
+and the logic. In the extracted netlist plate_a and plate_b carry 21.6 fF and
+21.4 fF, and oa and ob differ by less than 0.02 fF.
+
+The configuration signoff/comparator.toml checks the layout with the kit's
+KLayout rules (zero errors), matches it against spice/comparator.spice and
+its xschem leaves with Magic and netgen, extracts its capacitance, and holds
+the wrong decisions of comparator_block on the extracted comparator at 0
+at every corner. The block is 54.5 um by 72.0 um (3923 um2).
+
+Neither block is a finished tile: signoff runs the density rules only on a
+cell marked as one, and no antenna rules, which are left to the chip. The
+comparator's densities, from one run of its configuration with the density
+rules outside CI, are given in the next table. It misses the kit's nine
+global minimum densities listed there, which the chip's fill supplies, and
+no maximum or local density rule.
+
+==========  =======  ========  ====================
+Layer       Density  Minimum   Rule
+==========  =======  ========  ====================
+Activ       10.6 %   35 %      AFil.g, missed
+GatPoly     8.3 %    15 %      GFil.g, missed
+Metal1      3.2 %    35 %      M1.j, missed
+Metal2      3.4 %    35 %      M2.j, missed
+Metal3      10.8 %   35 %      M3.j, missed
+Metal4      4.9 %    35 %      M4.j, missed
+Metal5      0 %      35 %      M5.j, missed
+TopMetal1   0 %      25 %      TM1.c, missed
+TopMetal2   0 %      25 %      TM2.c, missed
+==========  =======  ========  ====================
+
 9 Controller
 ============
 

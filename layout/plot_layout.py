@@ -1,7 +1,7 @@
 # ============================================================================
-# plot_layout.py    draws doc/capacitor_dac_layout.png from the built GDS
+# plot_layout.py    draws a block's layout PNG from its built GDS
 # ============================================================================
-# Generated doc/capacitor_dac_layout.png; rerun with `make layout-plot`.
+# The PNGs in doc/ are generated; rerun with `make layout-plot`.
 
 import sys
 

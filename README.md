@@ -131,8 +131,9 @@ On a fresh machine with the design tools, two commands do all the set-up:
 | `make reading` | builds the netlists, the d_cosim controller and the layout, runs one reading at the typical corner on transistors with the extracted capacitor DAC, and prints the code and the untrimmed temperature |
 | `make test` | runs everything that CI runs: pytest, then `signoff run` on each configuration in signoff/ |
 
-`make layout` draws the capacitor DAC with Magic into build/layout, and
-`make layout-plot` redraws doc/capacitor_dac_layout.png from that GDS.
+`make layout` draws the capacitor DAC and the comparator with Magic into
+build/layout, and `make layout-plot` redraws doc/capacitor_dac_layout.png and
+doc/comparator_layout.png from those GDS files.
 `make fit` reruns the npn13G2 ideality fit and rewrites tsense/constants.py.
 `make flow` takes the controller through the stock OpenROAD flow in build/flow.
 `make plots` redraws the datasheet's curves in doc/ from the last sign-off run
@@ -161,7 +162,7 @@ whose figures the datasheet gives:
 | model/ | the real-number model and its Icarus benches |
 | bench/ | ngspice decks and harnesses |
 | tsense/ | conversion, trim, INL, bench and plot scripts in Python |
-| layout/ | the Magic script of the capacitor DAC and its plot script |
+| layout/ | the Magic scripts of the capacitor DAC and the comparator, and their plot script |
 | flow/ | synthesis, power pricing and the OpenROAD flow of the controller |
 | signoff/ | configurations, locked limits and the pending list |
 | corners/ | the crossing configuration, run outside CI |
