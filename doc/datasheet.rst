@@ -253,7 +253,7 @@ and a fraction of a femtofarad between oa and ob outweighs the preamplifier's
 output. The plates rise to the pair's gates between Metal4 columns on vss
 and run on their own tracks between three vss shields, away from the strobe
 and the logic. In the extracted netlist plate_a and plate_b carry 21.6 fF and
-21.4 fF, and oa and ob differ by less than 0.02 fF.
+21.4 fF, and oa and ob 12.77 fF and 12.73 fF.
 
 The configuration signoff/comparator.toml checks the layout with the kit's
 KLayout rules (zero errors), matches it against spice/comparator.spice and

@@ -42,8 +42,8 @@ its two tracks, and which net is on top alternates from one channel to the
 next. A net that crosses the axis in such a channel gets a second track on
 the far side of the pairs. The strobe inverter, the latch's tail device,
 the clear gate and the hold latch moved to a row of their own, and the clear
-gate sits on the axis between the preamplifier loads. oa and ob now differ
-by less than 0.02 fF.
+gate sits on the axis between the preamplifier loads. oa and ob now carry
+12.77 fF and 12.73 fF.
 
 4 Run
 -----
