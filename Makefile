@@ -59,29 +59,36 @@ $(GATES): $(RTL) flow/synth.tcl
 	TMPDIR=/tmp LIBERTY=$(LIBERTY) yosys -q -l build/synth/yosys.log -c flow/synth.tcl
 
 # ---------------------------------------------------------------- layout
-# Magic writes the cells it draws beside the GDS, in build/layout. Each rule
-# removes only its own block's files, since both blocks share the folder.
-layout: build/layout/capacitor_dac.gds build/layout/sensor_front.gds
+# Magic writes the cells it draws beside the GDS, in build/layout only, all
+# named after their block, so each rule removes only its own block's files.
+layout: build/layout/capacitor_dac.gds build/layout/sensor_front.gds build/layout/comparator.gds
 
 build/layout/capacitor_dac.gds: layout/capacitor_dac.tcl
-	mkdir -p $(@D) && rm -f $(@D)/capacitor_dac*
-	LAYOUT_DIR=$(@D) magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout.log 2>&1 || (tail -20 build/layout.log; false)
-	grep -q '^capacitor_dac: ' build/layout.log
+	mkdir -p $(@D) && rm -f $(@D)/capacitor_dac*.mag $(@D)/capacitor_dac.gds
+	LAYOUT_DIR=$(@D) magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/capacitor_dac.log 2>&1 || (tail -20 $(@D)/capacitor_dac.log; false)
+	grep -q '^capacitor_dac: ' $(@D)/capacitor_dac.log
 	test -s $@
 
 # QS and QD are the kit's npn13G2 PCell from KLayout, read into Magic as a
 # read-only cell, because Magic's own npn generator fails the kit's deck.
 build/layout/sensor_front.gds: layout/sensor_front.tcl layout/sensor_front_npn.py
 	mkdir -p $(@D) && rm -f $(@D)/sensor_front*
-	$(PYTHON_EXE) layout/sensor_front_npn.py $(@D)/sensor_front_npn.gds > build/sensor_front_layout.log 2>&1 || (tail -20 build/sensor_front_layout.log; false)
-	LAYOUT_DIR=$(@D) magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null >> build/sensor_front_layout.log 2>&1 || (tail -20 build/sensor_front_layout.log; false)
-	grep -q '^sensor_front: ' build/sensor_front_layout.log
+	$(PYTHON_EXE) layout/sensor_front_npn.py $(@D)/sensor_front_npn.gds > $(@D)/sensor_front.log 2>&1 || (tail -20 $(@D)/sensor_front.log; false)
+	LAYOUT_DIR=$(@D) magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null >> $(@D)/sensor_front.log 2>&1 || (tail -20 $(@D)/sensor_front.log; false)
+	grep -q '^sensor_front: ' $(@D)/sensor_front.log
+	test -s $@
+
+build/layout/comparator.gds: layout/comparator.tcl
+	mkdir -p $(@D) && rm -f $(@D)/comparator.mag $(@D)/comparator.gds
+	LAYOUT_DIR=$(@D) magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/comparator.log 2>&1 || (tail -20 $(@D)/comparator.log; false)
+	grep -q '^comparator: ' $(@D)/comparator.log
 	test -s $@
 
 # The plots are committed; their script needs KLayout's Python module.
-layout-plot: build/layout/capacitor_dac.gds build/layout/sensor_front.gds
+layout-plot: build/layout/capacitor_dac.gds build/layout/sensor_front.gds build/layout/comparator.gds
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/capacitor_dac.gds doc/capacitor_dac_layout.png
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/sensor_front.gds doc/sensor_front_layout.png 1400 330
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/comparator.gds doc/comparator_layout.png
 
 # ---------------------------------------------------------------- controller flow
 # The stock OpenROAD flow and the corner timing, in build/flow. RTL_DIR=DIR

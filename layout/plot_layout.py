@@ -1,8 +1,8 @@
 # ============================================================================
-# plot_layout.py    draws a block's layout plot from its built GDS
+# plot_layout.py    draws a block's layout PNG from its built GDS
 # ============================================================================
-# Draws the plots in doc/; rerun with `make layout-plot`. Optional width
-# and height in pixels follow the two paths.
+# The PNGs in doc/ are generated; rerun with `make layout-plot`. Optional
+# width and height in pixels follow the two paths.
 
 import sys
 
