@@ -38,6 +38,16 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	    $(@D)/$*.raw.spice > $@
 	grep -q '^\.subckt $* ' $@
 
+# ---------------------------------------------------------------- capacitor_dac netlist
+# Generated from the switch table, which the layout script reads too; both
+# netlists are committed.
+netlists: spice/capacitor_dac.spice
+
+spice/capacitor_dac.spice spice/capacitor_dac_sizes.spice &: spice/capacitor_dac_netlist.py spice/capacitor_dac_switches.txt
+	$(PYTHON) spice/capacitor_dac_netlist.py
+
+build/layout/capacitor_dac.gds: spice/capacitor_dac_switches.txt
+
 # ---------------------------------------------------------------- d_cosim library
 # vlnggen names its library after the first source ending in .v, so a
 # SystemVerilog-only build comes out as ".so" and is renamed here.

@@ -2,20 +2,17 @@
 # capacitor_dac.tcl    common-centroid layout of both capacitor arrays
 # ============================================================================
 
-# ---------------------------------------------------------------- switch widths
-# W in um of spice/capacitor_dac_netlist.py; every L is 0.13 um. The rows
-# leave room for twice these widths.
-array set width {
-    sample_nmos     0.3
-    sample_pmos     0.15
-    reference_nmos  0.4
-    bus_nmos        1.0
-    bus_pmos        0.5
-    short_nmos      0.3
-    short_pmos      0.15
-    inverter_nmos   0.3
-    inverter_pmos   0.6
+# ---------------------------------------------------------------- switch sizes
+# W and L in um, from the table that spice/capacitor_dac_netlist.py reads
+set table [open spice/capacitor_dac_switches.txt]
+foreach line [split [read $table] \n] {
+    set fields [regexp -all -inline {\S+} [lindex [split $line #] 0]]
+    if {[llength $fields] == 0} continue
+    if {[llength $fields] != 3} { error "capacitor_dac_switches.txt: bad line '$line'" }
+    lassign $fields device w l
+    set size($device) [list [expr {double($w)}] [expr {double($l)}]]
 }
+close $table
 
 # ---------------------------------------------------------------- geometry (um)
 set column_pitch    4.2     ;# unit columns of one array
@@ -104,19 +101,19 @@ box values 0 0 0 0
 sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] {w 2 l 2 doports 0}]
 save capacitor_dac_unit
 
-# One cell a device type, width and gate side; the gate contact is Metal1
+# One cell a device type, size and gate side; the gate contact is Metal1
 # only, so that the gate leaves sideways to its own Metal2 column. The
 # generator moves the contacts of narrow devices, so each cell's terminal
 # column, diffusion contact row and gate contact row are read back from it.
-proc device {type size side} {
+proc device {type w l side} {
     global shape
-    set name [string map {. p} "capacitor_dac_${type}_${size}_$side"]
+    set name [string map {. p} "capacitor_dac_${type}_${w}_${l}_$side"]
     if {![info exists shape($name)]} {
         load $name
         box values 0 0 0 0
         set top [expr {$side eq "top"}]
         sg13g2::sg13_lv_${type}_draw [dict merge [sg13g2::sg13_lv_${type}_defaults] \
-            [list w $size l 0.13 topc $top botc [expr {!$top}] viagate 0 doports 0]]
+            [list w $w l $l topc $top botc [expr {!$top}] viagate 0 doports 0]]
         box values -5 -5 5 5
         select area [string index $type 0]diffc
         lassign [select bbox] - y1 x2 y2
@@ -337,9 +334,11 @@ set row_east [expr {$row_west + [llength $slots] * $slot_pitch}]
 # contact to keep 0.18 um from the diffusion contacts, and the Metal1 of
 # those contacts grows away from the gate where the device is too narrow
 # for Metal1's area.
-proc transistor {type size side x y} {
-    global shape
-    set name [device $type $size $side]
+proc transistor {device side x y} {
+    global shape size
+    set type [lindex [split $device _] end]
+    lassign $size($device) w l
+    set name [device $type $w $l $side]
     place $name $x $y
     lassign $shape($name) terminal diffusion gate
     set sign      [expr {$side eq "top" ? -1 : 1}]
@@ -347,7 +346,7 @@ proc transistor {type size side x y} {
     set gate      [expr {$y + $gate - $sign * 0.02}]
     rect m1 $x [expr {$gate - 0.105}] [expr {$x + 0.9}] [expr {$gate + 0.105}]
     via via1 [expr {$x + 0.75}] $gate
-    if {$size < 0.5} {
+    if {$w < 0.5} {
         foreach column [list -$terminal $terminal] {
             rect m1 [expr {$x + $column - 0.15}] [expr {$diffusion - $sign * 0.105}] \
                     [expr {$x + $column + 0.15}] [expr {$diffusion + $sign * 0.35}]
@@ -365,10 +364,10 @@ proc wire {x from net y} {
 
 # Transmission gate between two Metal3 tracks, NMOS below and PMOS above,
 # with its two gates on the control track and its complement's
-proc pass_gate {size x left_net left_track right_net right_track control control_y} {
-    global width nmos_y pmos_y track_y
-    lassign [transistor nmos $width(${size}_nmos) bottom $x $nmos_y] left right gate n_y n_gate
-    lassign [transistor pmos $width(${size}_pmos) top $x $pmos_y] - - - p_y p_gate
+proc pass_gate {switch x left_net left_track right_net right_track control control_y} {
+    global nmos_y pmos_y track_y
+    lassign [transistor ${switch}_nmos bottom $x $nmos_y] left right gate n_y n_gate
+    lassign [transistor ${switch}_pmos top $x $pmos_y] - - - p_y p_gate
     vline m2 $left $n_y $p_y
     vline m2 $right $n_y $p_y
     via via2 $left $track_y($left_track)
@@ -393,7 +392,7 @@ foreach slot $slots {
             if {![info exists drop(sample_$array)]} { set drop(sample_$array) $left }
         }
         mid - up - down {
-            lassign [transistor nmos $width(reference_nmos) bottom $x $nmos_y] left right gate n_y n_gate
+            lassign [transistor reference_nmos bottom $x $nmos_y] left right gate n_y n_gate
             set reference [dict get {a {mid vmid up vrefp down vrefn} b {mid vmid up vrefn down vrefp}} $array $kind]
             wire $right $n_y $reference $track_y($reference)
             wire $gate $n_gate $kind$bit $track_y($kind)
@@ -414,8 +413,8 @@ foreach slot $slots {
         }
         inverter {
             set control $array
-            lassign [transistor nmos $width(inverter_nmos) bottom $x $nmos_y] left right gate n_y n_gate
-            lassign [transistor pmos $width(inverter_pmos) bottom $x $pmos_y] - - - p_y p_gate
+            lassign [transistor inverter_nmos bottom $x $nmos_y] left right gate n_y n_gate
+            lassign [transistor inverter_pmos bottom $x $pmos_y] - - - p_y p_gate
             wire $left $n_y ${control}_b $track_y(${control}_b)
             vline m2 $right $n_y $ptap_y
             via via1 $right $ptap_y

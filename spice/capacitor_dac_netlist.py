@@ -5,24 +5,33 @@
 import pathlib
 
 # ---------------------------------------------------------------- device sizes
-# Shared with layout/capacitor_dac.tcl, which draws the same sizes.
-# Every PMOS drain on the sensing node leaks about 0.08 nA per um of width
-# into it at ff, 125 C, so the sample and short PMOS are at the kit's minimum
-# width. The bus gate must still charge a whole array within 6 us at ss,
-# 1.08 V and room temperature, where VBE sits between the two thresholds and
-# neither device is well on. Its NMOS is the wider device, because an NMOS
-# junction leaks about a tenth as much, and out of the node. The off
-# reference switches also leak out of the node, and their width places the
-# signed sum between the 1x states (positive) and the 16x states (negative).
-REFERENCE_NMOS = "w=0.4u l=0.13u"     # mid, up and down: 0.136 V to 0.264 V only
-SAMPLE_NMOS    = "w=0.3u l=0.13u"     # bottom plate to bus
-SAMPLE_PMOS    = "w=0.15u l=0.13u"
-BUS_NMOS       = "w=1.0u l=0.13u"     # bus to sensing node
-BUS_PMOS       = "w=0.5u l=0.13u"
-SHORT_NMOS     = "w=0.3u l=0.13u"     # bus A to bus B
-SHORT_PMOS     = "w=0.15u l=0.13u"
-INVERTER_NMOS  = "w=0.3u l=0.13u"     # complements of the gate controls
-INVERTER_PMOS  = "w=0.6u l=0.13u"
+# The switch table is shared with layout/capacitor_dac.tcl.
+here = pathlib.Path(__file__)
+
+
+def read_switches(path):
+    sizes = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split("#")[0].split()
+        if not fields:
+            continue
+        if len(fields) != 3:
+            raise SystemExit(f"{path}:{number}: expected device, w and l")
+        device, width, length = fields
+        sizes[device] = f"w={float(width):g}u l={float(length):g}u"
+    return sizes
+
+
+switches = read_switches(here.with_name("capacitor_dac_switches.txt"))
+REFERENCE_NMOS = switches["reference_nmos"]
+SAMPLE_NMOS    = switches["sample_nmos"]
+SAMPLE_PMOS    = switches["sample_pmos"]
+BUS_NMOS       = switches["bus_nmos"]
+BUS_PMOS       = switches["bus_pmos"]
+SHORT_NMOS     = switches["short_nmos"]
+SHORT_PMOS     = switches["short_pmos"]
+INVERTER_NMOS  = switches["inverter_nmos"]
+INVERTER_PMOS  = switches["inverter_pmos"]
 
 BUS_SWITCHES = 1                      # gates in parallel per bus
 
@@ -136,7 +145,6 @@ lines += gate_pair("SHORT", "bus_a", "bus_b", "short", SHORT_NMOS, SHORT_PMOS)
 lines.append("")
 lines.append(".ends capacitor_dac")
 
-here = pathlib.Path(__file__)
 here.with_name("capacitor_dac.spice").write_text("\n".join(lines) + "\n")
 
 # ---------------------------------------------------------------- sizes for the switch bench
