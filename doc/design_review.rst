@@ -331,12 +331,13 @@ A reading that stops prints no figure, so its rows fail CI. Nothing fails
 under the stall now, so it is no longer listed in signoff/pending.
 
 The own row dac_sample_warm (array A's bottom plates after a 6 us window at
-ss, 1.08 V and 27 C, where VBE lies between the two switch thresholds) reads
--9.96 uV on the extracted capacitor_dac against its bound of 10 uV, a fifth
-of the settling limit, while the schematic read -0.21 uV. The extracted
-capacitance of the bus and bottom-plate nets slows the one bus gate. A wider
-bus PMOS would add its off leakage to the sensing node, where sense_leakage
-already reads +0.36 nA of its 0.5 nA at ff_hot, so the gate was left as it is.
+ss, 1.08 V and 27 C, where VBE lies between the two switch thresholds) read
+-9.96 uV on the extracted capacitor_dac against its bound of 10 uV. The
+bottom plates were still settling, through a bus gate whose PMOS is barely
+on and whose NMOS is below threshold there. The bus NMOS is now 2 um wide
+and the row reads -4.48 uV, as the
+failure note on the slow bus gate records with sense_leakage at every
+corner.
 
 The planted circuit fault on the model, capacitor_dac_bit8_unit, is a slip in
 the drawn DAC (layout/capacitor_dac.tcl), because the models configuration
