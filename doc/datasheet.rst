@@ -261,26 +261,65 @@ its xschem leaves with Magic and netgen, extracts its capacitance, and holds
 the wrong decisions of comparator_block on the extracted comparator at 0
 at every corner. The block is 54.5 um by 72.0 um (3923 um2).
 
-Neither block is a finished tile: signoff runs the density rules only on a
-cell marked as one, and no antenna rules, which are left to the chip. The
-comparator's densities, from one run of its configuration with the density
-rules outside CI, are given in the next table. It misses the kit's nine
-global minimum densities listed there, which the chip's fill supplies, and
-no maximum or local density rule.
+sensor_front is drawn by layout/sensor_front.tcl (`make layout`), shown in
+the figure below (doc/sensor_front_layout.png). The bias reference, the
+sixteen units and the bias check's copy are one row of 7 um by 4.5 um PMOS
+devices at a 6 um pitch in one n-well, in the order dummy, u1 to u8, u0,
+reference, u9 to u14, copy, u15, dummy, so that unit 0 (the 1x unit) sits
+at the centroid of the sixteen and the reference beside it. Each unit's
+sense and dummy switches stand north of its drain, mirrored about the drain
+column, so both lines see the same switch. The sense and dummy lines run on
+Metal3, each between two vdd lines of the same length from QS and QD to the
+last switch, with the switch controls on tracks south of them. QS and QD
+(npn13G2, Nx = 4) are the kit's own device layout, read in as read-only
+cells west of the array, QS below QD about the vdd line between sense and
+dummy. The gate line runs on Metal1 along the south edge of the array, and
+bias_p leaves it along the south and east edges to the enable devices, with
+no switching line beside it. The steering inverters, the bias check's NAND
+and its folded 0.15 um by 50 um NMOS stack stand north of the tracks, and a
+ring of substrate ties surrounds the block.
 
-==========  =======  ========  ====================
-Layer       Density  Minimum   Rule
-==========  =======  ========  ====================
-Activ       10.6 %   35 %      AFil.g, missed
-GatPoly     8.3 %    15 %      GFil.g, missed
-Metal1      3.2 %    35 %      M1.j, missed
-Metal2      3.4 %    35 %      M2.j, missed
-Metal3      10.8 %   35 %      M3.j, missed
-Metal4      4.9 %    35 %      M4.j, missed
-Metal5      0 %      35 %      M5.j, missed
-TopMetal1   0 %      25 %      TM1.c, missed
-TopMetal2   0 %      25 %      TM2.c, missed
-==========  =======  ========  ====================
+.. image:: sensor_front_layout.png
+   :width: 90 %
+
+The configuration signoff/sensor_front.toml checks the layout with the
+kit's KLayout rules (zero errors), matches it against
+spice/sensor_front.spice and its xschem leaves with Magic and netgen,
+extracts its capacitance, and holds the steering leakage of mirror_block
+within 0.5 nA at every corner. The block is 155.3 um by 31.8 um
+(4950 um2). The wire estimates that stood inside the schematic front (100 fF
+on sense and on bias_p) now stand at the level above, in
+spice/tsense_core.spice, with 10 fF on each plate, until the core is
+assembled.
+
+None of the three blocks is a finished tile: signoff runs the density rules
+only on a cell marked as one, and no antenna rules, which are left to the
+chip. The densities below come from one run of each block's configuration
+with the density rules, outside CI, on the layouts of this release. Each
+block misses the kit's global minimum densities marked there, which the
+chip's fill supplies; capacitor_dac also exceeds the global maximum of 60 %
+on Metal4 (its continuous shield) and Metal5 (the MIM bottom plates at a
+4.2 um by 4.0 um pitch), which fill cannot lower, so the chip budgets those
+two layers around it. No block misses a local density rule.
+
+===========  ==========  ============  ==========  =========  =========
+Layer        DAC         Front         Comparator  Minimum    Maximum
+===========  ==========  ============  ==========  =========  =========
+Activ        0.5 % (m)   23.0 % (m)    10.6 % (m)  35 %       55 %
+GatPoly      0.1 % (m)   17.5 %        8.3 % (m)   15 %
+Metal1       0.5 % (m)   7.9 % (m)     3.2 % (m)   35 %       60 %
+Metal2       1.1 % (m)   4.3 % (m)     3.4 % (m)   35 %       60 %
+Metal3       15.3 % (m)  6.2 % (m)     10.8 % (m)  35 %       60 %
+Metal4       69.0 % (M)  0 % (m)       4.9 % (m)   35 %       60 %
+Metal5       67.7 % (M)  0 % (m)       0 % (m)     35 %       60 %
+TopMetal1    45.3 %      0 % (m)       0 % (m)     25 %       70 %
+TopMetal2    6.9 % (m)   0 % (m)       0 % (m)     25 %       70 %
+===========  ==========  ============  ==========  =========  =========
+
+(m) a global minimum missed (AFil.g, GFil.g, M1.j to M5.j, TM1.c, TM2.c);
+(M) the global maximum missed (M4.j, M5.j). All three come from
+runs of 2026-12-22 on the layouts of commit 194f6ba: each block's own
+configuration with density = true on its cell, `--only drc`, outside CI.
 
 9 Controller
 ============
