@@ -13,6 +13,8 @@ XBENABLE enable    enable_s  vdd  vss  sg13g2_buf_2
 * the sensor's bias reference, fed by the swept pin current
 XMREF    bias_p    bias_p    vdd  vdd  sg13_lv_pmos  w=7u  l=4.5u
 ipin     bias_p    vss       0.5u
+* the front's pull-up, off while enable is high, holds bias_p at vdd when idle
+XMPU     bias_p    enable    vdd  vdd  sg13_lv_pmos  w=0.3u l=4u
 
 * own supply, so that the check's current is read alone
 vcheck   vdd_check 0  {vdd}

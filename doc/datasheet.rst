@@ -116,15 +116,16 @@ low sample leaves valid low and raises error at the end of the reading.
 Between readings the copy is off with its gate at vdd, the stack is off and
 bias_ok is low, so the check draws only leakage. Its threshold, the pin
 current at which bias_ok rises, is given in the next table. The figures come
-from the schematic, each run by ``signoff sim signoff/autoswapthermometer.toml
-bias_check_block --corner CORNER``.
+from the schematic, with the front's pull-up on bias_p, each run by
+``signoff sim signoff/autoswapthermometer.toml bias_check_block --corner
+CORNER`` on 2026-12-22.
 
 ===========  =====================  ==========================
 Corner       Threshold (nA)         Current drawn, enable low
 ===========  =====================  ==========================
 tt           82.3                   0.05 nA
 ss_cold      82.1                   0.001 nA
-ff_hot       44.4                   12.1 nA
+ff_hot       44.5                   12.1 nA
 ===========  =====================  ==========================
 
 5 Conversion and trim
