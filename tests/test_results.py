@@ -67,3 +67,11 @@ def test_model_logic_and_flow_rows_name_their_source():
                      "temperature.model_error_27_lsb").startswith("model against transistors")
     assert source_of("met on the schematic", {"capacitor_dac"},
                      "temperature.trim_error_27_c").startswith("extracted capacitor_dac")
+
+
+def test_row_met_on_layout_names_its_blocks():
+    assert source_of("met", {"sensor_front", "comparator", "capacitor_dac", "sg13g2_buf_2"},
+                     "reading.conversion_error_lsb") == \
+        "extracted capacitor_dac, comparator, sensor_front, kit buffers"
+    assert source_of("met on the schematic", {"sg13g2_buf_2"},
+                     "comparator_noise.input_rms_uv") == "extracted kit buffers, schematic elsewhere"

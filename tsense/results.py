@@ -18,7 +18,7 @@ SOURCE = (("extracted", "extracted layout"), ("model", "model"), ("schematic", "
 # schematic alone, by the figure's prefix; the first match wins.
 SOURCE_OF_FIGURE = (
     ("model_inl.", "model, bit capacitances from mismatch runs of the extracted capacitor_dac"),
-    ("temperature.model_error", "model against transistors, extracted capacitor_dac in both"),
+    ("temperature.model_error", "model against transistors, extracted capacitor_dac and sensor_front in both"),
     ("logic_bench.", "controller RTL around the model, Icarus"),
     ("reset_test.", "controller RTL and kit-cell netlist, Icarus"),
     ("flow.", "controller routed by the stock OpenROAD flow, extracted parasitics"),
@@ -28,20 +28,31 @@ _TIME = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)\s*$", re.M
 _EXTRACTED = re.compile(r"^\* (\S+), extracted by Magic\s*$", re.M)
 
 
+def layout_names(extracted):
+    """Extracted blocks by name, the kit's buffer cells as one entry."""
+    blocks = sorted(name for name in extracted if not name.startswith("sg13g2_"))
+    if len(blocks) < len(extracted):
+        blocks.append("kit buffers")
+    return ", ".join(blocks)
+
+
 def source_of(status, extracted=(), figure=""):
     """The source of a row's figure. signoff's status names the schematic as
     soon as any block of the bench is one, so the blocks that its runs took
-    from an extracted layout are named beside it. The model, the logic
-    simulations and the flow are named by the figure's bench."""
+    from an extracted layout are named beside it; a row met on layout alone
+    names its extracted blocks. The model, the logic simulations and the flow
+    are named by the figure's bench."""
     for prefix, source in SOURCE_OF_FIGURE:
         if figure.startswith(prefix):
             return source
     for word, source in SOURCE:
         if word in status:
             if extracted and source == "schematic":
-                return "extracted " + ", ".join(sorted(extracted)) + ", schematic elsewhere"
+                return "extracted " + layout_names(extracted) + ", schematic elsewhere"
             return source
     if status.startswith(("met", "missed")):
+        if extracted:
+            return "extracted " + layout_names(extracted)
         return "kit devices of the bench alone"
     return "none"
 

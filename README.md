@@ -31,11 +31,14 @@ offset. The datasheet is doc/datasheet.rst.
 ## Results
 
 The table below is written by `python3 -m tsense.results` from the report of the
-sign-off run named under it. Every row whose bench contains capacitor_dac runs on
-its extracted layout (capacitance only, from `make layout`), with the other
-blocks as schematics; signoff's status words for such a row still say
-"schematic", so the Source column names the extracted DAC itself. model_inl is a
-figure of the real-number model (model/sensor_model.sv) with bit capacitances
+sign-off run named under it. sensor_front, capacitor_dac and comparator are drawn
+(`make layout`), and every bench that holds one of them runs on its extracted
+layout (capacitance only), as do the kit's buffer cells. signoff reports a row
+"met" when every block of its bench is drawn, and "met on the schematic" when one
+leaf is still a schematic (the preamp and latch leaves of comparator_noise, the
+bias_check leaf of bias_check_block, the top-plate switches of the DAC's own
+benches); the Source column names the extracted blocks of each row. model_inl is
+a figure of the real-number model (model/sensor_model.sv) with bit capacitances
 from mismatch runs of the extracted DAC, and the model_agreement rows compare the
 model with the transistor readings (doc/model.rst). The flow rows come from the
 controller routed by the kit's stock OpenROAD flow. Two figures are estimates.
