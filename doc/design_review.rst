@@ -385,8 +385,44 @@ bench, row or pending item that covers it in this project.
 ============
 
 The summed leakage into the sensing node meets 0.5 nA at the three corners,
-but at tt, 1.2 V and 125 C, outside them, sense_leakage prints +0.548 nA,
-which lowers dVBE by about 37 uV (0.15 C) at 125 C.
+but at tt, 1.2 V and 125 C, outside them, it is +0.438 nA on the drawn front
+and DAC with the 2 um bus NMOS (`signoff sim signoff/autoswapthermometer.toml
+sense_leakage --corner tt --at temp=125`, run on 2026-12-22; +0.548 nA on the
+schematic front with the 1 um bus NMOS), which lowers dVBE by about 30 uV
+(0.12 C) at 125 C. The run reached its end without a 'timestep too small'.
+
+The steering switches of the drawn front drop 19.5 mV, 27.5 mV and 49.2 mV
+at ss_cold, tt and ff_hot (mirror_block, switch_drop_mv, in the sign-off run
+of 2026-12-22 on commit 194f6ba), against the plan's budget of under 10 mV.
+The 0.3 um by 0.13 um PMOS switch has its source at VBE and its n-well on
+vdd, so it conducts with little overdrive, least where VBE is lowest (ff_hot
+at 125 C). The drop adds to the change of unit 0's drain between the 1x and
+16x phases, whose ratio error reads -0.354 %, -0.190 % and -0.107 %
+(drain_ratio_error_pct, same run) against the plan's 0.2 %, as the failure
+note on the ratio error records for the schematic. Both are gain terms that
+the one-point trim removes to first order, and every locked row is met. A
+wider switch lowers the drop but adds off-state leakage, which reads
+0.251 nA at ff_hot against the 0.5 nA bound (steering_leakage), so the two
+budgets of the plan are recorded here as missed by the front rather than
+traded against the leakage row.
+
+The drawn blocks lower the reading at ss_cold. In the sign-off run of
+2026-12-22 on commit 194f6ba the rows of reading minus sensed dVBE read
+-0.034, -0.942 and -0.205 LSB at tt, ss_cold and ff_hot, and model code
+minus transistor code at -40 C reads +1 LSB at ss_cold, both against a bound
+of 1 LSB. The same reading at ss_cold (`signoff sim
+signoff/autoswapthermometer.toml reading --corner ss_cold --samples 0 --at
+bias_current=0.5u -j 1`, on copies of the configuration) gave a result of
+451 (-0.033 LSB) with sensor_front and comparator as schematics, 450
+(-0.443 LSB) with the front drawn alone, 450 (-0.531 LSB) with the
+comparator drawn alone, and 449 (-0.942 LSB) with both drawn. The result is
+c1 - c2 in steps of half an LSB, and the swap of the current order cancels
+any offset, so the error is not an offset. Each drawn block takes about one
+step, near 0.2 % of the reading, from the result at ss_cold. Its cause
+has not been traced. The extracted comparator couples each plate to its own
+and the other top-plate control by 18 aF to 48 aF, unequally, and to the
+preamplifier's opposite output by 1.25 fF, which are the first suspects. The
+rows are met, with 0.06 LSB of margin on the first.
 
 On the extracted capacitor_dac the reading at ff_hot converted 0.77 LSB under
 the sensed dVBE before the cosimulated controller was reset from power-up
@@ -418,5 +454,11 @@ the drawn DAC (layout/capacitor_dac.tcl), because the models configuration
 takes capacitor_dac, and with it every bit capacitance of the model, from its
 extracted layout alone. A slip in the DAC's schematic would not reach the
 model. LVS of the drawn DAC reports it as well. The second circuit fault,
-preamp_cross_load, sits in the preamp's schematic, and the layout fault,
-plate_route, is a routing slip that LVS passes.
+preamp_cross_load, sits in the preamp's schematic, and the layout faults,
+plate_route in the DAC and plate_route in the comparator, are routing slips
+that LVS passes. The comparator's slip was first caught only because the
+block bench's measure of the decision's crossing found nothing, which voided
+the run. The bench now lists that measure as one that may fail, so a missing
+crossing counts as a wrong decision and the fault is caught by the figure
+itself: 9 wrong decisions at each corner (`signoff run
+signoff/comparator.toml --only faults`, 2026-12-22).

@@ -107,15 +107,15 @@ the extracted arrays 0.024, 0.023 and 0.007 LSB below 256 LSB at tt, ss_cold
 and ff_hot (row bit8_weight, within 0.25 LSB). Its planted layout fault,
 plate_route, was caught.
 
-Before the controller's power rework and the harness's reset fix, one reading
-at tt on transistors took 89.8 s of ngspice analysis time with the extracted
-capacitor_dac and 83.1 s with its schematic, 1.08 times as long, both run one
-after the other on this 8-core machine (`signoff sim
-signoff/autoswapthermometer.toml reading --corner tt --samples 0 --at
-bias_current=0.5u`, the second with `--schematic`). The same command with
-`-j 1`, run alone on the circuits of commit 310c25e, took 104 s with the
-extracted capacitor_dac. The 137 s above came from the CI run, whose readings
-took 89 s to 261 s while the other benches shared the cores.
+A reading on the drawn core took 105.5 s of CPU time (user and system, ngspice
+included), and the same reading with only capacitor_dac drawn took 101.2 s, so
+the drawn sensor_front and comparator cost 1.04 times as much. Both ran one after
+the other on the quiet 8-core machine on 2026-12-22, on the circuits of commit
+194f6ba, with the same command (`signoff sim signoff/autoswapthermometer.toml
+reading --corner tt --samples 0 --at bias_current=0.5u -j 1`), the second with
+the layout keys of sensor_front and comparator removed from a copy of the
+configuration. Within CI the readings take longer because the other benches
+share the cores.
 
 ## Sign-off
 
@@ -131,7 +131,7 @@ On a fresh machine with the design tools, two commands do all the set-up:
 
 | Command | What it does |
 |---|---|
-| `make reading` | builds the netlists, the d_cosim controller and the layout, runs one reading at the typical corner on transistors with the extracted capacitor DAC, and prints the code and the untrimmed temperature |
+| `make reading` | builds the netlists, the d_cosim controller and the layout, runs one reading at the typical corner on transistors with the drawn sensor front, capacitor DAC and comparator, and prints the code and the untrimmed temperature |
 | `make test` | runs everything that CI runs: pytest, then `signoff run` on each configuration in signoff/ |
 
 `make layout` draws the capacitor DAC, the sensor front and the comparator
@@ -167,7 +167,7 @@ whose figures the datasheet gives:
 | model/ | the real-number model and its Icarus benches |
 | bench/ | ngspice decks and harnesses |
 | tsense/ | conversion, trim, INL, bench and plot scripts in Python |
-| layout/ | the Magic scripts of the capacitor DAC and the comparator, and their plot script |
+| layout/ | the Magic scripts of the capacitor DAC, the sensor front and the comparator, the front's npn13G2 cells, and the plot script |
 | flow/ | synthesis, power pricing and the OpenROAD flow of the controller |
 | signoff/ | configurations, locked limits and the pending list |
 | corners/ | the crossing configuration, run outside CI |
