@@ -322,8 +322,12 @@ bench, row or pending item that covers it in this project.
        extracted DAC, 0.4 % margin, and the drawn front adds capacitance on
        the same path.
      - medium
-     - See the failure note on the bus switch at ss and room temperature.
-     - dac_sample_warm with the drawn front and DAC.
+     - The bus NMOS is 2.0 um wide instead of 1.0 um, and the row reads
+       -4.48 uV (failure note on the slow bus gate). The reference switches
+       stay at 0.4 um, since sense_leakage at ff_hot is led by the 16x
+       states.
+     - dac_sample_warm and sense_leakage with the drawn front and DAC, in
+       the sign-off run named in the README.
    * - E3
      - `make reading` ran every bias point of the reading's rows, four
        readings, where it promised one.
