@@ -147,8 +147,8 @@ reads the part at 27 C and 1.2 V and sets g so that this reading converts to
 
 The average supply current at 1.2 V, 27 C, typical process and one reading
 per millisecond is split as in the next table. The sensor's share comes from
-the transistor reading deck with the extracted capacitor_dac, the
-controller's from a gate-level simulation of its kit-cell netlist priced with
+the transistor reading deck on the drawn sensor_front, capacitor_dac and
+comparator, the controller's from a gate-level simulation of its kit-cell netlist priced with
 the kit's typical Liberty. Both come from the supply bench at tt in the
 clean-clone CI run named in the README, with the bench sink delivering 0.5 uA
 at the pin.
@@ -156,9 +156,9 @@ at the pin.
 =====================================  ===========  ===========
 Consumer                               Budget (uA)  Run (uA)
 =====================================  ===========  ===========
-sensor, comparator, control buffers    0.67         0.705
+sensor, comparator, control buffers    0.67         0.707
 controller                             0.15         0.190
-total                                  0.82         0.895
+total                                  0.82         0.896
 =====================================  ===========  ===========
 
 The figure below gives the same parts, each split into the reading window
@@ -410,9 +410,9 @@ in LSB of the reading (0.5 LSB steps).
 ===========  ==============  ===============  ===============  ===============
 Corner       INL (LSB)       Error -40 C      Error 27 C       Error 125 C
 ===========  ==============  ===============  ===============  ===============
-tt           -0.219          0.0              0.0              -0.5
-ss_cold      +0.221          0.0              0.0              -0.5
-ff_hot       +0.255          -0.5             0.0              0.0
+tt           -0.163          0.0              0.0              -0.5
+ss_cold      -0.190          +1.0             0.0              -0.5
+ff_hot       -0.178          0.0              0.0              0.0
 ===========  ==============  ===============  ===============  ===============
 
 The INL of the four seeds at tt is drawn below (doc/model_inl.png, by
@@ -424,7 +424,8 @@ moves the INL past 0.5 LSB at every corner and is caught in that run.
    :width: 60 %
 
 The error after trim over parts comes from ``make accuracy`` (on commit
-6d79d0f, outside CI): the model over 40 parts at tt and 1.2 V, each with its
+872c991 on 2026-12-22, outside CI, with sensor_front and the comparator's
+leaves as schematics in its block runs): the model over 40 parts at tt and 1.2 V, each with its
 own mismatch seed for the bit capacitances, the comparator offset and the
 sensing node at 1x and 16x (an operating point of sensor_front with
 mismatch at each temperature), with sampling and comparator noise on. Each
@@ -435,9 +436,9 @@ temperature. The results are given in the next table and drawn below
 =============  ===========  ===========
 Temperature    Mean (C)     3 sigma (C)
 =============  ===========  ===========
--40 C          +0.05        0.97
-27 C           +0.01        0.83
-125 C          +0.08        1.09
+-40 C          +0.05        0.95
+27 C           -0.00        0.82
+125 C          +0.07        1.07
 =============  ===========  ===========
 
 .. image:: accuracy.png
@@ -446,8 +447,9 @@ Temperature    Mean (C)     3 sigma (C)
 The error after trim on transistors at each corner, from the CI run named in
 the README, is drawn below (doc/trim_error.png). These readings are nominal
 and noiseless, so they show the systematic part of the error alone. ss_cold
-reads the same codes as tt at all three temperatures, so their curves
-coincide.
+reads the same codes as tt at 27 C and 125 C, and 0.96 C low at -40 C, where
+the drawn sensor_front and comparator each take about one step of the result
+from the reading (design review, open items).
 
 .. image:: trim_error.png
    :width: 60 %
@@ -456,7 +458,9 @@ coincide.
 ==========
 
 The results of the last sign-off run are in the README, each marked with its
-source. Rows whose benches contain capacitor_dac come from its extracted
-layout with every other block as a schematic. model_inl comes from the
+source. Rows whose benches contain sensor_front, capacitor_dac or
+comparator come from their extracted layouts, with the kit's buffer cells
+extracted too, and only comparator_noise, bias_check_block and the DAC's own
+benches keep a leaf as a schematic. model_inl comes from the
 model, the flow rows from the routed controller, and logic_bench and
 reset_test from logic simulation.

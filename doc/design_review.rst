@@ -411,10 +411,12 @@ budgets of the plan are recorded here as missed by the front rather than
 traded against the leakage row.
 
 The drawn blocks lower the reading at ss_cold. In the sign-off run of
-2026-12-22 on commit 194f6ba the rows of reading minus sensed dVBE read
+2026-12-22 on commit 194f6ba, and with the same figures in the clean-clone
+CI run named in the README, the rows of reading minus sensed dVBE read
 -0.034, -0.942 and -0.205 LSB at tt, ss_cold and ff_hot, and model code
 minus transistor code at -40 C reads +1 LSB at ss_cold, both against a bound
-of 1 LSB. The same reading at ss_cold (`signoff sim
+of 1 LSB. The error after trim at -40 C reads -0.96 C at ss_cold, against
+0.04 C at tt and ff_hot. The same reading at ss_cold (`signoff sim
 signoff/autoswapthermometer.toml reading --corner ss_cold --samples 0 --at
 bias_current=0.5u -j 1`, on copies of the configuration) gave a result of
 451 (-0.033 LSB) with sensor_front and comparator as schematics, 450

@@ -7,6 +7,7 @@ import csv
 import io
 import pathlib
 import sys
+import textwrap
 
 from .inl import inl_lsb, read_codes, transition_levels
 from .logfile import FigureError, read_figures
@@ -104,12 +105,12 @@ def _figure(note):
     matplotlib.use("Agg")
     import matplotlib.pyplot as pyplot
     figure, axes = pyplot.subplots(figsize=(5.2, 3.4), dpi=100)
-    figure.text(0.01, 0.01, note, fontsize=6, color="0.35")
+    figure.text(0.01, 0.01, textwrap.fill(note, 120), fontsize=6, color="0.35")
     return pyplot, figure, axes
 
 
 def _save(pyplot, figure, path):
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    figure.tight_layout(rect=(0, 0.07, 1, 1))
     figure.savefig(path)
     pyplot.close(figure)
 
@@ -197,7 +198,8 @@ def main():
         sys.exit(f"plots: {problem}")
 
     plot_trim(curves, out / "trim_error.png",
-              f"Drawn by tsense/plots.py from {options.label}; transistors, extracted capacitor_dac.")
+              f"Drawn by tsense/plots.py from {options.label}; transistors, "
+              f"extracted sensor_front, capacitor_dac and comparator.")
     plot_supply(parts, out / "supply_current.png",
                 f"Drawn by tsense/plots.py from {options.label}; transistors, controller priced by Liberty.")
     plot_inl(inl, out / "model_inl.png",

@@ -49,26 +49,26 @@ Every row that is not measured or not met stands in signoff/pending with its
 reason.
 
 <!-- results begin -->
-Run: clean-clone CI run of commit 310c25e on 2026-12-22 (.ci/run, empty HOME, 8 cores). Verdict: SIGNOFF PASS.
+Run: clean-clone CI run of commit 872c991 on 2026-12-22 (.ci/run, empty HOME, 8 cores). Verdict: SIGNOFF PASS.
 
 | Row | Limit | Worst | Unit | Where | Status | Source |
 |---|---|---|---|---|---|---|
-| error after one-point gain trim at 27 C and 1.2 V, read at -40 C | at least -3, at most 3 | 0.5348 | degC | ff_hot | met on the schematic | extracted capacitor_dac, schematic elsewhere |
-| error after one-point gain trim at 27 C and 1.2 V, read at 27 C | at least -3, at most 3 | -0 | degC | tt | met on the schematic | extracted capacitor_dac, schematic elsewhere |
-| error after one-point gain trim at 27 C and 1.2 V, read at 125 C | at least -3, at most 3 | 0.3519 | degC | tt | met on the schematic | extracted capacitor_dac, schematic elsewhere |
-| trim_error_m40_stretch | at least -2, at most 2 | 0.5348 | degC | ff_hot | met on the schematic (stretch) | extracted capacitor_dac, schematic elsewhere |
-| trim_error_27_stretch | at least -2, at most 2 | -0 | degC | tt | met on the schematic (stretch) | extracted capacitor_dac, schematic elsewhere |
-| trim_error_125_stretch | at least -2, at most 2 | 0.3519 | degC | tt | met on the schematic (stretch) | extracted capacitor_dac, schematic elsewhere |
-| standard deviation of the untrimmed 27 C reading over mismatch | at most 1.5 | 0.6586 | degC | tt, sigma of 20 samples | met on the schematic | extracted capacitor_dac, schematic elsewhere |
-| sensing node error 4 us after each 1x or 16x current step, at -40 C | at most 0.05 | 0.0007 | mV | ss_cold temp=-40 | met on the schematic | extracted capacitor_dac, schematic elsewhere |
-| average supply current at one reading per millisecond | at most 2 | 0.8948 | uA | tt | met on the schematic | extracted capacitor_dac, schematic elsewhere |
-| comparator input-referred noise, an estimate from .noise of the preamplifier at its decision point | at most 100 | 62.262 | uV | ff_hot | met on the schematic | schematic |
-| INL over +-100 mV, on the model | at least -0.5, at most 0.5 | 0.2554 | LSB | ff_hot | met on the schematic | model, bit capacitances from mismatch runs of the extracted capacitor_dac |
-| model code minus transistor code at -40 C | at least -1, at most 1 | -0.5 | LSB | ff_hot | met on the schematic | model against transistors, extracted capacitor_dac in both |
-| model code minus transistor code at 27 C | at least -1, at most 1 | 0 | LSB | tt | met on the schematic | model against transistors, extracted capacitor_dac in both |
-| model code minus transistor code at 125 C | at least -1, at most 1 | -0.5 | LSB | tt | met on the schematic | model against transistors, extracted capacitor_dac in both |
-| reading minus sensed dVBE, typical corner | at least -1, at most 1 | -0.1158 | LSB | tt | met on the schematic | extracted capacitor_dac, schematic elsewhere |
-| reading minus sensed dVBE, every corner | at least -1, at most 1 | -0.2756 | LSB | ff_hot | met on the schematic | extracted capacitor_dac, schematic elsewhere |
+| error after one-point gain trim at 27 C and 1.2 V, read at -40 C | at least -3, at most 3 | -0.9583 | degC | ss_cold | met | extracted capacitor_dac, comparator, sensor_front, kit buffers |
+| error after one-point gain trim at 27 C and 1.2 V, read at 27 C | at least -3, at most 3 | -0 | degC | tt | met | extracted capacitor_dac, comparator, sensor_front, kit buffers |
+| error after one-point gain trim at 27 C and 1.2 V, read at 125 C | at least -3, at most 3 | 0.3519 | degC | tt | met | extracted capacitor_dac, comparator, sensor_front, kit buffers |
+| trim_error_m40_stretch | at least -2, at most 2 | -0.9583 | degC | ss_cold | met (stretch) | extracted capacitor_dac, comparator, sensor_front, kit buffers |
+| trim_error_27_stretch | at least -2, at most 2 | -0 | degC | tt | met (stretch) | extracted capacitor_dac, comparator, sensor_front, kit buffers |
+| trim_error_125_stretch | at least -2, at most 2 | 0.3519 | degC | tt | met (stretch) | extracted capacitor_dac, comparator, sensor_front, kit buffers |
+| standard deviation of the untrimmed 27 C reading over mismatch | at most 1.5 | 0.81121 | degC | tt, sigma of 20 samples | met | extracted capacitor_dac, comparator, sensor_front, kit buffers |
+| sensing node error 4 us after each 1x or 16x current step, at -40 C | at most 0.05 | 0.0007 | mV | ss_cold temp=-40 | met | extracted capacitor_dac, comparator, sensor_front, kit buffers |
+| average supply current at one reading per millisecond | at most 2 | 0.8962 | uA | tt | met | extracted capacitor_dac, comparator, sensor_front, kit buffers |
+| comparator input-referred noise, an estimate from .noise of the preamplifier at its decision point | at most 100 | 62.262 | uV | ff_hot | met on the schematic | extracted kit buffers, schematic elsewhere |
+| INL over +-100 mV, on the model | at least -0.5, at most 0.5 | -0.1902 | LSB | ss_cold | met on the schematic | model, bit capacitances from mismatch runs of the extracted capacitor_dac |
+| model code minus transistor code at -40 C | at least -1, at most 1 | 1 | LSB | ss_cold | met | model against transistors, extracted capacitor_dac and sensor_front in both |
+| model code minus transistor code at 27 C | at least -1, at most 1 | 0 | LSB | tt | met | model against transistors, extracted capacitor_dac and sensor_front in both |
+| model code minus transistor code at 125 C | at least -1, at most 1 | -0.5 | LSB | tt | met | model against transistors, extracted capacitor_dac and sensor_front in both |
+| reading minus sensed dVBE, typical corner | at least -1, at most 1 | -0.0338 | LSB | tt | met | extracted capacitor_dac, comparator, sensor_front, kit buffers |
+| reading minus sensed dVBE, every corner | at least -1, at most 1 | -0.9422 | LSB | ss_cold | met | extracted capacitor_dac, comparator, sensor_front, kit buffers |
 | self-checking controller bench around the model | at most 0 | 0 |  | tt | met | controller RTL around the model, Icarus |
 | controller outputs still unknown after reset, in Icarus | at most 0 | 0 |  | tt | met | controller RTL and kit-cell netlist, Icarus |
 | detailed-routing violations of the controller | at most 0 | 0 |  | tt | met | controller routed by the stock OpenROAD flow, extracted parasitics |
@@ -76,36 +76,39 @@ Run: clean-clone CI run of commit 310c25e on 2026-12-22 (.ci/run, empty HOME, 8 
 | flow_hold_slow | at least 0 | 0.2995 | ns | tt | met | controller routed by the stock OpenROAD flow, extracted parasitics |
 | flow_setup_fast | at least 0 | 199.68 | ns | tt | met | controller routed by the stock OpenROAD flow, extracted parasitics |
 | flow_hold_fast | at least 0 | 0.1242 | ns | tt | met | controller routed by the stock OpenROAD flow, extracted parasitics |
-| error flag of a reading with no bias current or 10 nA at the pin | at least 1 | 1 |  | tt bias_current=0 | met on the schematic | extracted capacitor_dac, schematic elsewhere |
-| bias-present output between the first sample and the end of the reading | at most 0 | 0 |  | tt bias_current=0 | met on the schematic | extracted capacitor_dac, schematic elsewhere |
-| valid flag of a reading with the bias current 20 % low | at least 1 | 1 |  | tt bias_current=0.4u | met on the schematic | extracted capacitor_dac, schematic elsewhere |
-| pin current at which the bias-present check rises | at least 20, at most 200 | 44.442 | nA | ff_hot | met on the schematic | schematic |
+| error flag of a reading with no bias current or 10 nA at the pin | at least 1 | 1 |  | tt bias_current=0 | met | extracted capacitor_dac, comparator, sensor_front, kit buffers |
+| bias-present output between the first sample and the end of the reading | at most 0 | 0 |  | tt bias_current=0 | met | extracted capacitor_dac, comparator, sensor_front, kit buffers |
+| valid flag of a reading with the bias current 20 % low | at least 1 | 1 |  | tt bias_current=0.4u | met | extracted capacitor_dac, comparator, sensor_front, kit buffers |
+| pin current at which the bias-present check rises | at least 20, at most 200 | 44.548 | nA | ff_hot | met on the schematic | extracted kit buffers, schematic elsewhere |
 | sink current minus its set value, pin from 0.3 V to vdd | at least -2, at most 2 | -0.36195 | % | ff_hot | met | kit devices of the bench alone |
-| bit 8 error 500 ns after its reference switch closes | at least -0.25, at most 0.25 | 0.00025727 | LSB | tt | met on the schematic | schematic |
-| wrong decisions at +-0.125 mV and common modes 0.26 V and 0.51 V | at most 0 | 0 |  | tt | met on the schematic | schematic |
-| leakage of the off steering switches into the sensing node | at most 0.5 | 0.41674 | nA | ff_hot | met on the schematic | schematic |
-| sensing node error at the first sample after enable | at least -0.05, at most 0.05 | -0.0163 | mV | ff_hot | met on the schematic | extracted capacitor_dac, schematic elsewhere |
-| summed leakage into the sensing node while an array samples | at least -0.5, at most 0.5 | 0.36136 | nA | ff_hot | met on the schematic | extracted capacitor_dac, schematic elsewhere |
-| bottom plates of A against the sensing node when top_a opens | at least -10, at most 10 | -2.2598 | uV | ff_hot | met on the schematic | extracted capacitor_dac, schematic elsewhere |
-| bottom plates of B against the sensing node when top_b opens | at least -10, at most 10 | -3.4118 | uV | ff_hot | met on the schematic | extracted capacitor_dac, schematic elsewhere |
-| bottom plates of A at ss, 1.08 V, 27 C with VBE of that temperature | at least -10, at most 10 | -9.9574 | uV | ss_cold temp=27 vbe1=0.62 vbe2=0.69 | met on the schematic | extracted capacitor_dac, schematic elsewhere |
+| bit 8 error 500 ns after its reference switch closes | at least -0.25, at most 0.25 | -0.00032928 | LSB | ff_hot | met on the schematic | extracted kit buffers, schematic elsewhere |
+| wrong decisions at +-0.125 mV and common modes 0.26 V and 0.51 V | at most 0 | 0 |  | tt | met | extracted comparator, kit buffers |
+| leakage of the off steering switches into the sensing node | at least -0.5, at most 0.5 | 0.25108 | nA | ff_hot | met on the schematic | extracted sensor_front, kit buffers, schematic elsewhere |
+| sensing node error at the first sample after enable | at least -0.05, at most 0.05 | -0.0327 | mV | ff_hot | met | extracted capacitor_dac, comparator, sensor_front, kit buffers |
+| summed leakage into the sensing node while an array samples | at least -0.5, at most 0.5 | 0.24886 | nA | ff_hot | met on the schematic | extracted capacitor_dac, sensor_front, kit buffers, schematic elsewhere |
+| bottom plates of A against the sensing node when top_a opens | at least -10, at most 10 | -1.494 | uV | ff_hot | met on the schematic | extracted capacitor_dac, kit buffers, schematic elsewhere |
+| bottom plates of B against the sensing node when top_b opens | at least -10, at most 10 | -2.4389 | uV | ff_hot | met on the schematic | extracted capacitor_dac, kit buffers, schematic elsewhere |
+| bottom plates of A at ss, 1.08 V, 27 C with VBE of that temperature | at least -10, at most 10 | -4.4847 | uV | ss_cold temp=27 vbe1=0.62 vbe2=0.69 | met on the schematic | extracted capacitor_dac, kit buffers, schematic elsewhere |
 | controller pins over a slew, capacitance or fanout limit at the slow corner | at most 0 | 0 |  | tt | met | controller routed by the stock OpenROAD flow, extracted parasitics |
 | controller pins over a slew, capacitance or fanout limit at the fast corner | at most 0 | 0 |  | tt | met | controller routed by the stock OpenROAD flow, extracted parasitics |
 
-One reading on transistors with the controller in d_cosim took 137 s of analysis time at tt (ngspice rusage).
-The whole CI run took 21.3 minutes of wall time.
+One reading on transistors with the controller in d_cosim took 187 s of analysis time at tt (ngspice rusage).
+The whole CI run took 25.1 minutes of wall time.
 <!-- results end -->
 
 In the same run every planted fault was caught. current_order_unswapped (the
 current order of conversion 2 left unswapped) gave 6 failures of logic_bench,
 preamp_cross_load raised comparator_noise to 170.6 uV to 220.7 uV at the three
 corners, and capacitor_dac_bit8_unit (one bit-8 unit of array A drawn on the
-bit-7 line) moved model_inl to -1.137 LSB to +1.141 LSB at the three corners.
-The configuration of the drawn DAC, signoff/capacitor_dac.toml, ended SIGNOFF
-PASS: zero DRC errors, LVS matched, an area of 36035 um2, and a bit 8 step of
-the extracted arrays 0.024, 0.023 and 0.007 LSB below 256 LSB at tt, ss_cold
-and ff_hot (row bit8_weight, within 0.25 LSB). Its planted layout fault,
-plate_route, was caught.
+bit-7 line) moved model_inl to -1.131 LSB to +1.136 LSB at the three corners.
+The configurations of the drawn blocks each ended SIGNOFF PASS, with zero DRC
+errors and LVS matched:
+
+| Block | Area | Own row | Worst, three corners | Planted layout fault |
+|---|---|---|---|---|
+| capacitor_dac | 36035 um2 | bit 8 step of the extracted arrays, within 0.25 LSB | -0.024 LSB at tt | plate_route, caught: -0.54 LSB to -0.76 LSB |
+| sensor_front | 4950 um2 | steering leakage of mirror_block, within 0.5 nA | 0.251 nA at ff_hot | none; the comparator holds the layout fault of the two new blocks |
+| comparator | 3923 um2 | wrong decisions at +-0.125 mV, both common modes, none | 0 | plate_route, caught: 9 wrong decisions at each corner |
 
 A reading on the drawn core took 105.5 s of CPU time (user and system, ngspice
 included), and the same reading with only capacitor_dac drawn took 101.2 s, so
@@ -155,7 +158,7 @@ whose figures the datasheet gives:
 |---|---|---|
 | `make crossings` | every block bench, the settling and comparator noise benches and the temperature bench at the three corner crossings (corners/crossings.toml) | 36 CPU minutes, 5.3 minutes of wall time on 8 cores |
 | `make mismatch` | the temperature bench over 20 fixed mismatch seeds at tt | 127 CPU minutes, 21 minutes of wall time on 8 cores shared with a crossing run |
-| `make accuracy` | the real-number model over 40 parts with mismatch and noise, each trimmed on the mean of 64 readings at 27 °C | 5.6 minutes of wall time with 4 processes (on commit 6d79d0f) |
+| `make accuracy` | the real-number model over 40 parts with mismatch and noise, each trimmed on the mean of 64 readings at 27 °C | 6.1 minutes of wall time with 4 processes (on commit 872c991) |
 
 ## Layout of the repository
 
