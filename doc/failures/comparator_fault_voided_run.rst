@@ -27,5 +27,6 @@ Both configurations that run comparator_block list the crossing measure in
 the bench's may_fail. Under the fault the row now reads 9 wrong decisions at
 tt, ss_cold and ff_hot (`signoff run signoff/comparator.toml --only
 faults`, 2026-12-22), and the clean comparator still reads 0 at every
-corner in the clean-clone CI run named in the README. A missing delay still
-fails any row that reads it, since the deck prints no delay then.
+corner in the clean-clone CI run named in the README. No row reads the
+delay or the kickback, which the deck leaves unprinted on a missing
+crossing.
