@@ -148,10 +148,10 @@ reads the part at 27 C and 1.2 V and sets g so that this reading converts to
 The average supply current at 1.2 V, 27 C, typical process and one reading
 per millisecond is split as in the next table. The sensor's share comes from
 the transistor reading deck on the drawn sensor_front, capacitor_dac and
-comparator, the controller's from a gate-level simulation of its kit-cell netlist priced with
-the kit's typical Liberty. Both come from the supply bench at tt in the
-clean-clone CI run named in the README, with the bench sink delivering 0.5 uA
-at the pin.
+comparator, the controller's from a gate-level simulation of its kit-cell
+netlist priced with the kit's typical Liberty. Both come from the supply
+bench at tt in the clean-clone CI run named in the README, with the bench
+sink delivering 0.5 uA at the pin.
 
 =====================================  ===========  ===========
 Consumer                               Budget (uA)  Run (uA)
@@ -460,7 +460,9 @@ from the reading (design review, open items).
 The results of the last sign-off run are in the README, each marked with its
 source. Rows whose benches contain sensor_front, capacitor_dac or
 comparator come from their extracted layouts, with the kit's buffer cells
-extracted too, and only comparator_noise, bias_check_block and the DAC's own
-benches keep a leaf as a schematic. model_inl comes from the
+extracted too. A leaf stays a schematic in comparator_noise (the preamp and
+latch), bias_check_block (bias_check), and mirror_block, sense_leakage,
+dac_block and switch_block (the transmission gate that stands in for the
+comparator's top-plate switches). model_inl comes from the
 model, the flow rows from the routed controller, and logic_bench and
 reset_test from logic simulation.

@@ -35,9 +35,11 @@ sign-off run named under it. sensor_front, capacitor_dac and comparator are draw
 (`make layout`), and every bench that holds one of them runs on its extracted
 layout (capacitance only), as do the kit's buffer cells. signoff reports a row
 "met" when every block of its bench is drawn, and "met on the schematic" when one
-leaf is still a schematic (the preamp and latch leaves of comparator_noise, the
-bias_check leaf of bias_check_block, the top-plate switches of the DAC's own
-benches); the Source column names the extracted blocks of each row. model_inl is
+leaf is still a schematic (the preamp and latch leaves of comparator_noise and
+model_inl, the bias_check leaf of bias_check_block, and the transmission_gate
+leaf that stands in for the comparator's top-plate switches in mirror_block,
+sense_leakage, dac_block and switch_block); the Source column names the
+extracted blocks of each row. model_inl is
 a figure of the real-number model (model/sensor_model.sv) with bit capacitances
 from mismatch runs of the extracted DAC, and the model_agreement rows compare the
 model with the transistor readings (doc/model.rst). The flow rows come from the
