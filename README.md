@@ -51,7 +51,7 @@ Every row that is not measured or not met stands in signoff/pending with its
 reason.
 
 <!-- results begin -->
-Run: clean-clone CI run of commit 872c991 on 2026-12-22 (.ci/run, empty HOME, 8 cores). Verdict: SIGNOFF PASS.
+Run: clean-clone CI run of commit 3bab102 on 2026-12-22 (.ci/run, empty HOME, 8 cores). Verdict: SIGNOFF PASS.
 
 | Row | Limit | Worst | Unit | Where | Status | Source |
 |---|---|---|---|---|---|---|
@@ -94,8 +94,8 @@ Run: clean-clone CI run of commit 872c991 on 2026-12-22 (.ci/run, empty HOME, 8 
 | controller pins over a slew, capacitance or fanout limit at the slow corner | at most 0 | 0 |  | tt | met | controller routed by the stock OpenROAD flow, extracted parasitics |
 | controller pins over a slew, capacitance or fanout limit at the fast corner | at most 0 | 0 |  | tt | met | controller routed by the stock OpenROAD flow, extracted parasitics |
 
-One reading on transistors with the controller in d_cosim took 187 s of analysis time at tt (ngspice rusage).
-The whole CI run took 25.1 minutes of wall time.
+One reading on transistors with the controller in d_cosim took 183 s of analysis time at tt (ngspice rusage).
+The whole CI run took 23.9 minutes of wall time.
 <!-- results end -->
 
 In the same run every planted fault was caught. current_order_unswapped (the
