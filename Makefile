@@ -9,7 +9,7 @@ PYTHON   ?= python3
 LEAVES   := transmission_gate mirror_unit preamp strongarm_latch sr_latch bias_check
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-RTL      := rtl/sensor_controller.sv rtl/clock_gate.sv
+RTL      := rtl/sensor_controller.sv rtl/thermal_monitor.sv rtl/periodic_timer.sv rtl/clock_gate.sv
 COSIM    := build/cosim/sensor_controller_cosim.so
 GATES    := build/synth/sensor_controller.v
 LIBERTY  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
@@ -58,8 +58,9 @@ $(COSIM): rtl/sensor_controller_cosim.sv $(RTL)
 	cd $(@D) && ngspice vlnggen -- $(abspath $^) -Wno-fatal > vlnggen.log 2>&1 || (tail -30 vlnggen.log; false)
 	cd $(@D) && if [ -f .so ]; then mv .so $(@F); fi
 	test -s $@
-	grep -q 'outputs_1,31,0' $(@D)/_obj_dir/outputs.h
-	grep -q 'outputs_2,20,0' $(@D)/_obj_dir/outputs.h
+	test "$$(grep -o 'inputs_[0-9],[0-9]*' $(@D)/_obj_dir/inputs.h | tr '\n' ' ')" = "inputs_1,19 inputs_2,16 "
+	test "$$(grep -o 'outputs_[0-9],[0-9]*' $(@D)/_obj_dir/outputs.h | tr '\n' ' ')" = "outputs_1,31 outputs_2,20 outputs_3,18 "
+
 
 # ---------------------------------------------------------------- synthesized controller
 synth: $(GATES)

@@ -9,7 +9,8 @@ export DESIGN_NAME     = sensor_controller
 export DESIGN_NICKNAME = sensor_controller
 export PLATFORM        = ihp-sg13g2
 
-export VERILOG_FILES      = $(RTL_DIR)/clock_gate.sv $(RTL_DIR)/sensor_controller.sv
+export VERILOG_FILES      = $(RTL_DIR)/clock_gate.sv $(RTL_DIR)/periodic_timer.sv \
+                            $(RTL_DIR)/thermal_monitor.sv $(RTL_DIR)/sensor_controller.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(FLOW_DIR)/sensor_controller.sdc
 export CONTROLLER_SDC     = $(SDC_FILE)

@@ -3,7 +3,8 @@
 # ============================================================================
 
 yosys read_liberty -lib $::env(LIBERTY)
-yosys read_slang -D SYNTHESIS rtl/clock_gate.sv rtl/sensor_controller.sv --top sensor_controller
+yosys read_slang -D SYNTHESIS rtl/clock_gate.sv rtl/periodic_timer.sv rtl/thermal_monitor.sv \
+    rtl/sensor_controller.sv --top sensor_controller
 yosys hierarchy -check -top sensor_controller
 yosys synth -top sensor_controller -flatten
 yosys dfflibmap -liberty $::env(LIBERTY)

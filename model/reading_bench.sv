@@ -15,6 +15,12 @@ module reading_bench;
   logic [8:0]  up, down;
   logic [10:0] result;
   logic        valid, error, busy;
+  logic        periodic;
+  logic [10:0] warn_level, shutdown_level;
+  logic [4:0]  hysteresis;
+  logic [1:0]  persist, average;
+  logic        warn, shutdown, fault, fine_valid;
+  logic [14:0] result_fine;
   real         celsius, bias_ua;
 
   sensor_controller controller (.*);
@@ -24,13 +30,25 @@ module reading_bench;
   always #500 clk = ~clk;
 
   // ---------------------------------------------------------------- readings
-  // result is c1 - c2 in units of half an LSB, printed as read.
+  // result is c1 - c2 in units of half an LSB, printed as read. With
+  // +average=N the monitor averages blocks of 1, 4 or 16 readings (N of 0, 1
+  // or 2), and each reading also prints result_fine, in sixteenths of a
+  // result unit, and its valid.
   int readings;
+  int average_setting;
 
   initial begin
     if (!$value$plusargs("celsius=%f", celsius)) $fatal(1, "reading_bench: no +celsius");
     if (!$value$plusargs("bias_ua=%f", bias_ua)) bias_ua = 0.5;
     if (!$value$plusargs("readings=%d", readings)) readings = 1;
+    if (!$value$plusargs("average=%d", average_setting)) average_setting = 0;
+
+    periodic       = 1'b0;
+    warn_level     = '0;
+    shutdown_level = '0;
+    hysteresis     = '0;
+    persist        = '0;
+    average        = 2'(average_setting);
 
     rst_n = 1'b0;
     start = 1'b0;
@@ -42,9 +60,11 @@ module reading_bench;
       wait (busy);
       wait (!busy);
       @(negedge clk);
-      if ($isunknown(result) || $isunknown(valid) || $isunknown(error)) $fatal(1, "reading_bench: unknown result");
-      $display("reading %0d: result_code = %0d valid = %0d error = %0d",
-               k, $signed(result), valid, error);
+      if ($isunknown(result) || $isunknown(valid) || $isunknown(error)
+          || $isunknown(result_fine) || $isunknown(fine_valid))
+        $fatal(1, "reading_bench: unknown result");
+      $display("reading %0d: result_code = %0d valid = %0d error = %0d result_fine = %0d fine_valid = %0d",
+               k, $signed(result), valid, error, result_fine, fine_valid);
     end
     $finish;
   end

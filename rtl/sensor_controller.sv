@@ -9,6 +9,13 @@ module sensor_controller (
   input  logic        decision,
   input  logic        bias_ok,
 
+  input  logic        periodic,
+  input  logic [10:0] warn_level,
+  input  logic [10:0] shutdown_level,
+  input  logic [4:0]  hysteresis,
+  input  logic [1:0]  persist,
+  input  logic [1:0]  average,
+
   output logic        enable,
   output logic        high,
   output logic        preamp_on,
@@ -27,7 +34,13 @@ module sensor_controller (
   output logic [10:0] result,
   output logic        valid,
   output logic        error,
-  output logic        busy
+  output logic        busy,
+
+  output logic        warn,
+  output logic        shutdown,
+  output logic        fault,
+  output logic [14:0] result_fine,
+  output logic        fine_valid
 );
 
   // ---------------------------------------------------------------- stages
@@ -65,19 +78,32 @@ module sensor_controller (
   // behind it resolve.
   logic [2:0] start_sync;
   logic       start_go;
-  logic       gated_clk, bit_clk, result_clk;
-  logic       bit_cycle, result_cycle;
+  logic       gated_clk, bit_clk, result_clk, monitor_clk;
+  logic       bit_cycle, result_cycle, monitor_cycle;
+  logic       timer_request, start_request;
+
+  // The timer's request lasts 8 cycles and passes through the same
+  // synchroniser as start.
+  periodic_timer timer (
+    .clk      (clk),
+    .rst_n    (rst_n),
+    .periodic (periodic),
+    .request  (timer_request)
+  );
+
+  assign start_request = start | timer_request;
 
   clock_gate register_gate (
     .clk       (clk),
-    .enable    (start | (|start_sync) | busy),
+    .enable    (start_request | (|start_sync) | busy),
     .gated_clk (gated_clk)
   );
 
   // Bit and result registers load only in the bit cycles and at the last
   // decision, so they sit behind gates of their own on the gated clock.
   assign bit_cycle    = busy && in_stages(stage_q, FirstBit, LastBit);
-  assign result_cycle = busy && (stage_q == LastBit);
+  assign result_cycle  = busy && (stage_q == LastBit);
+  assign monitor_cycle = result_cycle && second_q;
 
   clock_gate bit_gate (
     .clk       (gated_clk),
@@ -89,6 +115,12 @@ module sensor_controller (
     .clk       (gated_clk),
     .enable    (result_cycle),
     .gated_clk (result_clk)
+  );
+
+  clock_gate monitor_gate (
+    .clk       (gated_clk),
+    .enable    (monitor_cycle),
+    .gated_clk (monitor_clk)
   );
 
   // The strobe is high in the second half of each bit cycle. bit_cycle
@@ -108,7 +140,7 @@ module sensor_controller (
   // ---------------------------------------------------------------- start synchroniser
   always_ff @(posedge gated_clk or negedge rst_n)
     if (!rst_n) start_sync <= '0;
-    else        start_sync <= {start_sync[1:0], start};
+    else        start_sync <= {start_sync[1:0], start_request};
 
   assign start_go = start_sync[1] & ~start_sync[2] & ~busy;
 
@@ -224,6 +256,7 @@ module sensor_controller (
   logic [9:0]  first_code_q;
   logic [11:0] difference;
   logic        in_range;
+  logic        over_range;
   logic        passed;
 
   assign code       = {down, decision};
@@ -231,6 +264,11 @@ module sensor_controller (
   assign in_range   = (first_code_q > Zero) && (code < Zero)
                    && !difference[11] && (difference >= LowEnd) && (difference <= HighEnd);
   assign passed     = in_range && !bias_lost_d;
+
+  // Both codes on their own side of zero, the bias present, and the
+  // difference above the range's top: a die hotter than about 152 C.
+  assign over_range = (first_code_q > Zero) && (code < Zero) && !bias_lost_d
+                   && !difference[11] && (difference > HighEnd);
 
   always_ff @(posedge result_clk or negedge rst_n)
     if (!rst_n) begin
@@ -245,5 +283,24 @@ module sensor_controller (
       valid  <= passed;
       error  <= !passed;
     end
+
+  // ---------------------------------------------------------------- thermal monitor
+  thermal_monitor monitor (
+    .clk            (monitor_clk),
+    .rst_n          (rst_n),
+    .reading        (difference[10:0]),
+    .passed         (passed),
+    .over_range     (over_range),
+    .warn_level     (warn_level),
+    .shutdown_level (shutdown_level),
+    .hysteresis     (hysteresis),
+    .persist        (persist),
+    .average        (average),
+    .warn           (warn),
+    .shutdown       (shutdown),
+    .fault          (fault),
+    .result_fine    (result_fine),
+    .fine_valid     (fine_valid)
+  );
 
 endmodule

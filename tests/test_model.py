@@ -81,9 +81,11 @@ def test_missing_parameter_file_fails(tmp_path):
 
 
 def test_readings_are_read_in_order():
-    text = "reading 1: result_code = 5 valid = 0 error = 1\nreading 0: result_code = 587 valid = 1 error = 0\n"
+    text = ("reading 1: result_code = 5 valid = 0 error = 1 result_fine = 9392 fine_valid = 1\n"
+            "reading 0: result_code = 587 valid = 1 error = 0 result_fine = 9392 fine_valid = 1\n")
     assert read_readings(text, 2) == [(587, 1, 0), (5, 0, 1)]
+    assert read_readings(text, 2, fine=True) == [(587, 1, 0, 9392, 1), (5, 0, 1, 9392, 1)]
     with pytest.raises(RuntimeError):
         read_readings(text, 3)
     with pytest.raises(RuntimeError):
-        read_readings("reading 0: result_code = x valid = 1 error = 0\n", 1)
+        read_readings("reading 0: result_code = x valid = 1 error = 0 result_fine = 0 fine_valid = 0\n", 1)

@@ -44,7 +44,7 @@ def test_ports_of_the_controller():
     found = ports(source, "sensor_controller")
     assert ("output", "mid", 10) in found
     assert ("input", "rst_n", 1) in found
-    assert sum(width for direction, _, width in found if direction == "output") == 53
+    assert sum(width for direction, _, width in found if direction == "output") == 72
 
 
 def test_module_without_reset_port_fails():

@@ -10,10 +10,9 @@ import sys
 
 from .decks import ROOT
 from .logfile import FigureError
-from .model import write_nominal_parameters
+from .model import SOURCES as MODEL_SOURCES, write_nominal_parameters
 
-SOURCES = ("rtl/clock_gate.sv", "rtl/sensor_controller.sv", "model/sensor_model.sv",
-           "bench/logic_bench.sv")
+SOURCES = MODEL_SOURCES + ("bench/logic_bench.sv",)
 SEED    = 1
 
 _CASE = re.compile(r"^(PASS|MISS) (\w+): .*$", flags=re.M)
@@ -47,7 +46,7 @@ def verdicts(log):
 
 
 def main():
-    work = pathlib.Path(os.environ.get("SIGNOFF_DIR", "build/logic_bench"))
+    work = pathlib.Path(os.environ.get("SIGNOFF_DIR", "build/logic_bench")).resolve()
     work.mkdir(parents=True, exist_ok=True)
     parameters = write_nominal_parameters(work / "nominal.txt")
 

@@ -12,7 +12,9 @@ from .constants import ALPHA, N0
 from .decks import run_processes
 
 ROOT    = pathlib.Path(__file__).resolve().parent.parent
-SOURCES = ("rtl/clock_gate.sv", "rtl/sensor_controller.sv", "model/sensor_model.sv")
+RTL     = ("rtl/clock_gate.sv", "rtl/periodic_timer.sv", "rtl/thermal_monitor.sv",
+           "rtl/sensor_controller.sv")
+SOURCES = RTL + ("model/sensor_model.sv",)
 
 # ---------------------------------------------------------------- nominal values
 # cap_cmim of 2 um by 2 um: 1.5 fF/um2 and 40 aF/um of edge
@@ -100,16 +102,19 @@ def run_benches(compiled, runs, work, limit):
         raise RuntimeError("; ".join(failed))
 
 
-_READING = re.compile(r"^reading (\d+): result_code = (-?\d+) valid = ([01]) error = ([01])$")
+_READING = re.compile(r"^reading (\d+): result_code = (-?\d+) valid = ([01]) error = ([01])"
+                      r" result_fine = (\d+) fine_valid = ([01])$")
 
 
-def read_readings(text, count):
-    """(result_code, valid, error) of each reading that reading_bench printed."""
+def read_readings(text, count, fine=False):
+    """(result_code, valid, error) of each reading that reading_bench printed,
+    with (result_fine, fine_valid) after them when fine is set."""
     found = {}
     for line in text.splitlines():
         match = _READING.match(line.strip())
         if match:
-            found[int(match.group(1))] = tuple(int(group) for group in match.groups()[1:])
+            fields = tuple(int(group) for group in match.groups()[1:])
+            found[int(match.group(1))] = fields if fine else fields[:3]
     if sorted(found) != list(range(count)):
         raise RuntimeError(f"reading_bench printed readings {sorted(found)}, not 0 to {count - 1}")
     return [found[k] for k in range(count)]

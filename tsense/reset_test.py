@@ -13,12 +13,12 @@ import sys
 
 from .decks import ROOT
 from .logfile import FigureError
+from .model import RTL
 
-RTL     = ("rtl/clock_gate.sv", "rtl/sensor_controller.sv")
 NETLIST = "build/synth/sensor_controller.v"
 CLOCK   = "clk"
 RESET   = "rst_n"
-QUIET   = {"start": "1'b0"}
+QUIET   = {"start": "1'b0", "periodic": "1'b0"}
 UNKNOWN = "'x"
 
 _PORT = re.compile(r"\b(input|output)\s+(?:logic|wire|reg)?\s*(?:\[(\d+):0\])?\s*(\w+)")
@@ -43,9 +43,10 @@ def ports(source, module):
 
 def testbench(module, port_list):
     """Icarus bench that holds reset with the clock stopped low and high and
-    then running, releases it with start low, and lists every output bit
-    that is x or z at each checkpoint. Inputs other than clock, reset and
-    start are left unknown, so no output may depend on them then."""
+    then running, releases it with start and periodic low, and lists every
+    output bit that is x or z at each checkpoint. Inputs other than clock,
+    reset, start and periodic are left unknown, so no output may depend on
+    them then."""
     lines = ["`timescale 1ns / 1ps", "", "module reset_test;", ""]
     for direction, name, width in port_list:
         vector = f"[{width - 1}:0] " if width > 1 else ""
@@ -137,7 +138,7 @@ def main():
         sys.exit(f"reset_test: {netlist} is missing; run make synth")
 
     try:
-        port_list = ports((ROOT / RTL[1]).read_text(), "sensor_controller")
+        port_list = ports((ROOT / "rtl" / "sensor_controller.sv").read_text(), "sensor_controller")
         rtl = run([ROOT / name for name in RTL], "sensor_controller", port_list, work / "rtl")
         gates = run([netlist, models / "sg13g2_udp.v", models / "sg13g2_stdcell.v"], "sensor_controller",
                     port_list, work / "gates", options=("-gno-specify",))
