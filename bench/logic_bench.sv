@@ -39,7 +39,7 @@ module logic_bench;
   end
 
   initial begin
-    #20ms;
+    #200ms;
     $display("logic_bench: stopped by the watchdog at %t", $realtime);
     $fatal(1, "logic_bench: watchdog");
   end
@@ -224,6 +224,327 @@ module logic_bench;
                        trace_high[a1 - 1], trace_high[b1 - 1], trace_high[a2 - 1], trace_high[b2 - 1]));
   endtask
 
+
+  // ---------------------------------------------------------------- thermal monitor
+  // Levels are set from the nominal model's result at a temperature, and
+  // each case starts from reset with the monitor's settings of that case.
+  localparam int  PeriodCycles = 1000;
+  localparam real Clock        = 1000.0;
+
+  function automatic int level_at(input real temperature);
+    return $rtoi(expected_result(temperature) + 0.5);
+  endfunction
+
+  // temperature at which the nominal model reads a given result
+  function automatic real celsius_for(input real target);
+    real low, high, middle;
+    low  = -80.0;
+    high = 260.0;
+    repeat (60) begin
+      middle = 0.5 * (low + high);
+      if (expected_result(middle) < target) low = middle;
+      else                                  high = middle;
+    end
+    return 0.5 * (low + high);
+  endfunction
+
+  task automatic restart(input logic [10:0] warn_at, input logic [10:0] shutdown_at,
+                         input logic [4:0] band, input logic [1:0] count, input logic [1:0] block);
+    @(negedge clk);
+    rst_n          = 1'b0;
+    periodic       = 1'b0;
+    warn_level     = warn_at;
+    shutdown_level = shutdown_at;
+    hysteresis     = band;
+    persist        = count;
+    average        = block;
+    bias_ua        = 0.5;
+    #2000 rst_n = 1'b1;
+    repeat (2) @(negedge clk);
+  endtask
+
+  // One reading started by start, returned once busy has fallen.
+  task automatic take_reading(input real temperature, input real bias);
+    celsius = temperature;
+    bias_ua = bias;
+    request();
+    wait (busy === 1'b1);
+    wait (busy === 1'b0);
+    repeat (2) @(negedge clk);
+  endtask
+
+  function automatic string flags;
+    return $sformatf("result %0d valid %b warn %b shutdown %b fault %b", result, valid, warn,
+                     shutdown, fault);
+  endfunction
+
+  function automatic bit flags_are(input logic warn_expected, input logic shutdown_expected,
+                                   input logic fault_expected);
+    return warn === warn_expected && shutdown === shutdown_expected && fault === fault_expected;
+  endfunction
+
+  // Busy rises a fixed time after each request, so its rising edges keep
+  // the timer's interval.
+  realtime busy_rises [0:7];
+  int      busy_count = 0;
+
+  always @(posedge busy) begin
+    if (busy_count < 8) busy_rises[busy_count] = $realtime;
+    busy_count++;
+  end
+
+  task automatic check_periodic;
+    bit    exact, silent;
+    string seen;
+    restart(11'd2047, 11'd2047, 5'd0, 2'd0, 2'd0);
+    celsius = 27.0;
+    busy_count = 0;
+    @(negedge clk) periodic = 1'b1;
+    wait (busy_count == 4);
+    exact = 1'b1;
+    seen  = "busy rises at";
+    for (int k = 0; k < 4; k++) seen = {seen, $sformatf(" %.1f us", busy_rises[k] / 1000.0)};
+    for (int k = 1; k < 4; k++)
+      if (busy_rises[k] - busy_rises[k - 1] != PeriodCycles * Clock) exact = 1'b0;
+    exact &= busy_rises[0] - $realtime < 10 * Clock;
+    report("periodic_interval", exact && valid === 1'b1, {seen, ", ", flags()});
+
+    // A start in the bit cycles of a timed reading is ignored.
+    wait (busy === 1'b1);
+    repeat (30) @(negedge clk);
+    #300 start = 1'b1;
+    #1500 start = 1'b0;
+    wait (busy_count == 6);
+    report("start_during_periodic",
+           busy_rises[4] - busy_rises[3] == PeriodCycles * Clock
+           && busy_rises[5] - busy_rises[4] == PeriodCycles * Clock,
+           $sformatf("busy rises %.1f us and %.1f us after the one before",
+                     (busy_rises[4] - busy_rises[3]) / 1000.0,
+                     (busy_rises[5] - busy_rises[4]) / 1000.0));
+
+    // Periodic low stops the timer.
+    wait (busy === 1'b0);
+    @(negedge clk) periodic = 1'b0;
+    repeat (2 * PeriodCycles) @(negedge clk);
+    silent = busy_count == 6;
+    report("periodic_off", silent,
+           $sformatf("%0d readings started in %0d cycles after periodic fell",
+                     busy_count - 6, 2 * PeriodCycles));
+  endtask
+
+  // Icarus pads the shorter string of a ?: operator with spaces.
+  function automatic string only_if(input bit condition, input string text);
+    if (condition) return text;
+    return "";
+  endfunction
+
+  function automatic string flag_name(input bit shutdown_flag);
+    if (shutdown_flag) return "shutdown";
+    return "warn";
+  endfunction
+
+  // A flag rises after persist + 1 readings at or above its level, not
+  // after one fewer, and falls only below its level less the hysteresis.
+  task automatic check_persist(input bit shutdown_flag, input logic [1:0] count);
+    int    level;
+    bit    early, raised;
+    string name;
+    level = level_at(100.0);
+    name  = $sformatf("%s_persist_%0d", flag_name(shutdown_flag), count + 1);
+    if (shutdown_flag) restart(11'd2047, 11'(level), 5'd8, count, 2'd0);
+    else               restart(11'(level), 11'd2047, 5'd8, count, 2'd0);
+    early = 1'b0;
+    for (int k = 0; k < count; k++) begin
+      take_reading(110.0, 0.5);
+      if (warn !== 1'b0 || shutdown !== 1'b0) early = 1'b1;
+    end
+    take_reading(110.0, 0.5);
+    raised = shutdown_flag ? flags_are(1'b0, 1'b1, 1'b0) : flags_are(1'b1, 1'b0, 1'b0);
+    report(name, !early && raised,
+           $sformatf("level %0d, a flag after %0d readings %b, then %s", level, count, early,
+                     flags()));
+  endtask
+
+  task automatic check_hysteresis(input bit shutdown_flag);
+    int    level, band;
+    bit    held, fell;
+    real   in_band, under_band;
+    string seen;
+    level  = level_at(100.0);
+    band   = 16;
+    in_band = celsius_for(level - band / 2);
+    under_band  = celsius_for(level - band - 4);
+    if (shutdown_flag) restart(11'd2047, 11'(level), 5'(band), 2'd1, 2'd0);
+    else               restart(11'(level), 11'd2047, 5'(band), 2'd1, 2'd0);
+    repeat (2) take_reading(110.0, 0.5);
+    held = shutdown_flag ? shutdown === 1'b1 : warn === 1'b1;
+    seen = $sformatf("level %0d less %0d: raised %b", level, band, held);
+    repeat (3) begin
+      take_reading(in_band, 0.5);
+      held &= shutdown_flag ? shutdown === 1'b1 : warn === 1'b1;
+      seen = {seen, $sformatf(", %0d holds %b", result, shutdown_flag ? shutdown : warn)};
+    end
+    take_reading(under_band, 0.5);
+    fell = shutdown_flag ? shutdown === 1'b0 : warn === 1'b0;
+    seen = {seen, $sformatf(", %0d falls %b", result, fell)};
+    report({flag_name(shutdown_flag), "_hysteresis"}, held && fell, seen);
+  endtask
+
+  // One reading over both levels among cool ones, with persist 2.
+  task automatic check_noisy_reading;
+    int  level;
+    bit  quiet;
+    string seen;
+    level = level_at(100.0);
+    restart(11'(level), 11'(level), 5'd8, 2'd1, 2'd0);
+    quiet = 1'b1;
+    seen  = "results";
+    for (int k = 0; k < 5; k++) begin
+      take_reading(k % 2 == 0 ? 90.0 : 110.0, 0.5);
+      quiet &= flags_are(1'b0, 1'b0, 1'b0);
+      seen = {seen, $sformatf(" %0d", result)};
+    end
+    report("noisy_reading", quiet, {seen, ", ", flags()});
+  endtask
+
+  // Failed readings raise fault, and warn with it, after persist + 1
+  // readings, and a valid reading clears fault.
+  task automatic check_fault(input string name, input real bias);
+    bit    early, raised, cleared;
+    string seen;
+    restart(11'd2047, 11'd2047, 5'd0, 2'd2, 2'd0);
+    early = 1'b0;
+    repeat (2) begin
+      take_reading(27.0, bias);
+      if (warn !== 1'b0 || fault !== 1'b0) early = 1'b1;
+    end
+    take_reading(27.0, bias);
+    raised = flags_are(1'b1, 1'b0, 1'b1) && valid === 1'b0;
+    seen   = $sformatf("after 3 readings %s", flags());
+    take_reading(27.0, 0.5);
+    cleared = flags_are(1'b0, 1'b0, 1'b0) && valid === 1'b1;
+    seen    = {seen, $sformatf(", after a good one %s", flags())};
+    report(name, !early && raised && cleared, {only_if(early, "raised early, "), seen});
+  endtask
+
+  // A level changed between readings counts from the next reading.
+  task automatic check_level_change;
+    bit    ok;
+    string seen;
+    restart(11'(level_at(100.0)), 11'd2047, 5'd0, 2'd0, 2'd0);
+    take_reading(90.0, 0.5);
+    ok   = warn === 1'b0;
+    seen = $sformatf("at 90 C with the 100 C level %b", warn);
+    warn_level = 11'(level_at(80.0));
+    repeat (5) @(negedge clk);
+    ok  &= warn === 1'b0;
+    seen = {seen, $sformatf(", level moved to 80 C %b", warn)};
+    take_reading(90.0, 0.5);
+    ok  &= warn === 1'b1;
+    seen = {seen, $sformatf(", next reading %b", warn)};
+    warn_level = 11'(level_at(120.0));
+    repeat (5) @(negedge clk);
+    ok  &= warn === 1'b1;
+    take_reading(90.0, 0.5);
+    ok  &= warn === 1'b0;
+    seen = {seen, $sformatf(", level moved to 120 C and one reading %b", warn)};
+    report("level_change", ok, seen);
+  endtask
+
+  // result_fine is the exact mean of the last block of valid results, with
+  // four fraction bits, and holds between blocks. One failed reading sits in
+  // each block and must not count.
+  task automatic check_average(input logic [1:0] setting);
+    int    size, taken, sum, expected, misses;
+    string seen;
+    size = setting == 2'd0 ? 1 : setting == 2'd1 ? 4 : 16;
+    restart(11'd2047, 11'd2047, 5'd0, 2'd0, setting);
+    sum    = 0;
+    taken  = 0;
+    misses = 0;
+    expected = 0;
+    for (int k = 0; k < 2 * size + 2; k++) begin
+      if (k == 1) take_reading(27.0, 0.0);
+      else        take_reading(20.0 + 3.7 * k, 0.5);
+      if (valid === 1'b1) begin
+        sum += result;
+        taken++;
+        if (taken == size) begin
+          expected = sum * 16 / size;
+          sum   = 0;
+          taken = 0;
+        end
+      end
+      if (fine_valid !== (expected != 0) || result_fine !== 15'(expected)) misses++;
+    end
+    seen = $sformatf("block of %0d: result_fine %0d (%.4f), expected %0d, %0d mismatched readings",
+                     size, result_fine, result_fine / 16.0, expected, misses);
+    report($sformatf("average_%0d", size), misses == 0 && expected != 0, seen);
+  endtask
+
+  task automatic check_average_reset;
+    bit    cleared;
+    int    sum;
+    string seen;
+    restart(11'd2047, 11'd2047, 5'd0, 2'd0, 2'd2);
+    repeat (5) take_reading(60.0, 0.5);
+    @(negedge clk) rst_n = 1'b0;
+    #1 cleared = result_fine === 15'd0 && fine_valid === 1'b0
+              && flags_are(1'b0, 1'b0, 1'b0);
+    #2000 rst_n = 1'b1;
+    repeat (2) @(negedge clk);
+    sum = 0;
+    for (int k = 0; k < 16; k++) begin
+      take_reading(30.0 + k, 0.5);
+      sum += result;
+    end
+    seen = $sformatf("cleared %b, after 16 readings result_fine %0d, expected %0d",
+                     cleared, result_fine, sum);
+    report("average_reset", cleared && fine_valid === 1'b1 && result_fine === 15'(sum), seen);
+  endtask
+
+  // A die above the range: every reading fails only the high end of the
+  // range check and counts as at or above both levels.
+  task automatic check_over_range;
+    bit    early, raised;
+    string seen;
+    restart(11'(level_at(140.0)), 11'(level_at(110.0)), 5'd8, 2'd1, 2'd0);
+    take_reading(160.0, 0.5);
+    early = warn !== 1'b0 || shutdown !== 1'b0 || fault !== 1'b0;
+    seen  = $sformatf("first reading %s", flags());
+    take_reading(160.0, 0.5);
+    raised = flags_are(1'b1, 1'b1, 1'b0) && valid === 1'b0 && error === 1'b1;
+    seen   = {seen, $sformatf(", second %s error %b", flags(), error)};
+    report("over_range_160", !early && raised, seen);
+  endtask
+
+  // The level lies just below the range's top, so three of the four
+  // readings that must raise shutdown are over the range.
+  task automatic check_ramp;
+    int    level, above, raised_after;
+    string seen;
+    level = level_at(145.0);
+    restart(11'd2047, 11'(level), 5'd8, 2'd3, 2'd0);
+    above        = 0;
+    raised_after = 0;
+    seen = $sformatf("level %0d:", level);
+    for (real temperature = 100.0; temperature < 191.0; temperature += 10.0) begin
+      take_reading(temperature, 0.5);
+      if (valid === 1'b0 || result >= level) above++;
+      if (shutdown === 1'b1 && raised_after == 0) raised_after = above;
+      seen = {seen, $sformatf(" %.0f C %0d%s%s", temperature, result, only_if(!valid, " (over)"),
+                              only_if(shutdown, " shutdown"))};
+    end
+    report("ramp_shutdown", raised_after == 4, seen);
+  endtask
+
+  task automatic check_reset_flags;
+    restart(11'd0, 11'd0, 5'd0, 2'd0, 2'd2);
+    report("flags_after_reset",
+           flags_are(1'b0, 1'b0, 1'b0) && fine_valid === 1'b0 && result_fine === 15'd0,
+           $sformatf("%s fine_valid %b result_fine %0d", flags(), fine_valid, result_fine));
+  endtask
+
   // ---------------------------------------------------------------- cases
   initial begin
     real expected;
@@ -297,6 +618,26 @@ module logic_bench;
     check_idle("reset_mid_reading");
 
     check_reading("reading_after_reset", 27.0);
+
+    // thermal monitor
+    check_reset_flags();
+    check_periodic();
+    for (int count = 0; count < 4; count++) begin
+      check_persist(1'b0, 2'(count));
+      check_persist(1'b1, 2'(count));
+    end
+    check_hysteresis(1'b0);
+    check_hysteresis(1'b1);
+    check_noisy_reading();
+    check_fault("fault_no_bias", 0.0);
+    check_fault("fault_bias_10na", 0.01);
+    check_level_change();
+    check_average(2'd0);
+    check_average(2'd1);
+    check_average(2'd2);
+    check_average_reset();
+    check_over_range();
+    check_ramp();
 
     $display("cases = %0d", cases);
     $display("failures = %0d", failures);

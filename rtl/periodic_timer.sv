@@ -34,10 +34,11 @@ module periodic_timer (
     else        binary[2] <= ~binary[2];
 
   // ---------------------------------------------------------------- divide by 125
-  // Each counter runs 0 to 4 and clocks the next as it wraps to 0. Cleared,
-  // all three stand at 4, so the first request comes as periodic rises. In
-  // 0 to 4 the count is 4 exactly when bit 2 is set, and only one counter
-  // moves at the request's edges, so the request is free of glitches.
+  // Each counter runs 0 to 4 and clocks the next as it wraps to 0. All
+  // counters clear to 0, so the first request comes as periodic rises, and a
+  // simulator that starts every bit at 0 starts in the cleared state. The
+  // decode can glitch for a few nanoseconds after a rising clock edge, while
+  // the clock gate's latch is closed and before start_sync samples it.
   logic [2:0] eighths, fortieths, two_hundredths;
 
   function automatic logic [2:0] next_five(input logic [2:0] count);
@@ -45,18 +46,18 @@ module periodic_timer (
   endfunction
 
   always_ff @(negedge binary[2] or negedge run_n)
-    if (!run_n) eighths <= 3'd4;
+    if (!run_n) eighths <= '0;
     else        eighths <= next_five(eighths);
 
   always_ff @(negedge eighths[2] or negedge run_n)
-    if (!run_n) fortieths <= 3'd4;
+    if (!run_n) fortieths <= '0;
     else        fortieths <= next_five(fortieths);
 
   always_ff @(negedge fortieths[2] or negedge run_n)
-    if (!run_n) two_hundredths <= 3'd4;
+    if (!run_n) two_hundredths <= '0;
     else        two_hundredths <= next_five(two_hundredths);
 
   // high for 8 cycles in every 1000
-  assign request = periodic & eighths[2] & fortieths[2] & two_hundredths[2];
+  assign request = periodic && eighths == '0 && fortieths == '0 && two_hundredths == '0;
 
 endmodule

@@ -36,20 +36,12 @@ module thermal_monitor (
   logic [1:0] warn_count, shutdown_count, fault_count;
   logic       warn_flag;
 
-  function automatic logic at_or_above(input logic [10:0] level);
-    at_or_above = over_range || (passed && reading >= level);
-  endfunction
+  assign warn_hot      = over_range || (passed && reading >= warn_level);
+  assign shutdown_hot  = over_range || (passed && reading >= shutdown_level);
+  assign warn_cool     = passed && {1'b0, reading} + 12'(hysteresis) < {1'b0, warn_level};
+  assign shutdown_cool = passed && {1'b0, reading} + 12'(hysteresis) < {1'b0, shutdown_level};
 
-  function automatic logic below_hysteresis(input logic [10:0] level);
-    below_hysteresis = passed && ({1'b0, reading} + 12'(hysteresis) < {1'b0, level});
-  endfunction
-
-  assign warn_hot      = at_or_above(warn_level);
-  assign shutdown_hot  = at_or_above(shutdown_level);
-  assign warn_cool     = below_hysteresis(warn_level);
-  assign shutdown_cool = below_hysteresis(shutdown_level);
-
-  // persist + 1 readings in a row raise a flag; the count saturates at 3
+  // persist + 1 readings in a row raise a flag
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       warn_count     <= '0;
