@@ -48,3 +48,9 @@ def trim_gain(reading_at_trim, celsius=TRIM_CELSIUS, lsb=LSB_VOLT):
     if not math.isfinite(reading) or reading <= 0.0:
         raise ValueError(f"trim reading must be a positive number of LSB, got {reading!r}")
     return reading / ideal
+
+
+def temperature_to_level(celsius, gain=1.0, lsb=LSB_VOLT):
+    """Monitor threshold for a temperature, in result units. result is 2D, so
+    the level is twice the reading, rounded to a whole unit."""
+    return round(2.0 * temperature_to_reading(celsius, gain, lsb))

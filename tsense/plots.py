@@ -9,8 +9,10 @@ import pathlib
 import sys
 import textwrap
 
+from .conversion import reading_to_temperature
 from .inl import inl_lsb, read_codes, transition_levels
 from .logfile import FigureError, read_figures
+from .monitor_ramp import levels as monitor_levels, run as run_monitor_ramp
 
 ROOT      = pathlib.Path(__file__).resolve().parent.parent
 CORNERS   = ("ss_cold", "tt", "ff_hot")
@@ -174,6 +176,42 @@ def plot_accuracy(errors, path, note):
     _save(pyplot, figure, path)
 
 
+def plot_monitor(rows, settings, path, note):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as pyplot
+    figure, (upper, lower) = pyplot.subplots(2, 1, figsize=(5.2, 4.2), dpi=100, sharex=True,
+                                             gridspec_kw={"height_ratios": [3, 2]})
+    figure.text(0.01, 0.01, textwrap.fill(note, 120), fontsize=6, color="0.35")
+    times = list(range(len(rows)))
+
+    # die temperature of each reading, open where valid was low, and the
+    # levels and their hysteresis converted back to temperature
+    good = [(t, row["celsius"]) for t, row in zip(times, rows) if row["valid"]]
+    voided = [(t, row["celsius"]) for t, row in zip(times, rows) if not row["valid"]]
+    upper.plot([t for t, _ in good], [c for _, c in good], "o", markersize=3, label="valid")
+    upper.plot([t for t, _ in voided], [c for _, c in voided], "o", markersize=3,
+               markerfacecolor="none", label="valid low")
+    for name, color in (("warn_level", "tab:blue"), ("shutdown_level", "tab:orange")):
+        upper.axhline(reading_to_temperature(settings[name] / 2.0), color=color, linewidth=0.8,
+                      label=name)
+        upper.axhline(reading_to_temperature((settings[name] - settings["hysteresis"]) / 2.0),
+                      color=color, linewidth=0.6, linestyle="--")
+    upper.set_ylabel("die temperature (C)")
+    upper.legend(fontsize=6, loc="upper left")
+    upper.grid(True, linewidth=0.3)
+
+    # flags after each reading, stacked
+    for offset, name in ((4.0, "warn"), (2.0, "shutdown"), (0.0, "fault")):
+        lower.step(times, [offset + row[name] for row in rows], where="post", label=name)
+    lower.set_yticks([0.5, 2.5, 4.5], ["fault", "shutdown", "warn"])
+    lower.set_xlabel("reading (one a millisecond, periodic on)")
+    lower.grid(True, linewidth=0.3)
+    figure.tight_layout(rect=(0, 0.06, 1, 1))
+    figure.savefig(path)
+    pyplot.close(figure)
+
+
 # ---------------------------------------------------------------- command line
 def main():
     parser = argparse.ArgumentParser(description="datasheet curves from a sign-off run")
@@ -194,7 +232,8 @@ def main():
         parts = supply_parts((run / "spec" / "supply" / "tt" / "command.log").read_text(errors="replace"))
         inl = inl_curves(run / "spec" / "model_inl" / "tt")
         errors = accuracy_errors((pathlib.Path(options.accuracy) / "errors.csv").read_text())
-    except (OSError, FigureError) as problem:
+        ramp = run_monitor_ramp(ROOT / "build" / "monitor_ramp")
+    except (OSError, RuntimeError, FigureError) as problem:
         sys.exit(f"plots: {problem}")
 
     plot_trim(curves, out / "trim_error.png",
@@ -208,6 +247,12 @@ def main():
     plot_accuracy(errors, out / "accuracy.png",
                   f"Drawn by tsense/plots.py from {options.accuracy_label}; model, "
                   f"{sum(len(v) for v in errors.values())} readings.")
+    settings = monitor_levels()
+    plot_monitor(ramp, settings, out / "monitor_flags.png",
+                 f"Drawn by tsense/plots.py from model/monitor_ramp.sv on the nominal model "
+                 f"(python3 -m tsense.monitor_ramp); warn_level {settings['warn_level']} (120 C), "
+                 f"shutdown_level {settings['shutdown_level']} (140 C), hysteresis "
+                 f"{settings['hysteresis']}, persist 2, untrimmed conversion.")
 
 
 if __name__ == "__main__":
