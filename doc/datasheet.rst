@@ -41,6 +41,8 @@ comparator           SPICE            preamp, latches, top-plate switches to vcm
 tsense_core          SPICE            sensor_front, capacitor_dac and comparator
 control_buffers      SPICE            one kit sg13g2_buf_2 per control line
 sensor_controller    SystemVerilog    stage counter, bit and result registers, swap and average
+periodic_timer       SystemVerilog    ripple divider that requests a reading every 1000 cycles
+thermal_monitor      SystemVerilog    warn, shutdown and fault flags, averaged result
 sensor_model         SystemVerilog    real-number model of the analog core, for verification
 ===================  ===============  =================================================
 
@@ -63,6 +65,16 @@ result[10:0]                    output     c1 - c2, dVBE in units of 0.125 mV, l
 valid                           output     result holds a reading that passed the range check with the bias present
 error                           output     the last reading failed the range check or lost the bias
 busy                            output     a reading is under way
+periodic                        input      while high, the timer starts a reading every 1000 cycles
+warn_level[10:0]                input      warn threshold in result units
+shutdown_level[10:0]            input      shutdown threshold in result units
+hysteresis[4:0]                 input      a flag falls after a valid reading below its level less this
+persist[1:0]                    input      readings in a row, less one, that raise a flag or fault
+average[1:0]                    input      readings averaged into result_fine: 1 for 0, 4 for 1, 16 for 2 or 3
+warn, shutdown                  output     over-temperature flags
+fault                           output     persist + 1 failed readings in a row, cleared by a valid one
+result_fine[14:0]               output     mean of the last block of valid readings, 4 fraction bits
+fine_valid                      output     result_fine holds a finished block
 ==============================  =========  ====================================================
 
 4 Operation
@@ -383,7 +395,67 @@ hold slack, fast                0 ns or more    0.12 ns
 The planted logic fault current_order_unswapped, which leaves the current
 order of conversion 2 unswapped, is caught by logic_bench in that run.
 
-10 Real-number model and accuracy
+10 Thermal monitor
+==================
+
+The controller compares every reading with two thresholds, so that the chip
+can warn of overheating and shut its regulators down without logic of its
+own. The thermal monitor (rtl/thermal_monitor.sv) is clocked once a reading,
+by a kit clock gate of its own that opens at the last decision of
+conversion 2, the edge that loads result. warn and shutdown each rise after
+persist + 1 readings in a row at or above their level, and a valid reading
+below the level resets that count. A flag falls after one valid reading below
+its level less the hysteresis, so a die that sits at a level cannot make the
+flag chatter. A reading that fails only the high end of the range check
+(c1 above 512, c2 below 512, the bias present and a result above 850, about
+152 C) keeps valid low and counts as at or above both levels, so a die hotter
+than the range still shuts the regulators down. Any other failed reading is
+neither hot nor cool and holds every flag and count. persist + 1 failed
+readings in a row raise fault, and warn rises with it because a blind sensor
+must not look cool. A valid reading clears fault. Every flag is low after
+reset, and a threshold changed between readings takes effect at the next
+reading.
+
+result_fine is the mean of the last block of 1, 4 or 16 valid readings, in
+result units with four fraction bits. A running sum of the valid results is
+loaded into result_fine when the block is full and then cleared, and
+fine_valid stays high from the first full block until reset. The block size
+is taken at the block's first reading, so a change of average waits for the
+next block.
+
+While periodic is high the periodic timer (rtl/periodic_timer.sv) requests a
+reading every 1000 clock cycles, one per millisecond at 1 MHz, the first as
+periodic rises. It is a ripple divider of three divide-by-two stages and three
+counters of five, so that only its first flip-flop sees clk. The request lasts
+8 cycles and passes through the same synchroniser as start. start still works
+while periodic is low, and a start during a reading is ignored. The timer is
+held cleared while periodic is low.
+
+A threshold for a temperature T is 2 x temperature_to_reading(T, g) of
+section 5, rounded, where g is the part's trim gain (1 untrimmed), since
+result is twice the reading D. For g = 1 the levels of a few temperatures
+are given in the next table (tsense/conversion.py, temperature_to_level).
+
+=============  ============
+Temperature    Level
+=============  ============
+27 C           588
+110 C          761
+120 C          782
+140 C          824
+=============  ============
+
+The figure below shows the flags over a temperature ramp of 3 K a reading,
+up from 90 C to 165 C and back, with the timer starting each reading,
+followed by four readings with the bias missing (doc/monitor_flags.png,
+drawn by tsense/plots.py from model/monitor_ramp.sv on the nominal model).
+warn_level is 782 (120 C), shutdown_level 824 (140 C), hysteresis 10 and
+persist 1, that is two readings. Open markers are readings with valid low.
+
+.. image:: monitor_flags.png
+   :width: 60 %
+
+11 Real-number model and accuracy
 =================================
 
 model/sensor_model.sv models the analog core in SystemVerilog with real
@@ -454,7 +526,7 @@ from the reading (design review, open items).
 .. image:: trim_error.png
    :width: 60 %
 
-11 Results
+12 Results
 ==========
 
 The results of the last sign-off run are in the README, each marked with its

@@ -11,7 +11,8 @@ second review of the plan added two cases (S), and the reviews of the
 first circuit (C), of the plan for the drawn DAC (D) and of the model and
 controller with their netlists, benches and routed layout (M) added more. The
 review of the model and logic landing (E) and of the plan for the drawn
-front and comparator and the thermal monitor (F) added the last. The
+front and comparator and the thermal monitor (F) added more, and the
+thermal monitor's own benches (K) the last. The
 table below gives each finding, the fix taken in the design, and the
 bench, row or pending item that covers it in this project.
 
@@ -384,6 +385,62 @@ bench, row or pending item that covers it in this project.
        schematics (62.26 uV at ff_hot before and after).
      - the faults check of the sensor's configuration with the comparator
        drawn.
+   * - F1
+     - A die above the range's top (a result of 850, about 152 C) fails
+       the range check, so it would count only towards fault and never
+       raise shutdown, from reset or on a fast ramp past the level.
+     - high
+     - A reading that fails only the high end of the range check (c1 above
+       512, c2 below 512, the bias present, result above 850) counts as at
+       or above both levels, with valid kept low.
+     - logic_bench cases over_range_160 (160 C from reset, persist 2:
+       shutdown and warn after the second reading, not the first) and
+       ramp_shutdown (10 K a reading past a level at 145 C, persist 4:
+       shutdown after the fourth reading at or above it, three of them over
+       the range).
+   * - F4
+     - A synchronous timer on the free-running clock, or a moving mean of
+       16 stored readings, costs more than the plan's 0.1 uA for the timer
+       and monitor.
+     - medium
+     - The timer is a ripple divider whose first flip-flop alone sees clk,
+       with generated clocks in flow/sensor_controller.sdc, and result_fine
+       comes from a running sum cleared after each block.
+     - the supply bench with periodic on, which prints the timer and
+       monitor share against 0.1 uA; the flow rows at both corners.
+   * - F5
+     - A transistor row with both levels below the 125 C reading passes
+       with a level in the wrong unit or a comparison that ignores it.
+     - medium
+     - The row brackets the reading: shutdown_level at 110 C and warn_level
+       at 140 C, each 2 x temperature_to_reading of the untrimmed
+       conversion, so shutdown must rise after the second reading only and
+       warn must stay low.
+     - own rows monitor_shutdown_first, monitor_shutdown_second and
+       monitor_warn at ff_hot; tests/test_monitor_level.py (27 C gives a
+       level of 588 from 587.7, not 293.9).
+   * - K1
+     - Found in this work by the logic bench. The monitor's hot and cool
+       tests were functions that read module signals, and a continuous
+       assignment through such a function is re-evaluated in simulation
+       only when its arguments change, so the flags of the RTL followed a
+       stale reading while synthesis built the intended logic.
+     - high
+     - The comparisons are written as plain continuous assignments.
+     - logic_bench cases warn_persist_1 to shutdown_persist_4, which missed
+       before the fix.
+   * - K2
+     - Found in this work by the logic bench. The timer's counters cleared
+       to 4 and were clocked by the fall of bit 2 of the stage before, so
+       in Icarus the clear that a reset held from time zero passes down the
+       ripple chain stopped at the first counter of five, and the timer ran
+       a 40-cycle period with unknown stages.
+     - high
+     - Every counter clears to 0 and the request decodes the all-zero
+       state, so each cleared stage clocks the clear of the next, and a
+       simulator that starts at zero starts cleared.
+     - logic_bench case periodic_interval (four readings exactly 1000
+       cycles apart); reset_test on the RTL and the kit-cell netlist.
 
 2 Open items
 ============
