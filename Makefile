@@ -158,8 +158,9 @@ mismatch: setup all
 	    "make mismatch on commit $(RUN_LABEL), 20 mismatch samples at tt"
 
 # ---------------------------------------------------------------- accuracy outside CI
-# The model over many parts with noise and mismatch, trimmed on the mean of
-# 64 readings at 27 C; its figures land in build/accuracy/accuracy.txt.
+# The model over many parts with noise and mismatch, reading by reading and
+# with the monitor averaging blocks of 16, each mode trimmed on the mean of 64
+# readings at 27 C. The figures of both land in build/accuracy/accuracy.txt.
 accuracy: setup netlists layout
 	$(PYTHON) -m tsense.accuracy
 

@@ -12,10 +12,10 @@ second and third counters of five unknown.
 -------
 
 The counters cleared to 4 and each was clocked by the fall of bit 2 of the
-stage before. In Icarus the clear held from time zero reaches the ripple
-stages only as the first flip-flop's unknown output settles to 0 at the
-first clock edge, which each cleared stage passes on as a falling edge to
-the next. A counter cleared to 4 raises bit 2 instead, so the chain stopped
+stage before. In Icarus the registers missed the clear's fall at time zero,
+so the clear held from then on reached the ripple stages only as the first
+flip-flop's unknown output settled to 0 at the first clock edge, which each
+cleared stage passes on as a falling edge to the next. A counter cleared to 4 raises bit 2 instead, so the chain stopped
 at the first counter of five and the two after it stayed unknown. A
 simulator that starts every bit at 0, as Verilator in d_cosim does, would
 also have started the counters at 0 rather than 4 and delayed the first
