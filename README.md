@@ -7,7 +7,11 @@ mirror forces 0.5 µA, then 8 µA, into one npn13G2. Two cap_cmim arrays sample
 both base-emitter voltages and subtract them by passive correlated double
 sampling, and a 10-bit SAR converts the difference twice, with the current order
 swapped, so that half the difference of the two codes cancels the comparator
-offset. The datasheet is doc/datasheet.rst.
+offset. The controller also runs the readings itself, one a millisecond, when
+periodic is high, and its thermal monitor compares each reading with a warn and
+a shutdown level, with hysteresis and a count of readings in a row, raises
+fault when readings fail, and averages blocks of 1, 4 or 16 readings into
+result_fine. The datasheet is doc/datasheet.rst.
 
 ```
             ibias  vcm vmid vrefp vrefn
@@ -23,9 +27,12 @@ offset. The datasheet is doc/datasheet.rst.
            |  |                       ^                        |
   +--------+--+-----------------------+------------------------v---------+
   | sensor_controller: stage counter, bit and result registers, swap and |
-  | average, range check, kit clock gates woken by start                 |
+  | average, range check, kit clock gates woken by start or the timer    |
+  | periodic_timer (ripple divider)   thermal_monitor (flags, average)   |
   +----------------------------------------------------------------------+
-      clk  rst_n  start                 result[10:0] valid error busy
+      clk  rst_n  start  periodic       result[10:0] valid error busy
+      warn_level shutdown_level         warn shutdown fault
+      hysteresis persist average        result_fine[14:0] fine_valid
 ```
 
 ## Results
