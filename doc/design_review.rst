@@ -441,6 +441,19 @@ bench, row or pending item that covers it in this project.
        simulator that starts at zero starts cleared.
      - logic_bench case periodic_interval (four readings exactly 1000
        cycles apart); reset_test on the RTL and the kit-cell netlist.
+   * - K3
+     - The plan carries the controller's ports through one input and one
+       output vector of the d_cosim wrapper. With the monitor these are 37
+       input and 72 output bits, while the shim that vlnggen compiles in
+       sets each bit with a shift of an int (1 << (msb - index) in
+       ngspice's scripts/src/verilator_shim.cpp), so a vector wider than
+       32 bits cannot be driven.
+     - medium
+     - The wrapper carries the inputs in two vectors and the outputs in
+       three, each of 32 bits or fewer, and the Makefile checks the order
+       and widths that vlnggen gives them after each build.
+     - make cosim; every transistor bench with the controller in d_cosim,
+       the monitor rows among them.
 
 2 Open items
 ============
