@@ -95,9 +95,11 @@ proc ripple_stages {} {
 }
 
 # The tree builder crashes on a generated clock at a register's output, so
-# the ripple clocks are created once the tree is built. Until then the
-# timer's registers are unclocked and only the tree's clk reaches them.
-# Bit 2 of a count of five is high for one period of its clock in five.
+# the ripple clocks are created once the tree is built. Until then only the
+# timer's first register is timed. A binary stage divides by 2, and bit 2 of
+# a count of five is high for one period of its clock in five. A stage
+# behind an odd number of inverters moves on its source's falls, one edge
+# later than the edges listed.
 set ripple_clocks {timer_binary0 timer_binary1 timer_binary2 timer_eighths timer_fortieths}
 set ripple_edges  {{1 3 5}       {1 3 5}       {1 3 5}       {1 3 11}      {1 3 11}}
 

@@ -82,6 +82,38 @@ def test_slack_that_does_not_follow_from_its_delays_fails():
         corner_figures(text, "slow")
 
 
+# Rows of the periodic timer's registers, whose clock edges lie microseconds
+# after clk's, cut from a run of the flow on the controller with the timer.
+TIMER_SETUP = "timer.eighths[1]$_DFF_NN0_/RESET_B (sg13g2_dfrbpq_1) 7002.0171 6310.0391  691.9784 (MET)"
+TIMER_HOLD = ("timer.two_hundredths[2]$_DFF_NN0_/RESET_B (sg13g2_dfrbpq_1) "
+              "55003.3398 55008.4102    5.0664 (MET)")
+
+
+def with_row(text, group, row):
+    """The report with one more row at the end of a group's table."""
+    start = text.index(group)
+    end = text.index("\n\n", text.index("-----", start))
+    return text[:end] + "\n" + row + text[end:]
+
+
+def test_late_timer_rows_round_in_single_precision():
+    text = with_row(TIMING, "max_delay/setup group asynchronous", TIMER_SETUP)
+    text = with_row(text, "min_delay/hold group asynchronous", TIMER_HOLD)
+    assert slack(text) == (199.4695, 0.2860)
+
+
+def test_late_timer_row_with_delays_swapped_fails():
+    row = TIMER_SETUP.replace("7002.0171 6310.0391", "6310.0391 7002.0171")
+    with pytest.raises(ReportError):
+        corner_figures(with_row(TIMING, "max_delay/setup group asynchronous", row), "slow")
+
+
+def test_late_timer_row_off_by_two_picoseconds_fails():
+    row = TIMER_SETUP.replace("691.9784", "691.9804")
+    with pytest.raises(ReportError):
+        corner_figures(with_row(TIMING, "max_delay/setup group asynchronous", row), "slow")
+
+
 def test_wrong_corner_fails():
     with pytest.raises(ReportError):
         corner_figures(TIMING, "fast")

@@ -2,6 +2,7 @@
 # flow_bench.py    routing violations and corner slack of the controller
 # ============================================================================
 
+import math
 import os
 import pathlib
 import re
@@ -86,6 +87,11 @@ def worst_slack(slacks):
     return min(slacks)
 
 
+def single_precision_step(time):
+    """Spacing of single-precision floats at a time in ns."""
+    return 2.0 ** (math.frexp(time)[1] - 24)
+
+
 def endpoint_slack(kind, line):
     """Slack of one endpoint row, checked against its required and actual delays."""
     match = ENDPOINT.match(line)
@@ -93,7 +99,11 @@ def endpoint_slack(kind, line):
         raise ReportError(f"unparsed {kind} line: {line!r}")
     required, actual, slack = (float(match.group(k)) for k in (3, 4, 5))
     expected = required - actual if kind == "setup" else actual - required
-    if abs(expected - slack) > 2e-4:
+    # OpenSTA keeps times in single precision, whose step grows from 0.5 ps at
+    # 7 us to 16 ps at 255 us (edges of the timer's slowest clock), so the
+    # allowance for rounding grows with the time.
+    allowance = 2e-4 + 2 * single_precision_step(max(abs(required), abs(actual)))
+    if abs(expected - slack) > allowance:
         raise ReportError(f"{kind} slack {slack} does not follow from its delays: {line!r}")
     if (match.group(6) == "MET") != (slack >= 0):
         raise ReportError(f"{kind} slack {slack} is marked {match.group(6)}: {line!r}")
