@@ -338,10 +338,13 @@ configuration with density = true on its cell, `--only drc`, outside CI.
 ============
 
 The controller is synthesized onto sg13g2_stdcell. Its registers are listed
-in the next table. Every register sits behind one of three kit clock gates
-(sg13g2_lgcp_1): the register gate on the clock, which start or a reading in
-progress opens, and the bit and result gates on the gated clock, which open
-in the bit cycles and at the last decision of each conversion.
+in the next table. Every register but the periodic timer's sits behind one
+of four kit clock gates (sg13g2_lgcp_1): the register gate on the clock,
+which start, the timer's request or a reading in progress opens, and the
+bit, result and monitor gates on the gated clock, which open in the bit
+cycles, at the last decision of each conversion and at the last decision of
+conversion 2. The timer is a ripple divider, so its first flip-flop alone
+sees clk.
 
 =====================  ====  =================  ================================================
 Register               Bits  Clock              Content
@@ -354,6 +357,11 @@ bit_window             1     gated clock, fall  bit cycles, taken at the falling
 up, down               18    bit gate           decisions of bits 8 to 0; down holds the code
 first_code             10    result gate        code of conversion 1
 result, valid, error   13    result gate        outputs of the reading
+timer                  12    clk, then ripple   three divide-by-two stages and three counters of five
+flag counts            6     monitor gate       warn, shutdown and fault readings in a row
+flags                  3     monitor gate       warn flag, shutdown, fault
+sum, count, size       21    monitor gate       running sum of the block, its readings, its size
+result_fine            16    monitor gate       mean of the last block and fine_valid
 =====================  ====  =================  ================================================
 
 The mid switches are the NOR of sample_a, up and down and need no register.
@@ -372,7 +380,8 @@ cases are readings at -40, 27 and 125 C against the code that the model's
 dVBE gives (within 1 code), the cycle of each top-plate opening and the
 number of strobes, the current order of both conversions, a missing bias and
 a 10 nA leftover, a start while busy, a reset in cycle 35 and a reading after
-it, and the idle state of every switch after each case. reset_test counts
+it, and the idle state of every switch after each case. The thermal
+monitor's cases are given in section 10. reset_test counts
 the outputs still unknown after reset in Icarus, on the RTL and on the
 kit-cell netlist with the kit's Verilog models, with every other input
 unknown. The flow takes the RTL through the kit's stock OpenROAD flow at
@@ -383,14 +392,23 @@ one loaded at a time, with a 5 % derate.
 ==============================  ==============  ====================
 Check                           Limit           Run
 ==============================  ==============  ====================
-logic_bench failures            0               0 of 18 cases
+logic_bench failures            0               0 of 42 cases
 reset_test unknown outputs      0               0
 routing violations              0               0
-setup slack, slow               0 ns or more    199.23 ns
-hold slack, slow                0 ns or more    0.30 ns
-setup slack, fast               0 ns or more    199.68 ns
-hold slack, fast                0 ns or more    0.12 ns
+setup slack, slow               0 ns or more    197.62 ns
+hold slack, slow                0 ns or more    0.25 ns
+setup slack, fast               0 ns or more    198.98 ns
+hold slack, fast                0 ns or more    0.10 ns
 ==============================  ==============  ====================
+
+The routed controller contains 120 flip-flops (sg13g2_dfrbpq_1, 5,879 um2)
+and 4 clock gates in 1,274 cells of 17,656 um2, or 37,476 um2 in 6,929
+instances with the filler cells (logs/6_report.log of the flow run). The
+stages of the periodic timer are timed as generated clocks of clk, created
+once the clock tree is built, because the tree builder stops on a generated
+clock at a register's output. The figures of the size and of the flow rows
+come from ``signoff sim signoff/autoswapthermometer.toml flow`` on the RTL of
+commit a903ae8, run on 2026-12-22.
 
 The planted logic fault current_order_unswapped, which leaves the current
 order of conversion 2 unswapped, is caught by logic_bench in that run.
@@ -454,6 +472,41 @@ persist 1, that is two readings. Open markers are readings with valid low.
 
 .. image:: monitor_flags.png
    :width: 60 %
+
+The monitor's cases in logic_bench run the RTL around the nominal model in
+Icarus. They check that the timer's readings start exactly 1000 cycles apart
+and stop when periodic falls, that a start during a timed reading is
+ignored, that each flag rises after persist + 1 readings at or above its
+level and not after one fewer (persist 0 to 3), that it falls only after a
+reading below its level less the hysteresis, that one hot reading among
+cool ones raises nothing with persist 1, that readings with no bias or a
+10 nA leftover raise fault and warn after persist + 1 readings and that a
+valid reading clears fault, that a level changed between readings counts
+from the next reading, that result_fine equals the exact mean of the last
+block of 1, 4 and 16 valid results with one failed reading in the block,
+that a reset clears a block half taken, and that a die at 160 C from reset
+(persist 1) and a ramp of 10 K a reading past a level at 145 C (persist 3)
+raise shutdown after persist + 1 readings. The planted fault
+monitor_hysteresis_ignored, a copy in which a flag falls at the first valid
+reading below its level, makes the two hysteresis cases miss.
+
+On transistors the monitor is checked by its own rows at ff_hot, from two
+readings back to back at 125 C with the controller in d_cosim on the drawn
+sensor_front, capacitor_dac and comparator (tsense/monitor_bench.py).
+persist is 1, shutdown_level is 761 (110 C) and warn_level 824 (140 C),
+both of the untrimmed conversion, so the 125 C reading lies between them.
+The figures below come from ``signoff sim signoff/autoswapthermometer.toml
+monitor --corner ff_hot -j 1`` on 2026-12-22, on the extracted layout.
+
+==========================================  ===========  ======
+Row                                         Limit        Run
+==========================================  ===========  ======
+monitor_shutdown_first (after reading 1)    at most 0    0
+monitor_shutdown_second (after reading 2)   at least 1   1
+monitor_warn (at any time)                  at most 0    0
+==========================================  ===========  ======
+
+Both readings gave a result of 791 with valid high.
 
 11 Real-number model and accuracy
 =================================
