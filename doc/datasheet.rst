@@ -548,8 +548,8 @@ moves the INL past 0.5 LSB at every corner and is caught in that run.
 .. image:: model_inl.png
    :width: 60 %
 
-The error after trim over parts comes from ``make accuracy`` (on commit
-872c991 on 2026-12-22, outside CI, with sensor_front and the comparator's
+The error after trim over parts comes from ``make accuracy`` (on the tree of
+commit a903ae8 on 2026-12-22, outside CI, with sensor_front and the comparator's
 leaves as schematics in its block runs): the model over 40 parts at tt and 1.2 V, each with its
 own mismatch seed for the bit capacitances, the comparator offset and the
 sensing node at 1x and 16x (an operating point of sensor_front with
@@ -565,6 +565,36 @@ Temperature    Mean (C)     3 sigma (C)
 27 C           -0.00        0.82
 125 C          +0.07        1.07
 =============  ===========  ===========
+
+The same run takes the averaged mode over the same parts, seeds and
+temperatures. Each result is result_fine with average set to 2, the mean of
+a block of 16 readings, and each part is trimmed on the mean of four such
+results (64 readings) at 27 C and read as 8 results at each temperature. Its
+error after trim is given in the next table beside the single reading's.
+
+=============  ===========  ===========  ===========  ===========
+Temperature    Single       Single       Averaged     Averaged
+               mean (C)     3 sigma (C)  mean (C)     3 sigma (C)
+=============  ===========  ===========  ===========  ===========
+-40 C          +0.05        0.95         +0.05        0.49
+27 C           -0.00        0.82         +0.01        0.26
+125 C          +0.07        1.07         +0.06        0.72
+=============  ===========  ===========  ===========  ===========
+
+Averaging meets the plan's aim of 0.5 C (3 sigma) at -40 C and 27 C and
+misses it at 125 C. It cuts the spread within a part by about four (0.82 C
+to 0.86 C down to 0.22 C, 3 sigma), so what remains is the spread of the
+parts' own mean errors, 0.45 C at -40 C and 0.69 C at 125 C. Most of it is
+the sensing node alone: with the mirror and QS under mismatch and an ideal
+converter the error after trim is 0.35 C and 0.60 C, and it correlates by
+0.78 and 0.86 with the parts' averaged means. This is the ratio error of the
+1x unit against the sixteen, whose constant part the one-point trim removes
+as a gain but whose change with temperature it cannot, so the error grows
+away from 27 C. The rest, 0.28 C to 0.35 C, is most likely the DAC's bit
+weight mismatch and the quantisation left after averaging. The figures of
+this paragraph come from the run's own files, split by part outside the
+repository. Rotating the 1x role through the sixteen units over a block
+(dynamic element matching) is the planned remedy.
 
 .. image:: accuracy.png
    :width: 60 %

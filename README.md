@@ -167,7 +167,7 @@ whose figures the datasheet gives:
 |---|---|---|
 | `make crossings` | every block bench, the settling and comparator noise benches and the temperature bench at the three corner crossings (corners/crossings.toml) | 36 CPU minutes, 5.3 minutes of wall time on 8 cores |
 | `make mismatch` | the temperature bench over 20 fixed mismatch seeds at tt | 127 CPU minutes, 21 minutes of wall time on 8 cores shared with a crossing run |
-| `make accuracy` | the real-number model over 40 parts with mismatch and noise, each trimmed on the mean of 64 readings at 27 °C | 6.1 minutes of wall time with 4 processes (on commit 872c991) |
+| `make accuracy` | the real-number model over 40 parts with mismatch and noise, each trimmed on the mean of 64 readings at 27 °C, reading by reading and with the monitor averaging blocks of 16 | 22 minutes of wall time with 3 processes on a machine shared with other runs (tree of commit a903ae8) |
 
 ## Layout of the repository
 
