@@ -587,7 +587,7 @@ to 0.86 C down to 0.22 C, 3 sigma), so what remains is the spread of the
 parts' own mean errors, 0.45 C at -40 C and 0.69 C at 125 C. Most of it is
 the sensing node alone: with the mirror and QS under mismatch and an ideal
 converter the error after trim is 0.35 C and 0.60 C, and it correlates by
-0.78 and 0.86 with the parts' averaged means. This is the ratio error of the
+0.78 and 0.86 with the parts' averaged means. It is most likely the ratio error of the
 1x unit against the sixteen, whose constant part the one-point trim removes
 as a gain but whose change with temperature it cannot, so the error grows
 away from 27 C. The rest, 0.28 C to 0.35 C, is most likely the DAC's bit
