@@ -45,6 +45,7 @@ module controller_activity;
 
   // ---------------------------------------------------------------- monitor settings
   initial begin
+    if ($value$plusargs("periodic=%d", setting))       periodic       = setting;
     if ($value$plusargs("warn_level=%d", setting))     warn_level     = setting;
     if ($value$plusargs("shutdown_level=%d", setting)) shutdown_level = setting;
     if ($value$plusargs("hysteresis=%d", setting))     hysteresis     = setting;
