@@ -157,36 +157,51 @@ reads the part at 27 C and 1.2 V and sets g so that this reading converts to
 6 Supply current
 ================
 
-The average supply current at 1.2 V, 27 C, typical process and one reading
-per millisecond is split as in the next table. The sensor's share comes from
-the transistor reading deck on the drawn sensor_front, capacitor_dac and
-comparator, the controller's from a gate-level simulation of its kit-cell
-netlist priced with the kit's typical Liberty. Both come from the supply
-bench at tt in the clean-clone CI run named in the README, with the bench
-sink delivering 0.5 uA at the pin.
+The supply current is given with periodic high, the way the chip runs the
+sensor: the periodic timer starts one reading per millisecond and counts
+between readings, and start stays low. The average at 1.2 V, 27 C, typical
+process and 1 MHz is split as in the next table. The sensor's share comes
+from the transistor reading deck on the drawn sensor_front, capacitor_dac
+and comparator, the controller's from a gate-level simulation of its
+kit-cell netlist over the whole period of 1000 cycles, priced with the kit's
+typical Liberty. All come from the supply bench at tt in the clean-clone CI
+run named in the README, with the bench sink delivering 0.5 uA at the pin.
 
 =====================================  ===========  ===========
 Consumer                               Budget (uA)  Run (uA)
 =====================================  ===========  ===========
 sensor, comparator, control buffers    0.67         0.707
-controller                             0.15         0.190
-total                                  0.82         0.896
+controller without timer and monitor   0.19         0.195
+periodic timer                                      0.196
+thermal monitor and its clock gate                  0.068
+timer and monitor together             0.10         0.263
+total                                  0.96         1.165
 =====================================  ===========  ===========
 
-The figure below gives the same parts, each split into the reading window
-(74 us) and the rest of the period (doc/supply_current.png, drawn by
-tsense/plots.py from that run's supply log).
+The figure below gives the sensor and the controller, each split into the
+reading window (74 us) and the rest of the period (doc/supply_current.png,
+drawn by tsense/plots.py from that run's supply log).
 
 .. image:: supply_current.png
    :width: 60 %
 
-The total is 55 % under the specification's 2 uA. The sensor exceeds its
+The total is 42 % under the specification's 2 uA. The sensor exceeds its
 budget because the preamp is biased for the whole reading of 68 us rather
-than for the 25 us that the budget allowed. The controller draws 1.73 uA
-while a reading runs and 67 nA between readings, 80 % of it leakage by the
-idle window's power report, since only the register clock gate sees the
-clock then. Its share stays above the 0.15 uA of the plan, whose budget is
-changed to the measured figure.
+than for the 25 us that the budget allowed. The controller draws 2.15 uA
+while a reading runs and 323 nA for the rest of the period. The timer and
+monitor cells are found in the flattened netlist from the nets and the clock
+gate that keep their names (timer.*, monitor.*, monitor_gate) and the cells
+that only they drive or feed, 50 and 404 cells. The monitor's share is
+almost all leakage. In the timer 91 % of the power is in its 12 flip-flops,
+and the three divide-by-two stages take 97 nW, 49 nW and 26 nW, so the
+stages behind the first cost about as much again as the first. Together
+they draw 0.263 uA against the plan's 0.1 uA, which a ripple divider on a
+1 MHz clock cannot meet. Its floor is about twice one toggling kit
+flip-flop, which the Liberty's own tables put at about 52 nA by hand and
+OpenSTA at 81 nA (it adds the clock pin's conditional entries as if D and Q
+were independent). The plan's budget of the timer and monitor is therefore
+changed to the measured figure, and a slow tick from the chip in place of
+the 1 MHz count is the remedy that would meet the old one.
 
 7 Testbench bias
 ================
