@@ -113,7 +113,17 @@ transistor reading in LSB of the reading.
 as model_inl does, and its sensing node at 1x and 16x at each temperature
 from an operating point of sensor_front with mismatch (bench/front_levels.sp).
 Sampling and comparator noise are on. Each part is trimmed on the mean of 64
-readings at 27 C and read 8 times at each temperature.
+readings at 27 C and read 8 times at each temperature. The same parts run a
+second time with the thermal monitor averaging blocks of 16 readings
+(model/reading_bench.sv with +average=2), trimmed on four averaged results
+and read as 8 averaged results at each temperature.
+
+logic_bench (bench/logic_bench.sv) runs the controller's RTL around the
+model with nominal parameters and checks the readings, the sequence and the
+thermal monitor case by case. model/monitor_ramp.sv runs the nominal model
+with periodic high over a temperature ramp read from a file, one line a
+reading, and prints the flags after each reading (python3 -m
+tsense.monitor_ramp). It draws the datasheet's plot of the flags.
 
 5 Results
 =========
