@@ -32,52 +32,54 @@ module thermal_monitor (
   assign failed = !passed && !over_range;
 
   // ---------------------------------------------------------------- level flags
-  logic       warn_hot, warn_cool, shutdown_hot, shutdown_cool;
-  logic [1:0] warn_count, shutdown_count, fault_count;
-  logic       warn_flag;
+  // Flag 0 is warn and flag 1 is shutdown. persist + 1 readings in a row at
+  // or above a level raise its flag.
+  logic [10:0] level [2];
+  logic        hot [2];
+  logic        cool [2];
 
-  assign warn_hot      = over_range || (passed && reading >= warn_level);
-  assign shutdown_hot  = over_range || (passed && reading >= shutdown_level);
-  assign warn_cool     = passed && {1'b0, reading} + 12'(hysteresis) < {1'b0, warn_level};
-  assign shutdown_cool = passed && {1'b0, reading} + 12'(hysteresis) < {1'b0, shutdown_level};
+  assign level[0] = warn_level;
+  assign level[1] = shutdown_level;
 
-  // persist + 1 readings in a row raise a flag
+  for (genvar k = 0; k < 2; k++) begin : flags
+    logic [1:0] count;
+    logic       raised;
+
+    assign hot[k]  = over_range || (passed && reading >= level[k]);
+    assign cool[k] = passed && {1'b0, reading} + 12'(hysteresis) < {1'b0, level[k]};
+
+    always_ff @(posedge clk or negedge rst_n)
+      if (!rst_n) begin
+        count  <= '0;
+        raised <= 1'b0;
+      end else if (hot[k]) begin
+        if (count >= persist) raised <= 1'b1;
+        else                  count  <= count + 2'd1;
+      end else if (passed) begin
+        count <= '0;
+        if (cool[k]) raised <= 1'b0;
+      end
+  end
+
+  assign shutdown = flags[1].raised;
+
+  // ---------------------------------------------------------------- fault
+  logic [1:0] fault_count;
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      warn_count     <= '0;
-      shutdown_count <= '0;
-      fault_count    <= '0;
-      warn_flag      <= 1'b0;
-      shutdown       <= 1'b0;
-      fault          <= 1'b0;
+      fault_count <= '0;
+      fault       <= 1'b0;
+    end else if (failed) begin
+      if (fault_count >= persist) fault       <= 1'b1;
+      else                        fault_count <= fault_count + 2'd1;
     end else begin
-      if (warn_hot) begin
-        if (warn_count >= persist) warn_flag <= 1'b1;
-        else                       warn_count <= warn_count + 2'd1;
-      end else if (passed) begin
-        warn_count <= '0;
-        if (warn_cool) warn_flag <= 1'b0;
-      end
-
-      if (shutdown_hot) begin
-        if (shutdown_count >= persist) shutdown <= 1'b1;
-        else                           shutdown_count <= shutdown_count + 2'd1;
-      end else if (passed) begin
-        shutdown_count <= '0;
-        if (shutdown_cool) shutdown <= 1'b0;
-      end
-
-      if (failed) begin
-        if (fault_count >= persist) fault <= 1'b1;
-        else                        fault_count <= fault_count + 2'd1;
-      end else begin
-        fault_count <= '0;
-        if (passed) fault <= 1'b0;
-      end
+      fault_count <= '0;
+      if (passed) fault <= 1'b0;
     end
 
   // A blind sensor must not look cool.
-  assign warn = warn_flag | fault;
+  assign warn = flags[0].raised | fault;
 
   // ---------------------------------------------------------------- averaged result
   // A running sum of the valid readings of a block of 1, 4 or 16, cleared

@@ -51,7 +51,8 @@ def main():
     parameters = write_nominal_parameters(work / "nominal.txt")
 
     compiled = subprocess.run(
-        ["iverilog", "-g2012", "-s", "logic_bench", "-o", str(work / "logic_bench.vvp"),
+        ["iverilog", "-g2012", "-I", str(ROOT / "model"), "-s", "logic_bench",
+         "-o", str(work / "logic_bench.vvp"),
          *[str(ROOT / name) for name in SOURCES]],
         capture_output=True, text=True)
     (work / "iverilog.log").write_text(compiled.stdout + compiled.stderr)

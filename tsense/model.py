@@ -79,7 +79,8 @@ def compile_bench(bench, out):
     """Compile a bench of model/ with the controller and the model."""
     sources = [str(ROOT / name) for name in SOURCES] + [str(ROOT / "model" / f"{bench}.sv")]
     pathlib.Path(out).parent.mkdir(parents=True, exist_ok=True)
-    run = subprocess.run(["iverilog", "-g2012", "-o", str(out), "-s", bench] + sources,
+    run = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "model"), "-o", str(out), "-s", bench]
+                         + sources,
                          capture_output=True, text=True, check=False)
     if run.returncode != 0:
         raise RuntimeError(f"iverilog failed on {bench}:\n{run.stdout}{run.stderr}")

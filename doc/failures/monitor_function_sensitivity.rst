@@ -23,7 +23,8 @@ have been right, so the RTL and the netlist disagreed.
 3 Fix
 -----
 
-The four tests are plain continuous assignments of the signals they read.
+The hot and cool tests of each flag are plain continuous assignments of the
+signals they read.
 All 42 cases of logic_bench pass with the fix (`python3 -m tsense.logic_bench`,
 2026-12-22), and the planted fault monitor_hysteresis_ignored makes the two
 hysteresis cases miss.
