@@ -154,7 +154,8 @@ files.
 `make fit` reruns the npn13G2 ideality fit and rewrites tsense/constants.py.
 `make flow` takes the controller through the stock OpenROAD flow in build/flow.
 `make plots` redraws the datasheet's curves in doc/ from the last sign-off run
-and the last `make accuracy` run, and installs matplotlib for it.
+and the last `make accuracy` run, and the thermal monitor's flags from a run of
+model/monitor_ramp.sv, and installs matplotlib for it.
 `.ci/run` installs what CI needs and calls `make test`. Besides ngspice, xschem,
 Magic, Netgen, KLayout, Yosys, Icarus Verilog and Verilator, CI needs OpenROAD
 with its flow scripts at $FLOW_HOME.
