@@ -7,18 +7,7 @@
 module inl_bench;
 
   // ---------------------------------------------------------------- controller and model
-  logic       clk, rst_n, start;
-  logic       decision, bias_ok;
-  logic       enable, high, preamp_on, top_a, top_b, sample_a, sample_b;
-  logic       connect_a, connect_b, short_bus, strobe;
-  logic [9:0] mid;
-  logic [8:0] up, down;
-  logic [10:0] result;
-  logic       valid, error, busy;
-  real        celsius, bias_ua;
-
-  sensor_controller controller (.*);
-  sensor_model      model (.*);
+  `include "sensor_harness.svh"
 
   initial clk = 1'b0;
   always #500 clk = ~clk;
@@ -43,8 +32,14 @@ module inl_bench;
     out = $fopen(codes_path, "w");
     if (out == 0) $fatal(1, "inl_bench: cannot write %s", codes_path);
 
-    rst_n = 1'b0;
-    start = 1'b0;
+    rst_n          = 1'b0;
+    start          = 1'b0;
+    periodic       = 1'b0;
+    warn_level     = '0;
+    shutdown_level = '0;
+    hysteresis     = '0;
+    persist        = '0;
+    average        = '0;
     #2000;
     for (int k = 0; k < points; k++) begin
       input_v = 1e-3 * (from_mv + (to_mv - from_mv) * k / (points - 1));
