@@ -171,11 +171,11 @@ run named in the README, with the bench sink delivering 0.5 uA at the pin.
 Consumer                               Budget (uA)  Run (uA)
 =====================================  ===========  ===========
 sensor, comparator, control buffers    0.67         0.707
-controller without timer and monitor   0.19         0.195
+controller without timer and monitor   0.19         0.194
 periodic timer                                      0.196
 thermal monitor and its clock gate                  0.068
 timer and monitor together             0.10         0.263
-total                                  0.96         1.165
+total                                  0.96         1.164
 =====================================  ===========  ===========
 
 The figure below gives the sensor and the controller, each split into the
@@ -187,11 +187,11 @@ drawn by tsense/plots.py from that run's supply log).
 
 The total is 42 % under the specification's 2 uA. The sensor exceeds its
 budget because the preamp is biased for the whole reading of 68 us rather
-than for the 25 us that the budget allowed. The controller draws 2.15 uA
+than for the 25 us that the budget allowed. The controller draws 2.14 uA
 while a reading runs and 323 nA for the rest of the period. The timer and
 monitor cells are found in the flattened netlist from the nets and the clock
 gate that keep their names (timer.*, monitor.*, monitor_gate) and the cells
-that only they drive or feed, 50 and 404 cells. The monitor's share is
+that only they drive or feed, 50 and 405 cells. The monitor's share is
 almost all leakage. In the timer 91 % of the power is in its 12 flip-flops,
 and the three divide-by-two stages take 97 nW, 49 nW and 26 nW, so the
 stages behind the first cost about as much again as the first. Together
@@ -410,20 +410,19 @@ Check                           Limit           Run
 logic_bench failures            0               0 of 42 cases
 reset_test unknown outputs      0               0
 routing violations              0               0
-setup slack, slow               0 ns or more    197.62 ns
+setup slack, slow               0 ns or more    198.14 ns
 hold slack, slow                0 ns or more    0.25 ns
-setup slack, fast               0 ns or more    198.98 ns
+setup slack, fast               0 ns or more    199.21 ns
 hold slack, fast                0 ns or more    0.10 ns
 ==============================  ==============  ====================
 
 The routed controller contains 120 flip-flops (sg13g2_dfrbpq_1, 5,879 um2)
-and 4 clock gates in 1,274 cells of 17,656 um2, or 37,476 um2 in 6,929
-instances with the filler cells (logs/6_report.log of the flow run). The
-stages of the periodic timer are timed as generated clocks of clk, created
-once the clock tree is built, because the tree builder stops on a generated
-clock at a register's output. The figures of the size and of the flow rows
-come from ``signoff sim signoff/autoswapthermometer.toml flow`` on the RTL of
-commit a903ae8, run on 2026-12-22.
+and 4 clock gates in 1,299 cells of 18,057 um2, or 38,872 um2 in 7,229
+instances with the filler cells (logs/6_report.json of the flow bench in the
+clean-clone CI run named in the README, which also gives the figures of the
+table). The stages of the periodic timer are timed as generated clocks of
+clk, created once the clock tree is built, because the tree builder stops on
+a generated clock at a register's output.
 
 The planted logic fault current_order_unswapped, which leaves the current
 order of conversion 2 unswapped, is caught by logic_bench in that run.
@@ -510,8 +509,8 @@ readings back to back at 125 C with the controller in d_cosim on the drawn
 sensor_front, capacitor_dac and comparator (tsense/monitor_bench.py).
 persist is 1, shutdown_level is 761 (110 C) and warn_level 824 (140 C),
 both of the untrimmed conversion, so the 125 C reading lies between them.
-The figures below come from ``signoff sim signoff/autoswapthermometer.toml
-monitor --corner ff_hot -j 1`` on 2026-12-22, on the extracted layout.
+The figures below come from the clean-clone CI run named in the README, on
+the extracted layout.
 
 ==========================================  ===========  ======
 Row                                         Limit        Run

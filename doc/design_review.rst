@@ -469,7 +469,7 @@ twice one toggling flip-flop, 52 nA by hand from the Liberty's tables and
 81 nA as OpenSTA prices it, so the budget cannot be met with a 1 MHz count,
 and the monitor's 404 cells leak 57 nA. The budget stands changed to the
 measured figure in the datasheet's supply section, the total stays at
-1.165 uA against the specification's 2 uA, and the item stays in
+1.164 uA against the specification's 2 uA, and the item stays in
 signoff/pending. Clocking each stage on the rising edge of the one before
 would save about 10 nA of inverters, and one comparison a flag against a
 threshold that moves by the hysteresis while the flag is high would cut the

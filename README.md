@@ -50,7 +50,9 @@ extracted blocks of each row. model_inl is
 a figure of the real-number model (model/sensor_model.sv) with bit capacitances
 from mismatch runs of the extracted DAC, and the model_agreement rows compare the
 model with the transistor readings (doc/model.rst). The flow rows come from the
-controller routed by the kit's stock OpenROAD flow. Two figures are estimates.
+controller routed by the kit's stock OpenROAD flow. The three monitor rows come
+from two readings back to back at ff_hot on the drawn blocks with the thermal
+monitor on (doc/datasheet.rst, section 10). Two figures are estimates.
 The comparator noise comes from .noise of the preamplifier, and the controller's
 share of the supply current comes from a gate-level simulation of its kit-cell
 netlist priced with the kit's typical Liberty (doc/datasheet.rst, section 6).
@@ -58,7 +60,7 @@ Every row that is not measured or not met stands in signoff/pending with its
 reason.
 
 <!-- results begin -->
-Run: clean-clone CI run of commit 3bab102 on 2026-12-22 (.ci/run, empty HOME, 8 cores). Verdict: SIGNOFF PASS.
+Run: clean-clone CI run of commit 3b2a5a0 on 2026-12-22 (.ci/run, empty HOME, 8 cores). Verdict: SIGNOFF PASS.
 
 | Row | Limit | Worst | Unit | Where | Status | Source |
 |---|---|---|---|---|---|---|
@@ -68,23 +70,26 @@ Run: clean-clone CI run of commit 3bab102 on 2026-12-22 (.ci/run, empty HOME, 8 
 | trim_error_m40_stretch | at least -2, at most 2 | -0.9583 | degC | ss_cold | met (stretch) | extracted capacitor_dac, comparator, sensor_front, kit buffers |
 | trim_error_27_stretch | at least -2, at most 2 | -0 | degC | tt | met (stretch) | extracted capacitor_dac, comparator, sensor_front, kit buffers |
 | trim_error_125_stretch | at least -2, at most 2 | 0.3519 | degC | tt | met (stretch) | extracted capacitor_dac, comparator, sensor_front, kit buffers |
-| standard deviation of the untrimmed 27 C reading over mismatch | at most 1.5 | 0.81121 | degC | tt, sigma of 20 samples | met | extracted capacitor_dac, comparator, sensor_front, kit buffers |
+| standard deviation of the untrimmed 27 C reading over mismatch | at most 1.5 | 0.79687 | degC | tt, sigma of 20 samples | met | extracted capacitor_dac, comparator, sensor_front, kit buffers |
 | sensing node error 4 us after each 1x or 16x current step, at -40 C | at most 0.05 | 0.0007 | mV | ss_cold temp=-40 | met | extracted capacitor_dac, comparator, sensor_front, kit buffers |
-| average supply current at one reading per millisecond | at most 2 | 0.8962 | uA | tt | met | extracted capacitor_dac, comparator, sensor_front, kit buffers |
+| average supply current at one reading per millisecond | at most 2 | 1.1637 | uA | tt | met | extracted capacitor_dac, comparator, sensor_front, kit buffers |
 | comparator input-referred noise, an estimate from .noise of the preamplifier at its decision point | at most 100 | 62.262 | uV | ff_hot | met on the schematic | extracted kit buffers, schematic elsewhere |
 | INL over +-100 mV, on the model | at least -0.5, at most 0.5 | -0.1902 | LSB | ss_cold | met on the schematic | model, bit capacitances from mismatch runs of the extracted capacitor_dac |
 | model code minus transistor code at -40 C | at least -1, at most 1 | 1 | LSB | ss_cold | met | model against transistors, extracted capacitor_dac and sensor_front in both |
 | model code minus transistor code at 27 C | at least -1, at most 1 | 0 | LSB | tt | met | model against transistors, extracted capacitor_dac and sensor_front in both |
 | model code minus transistor code at 125 C | at least -1, at most 1 | -0.5 | LSB | tt | met | model against transistors, extracted capacitor_dac and sensor_front in both |
 | reading minus sensed dVBE, typical corner | at least -1, at most 1 | -0.0338 | LSB | tt | met | extracted capacitor_dac, comparator, sensor_front, kit buffers |
-| reading minus sensed dVBE, every corner | at least -1, at most 1 | -0.9422 | LSB | ss_cold | met | extracted capacitor_dac, comparator, sensor_front, kit buffers |
+| reading minus sensed dVBE, every corner | at least -1, at most 1 | -0.9424 | LSB | ss_cold | met | extracted capacitor_dac, comparator, sensor_front, kit buffers |
 | self-checking controller bench around the model | at most 0 | 0 |  | tt | met | controller RTL around the model, Icarus |
 | controller outputs still unknown after reset, in Icarus | at most 0 | 0 |  | tt | met | controller RTL and kit-cell netlist, Icarus |
 | detailed-routing violations of the controller | at most 0 | 0 |  | tt | met | controller routed by the stock OpenROAD flow, extracted parasitics |
-| flow_setup_slow | at least 0 | 199.23 | ns | tt | met | controller routed by the stock OpenROAD flow, extracted parasitics |
-| flow_hold_slow | at least 0 | 0.2995 | ns | tt | met | controller routed by the stock OpenROAD flow, extracted parasitics |
-| flow_setup_fast | at least 0 | 199.68 | ns | tt | met | controller routed by the stock OpenROAD flow, extracted parasitics |
-| flow_hold_fast | at least 0 | 0.1242 | ns | tt | met | controller routed by the stock OpenROAD flow, extracted parasitics |
+| flow_setup_slow | at least 0 | 198.14 | ns | tt | met | controller routed by the stock OpenROAD flow, extracted parasitics |
+| flow_hold_slow | at least 0 | 0.2505 | ns | tt | met | controller routed by the stock OpenROAD flow, extracted parasitics |
+| flow_setup_fast | at least 0 | 199.21 | ns | tt | met | controller routed by the stock OpenROAD flow, extracted parasitics |
+| flow_hold_fast | at least 0 | 0.101 | ns | tt | met | controller routed by the stock OpenROAD flow, extracted parasitics |
+| shutdown after the first of two readings at 125 C, level at 110 C, persist 2 | at most 0 | 0 |  | ff_hot | met | extracted capacitor_dac, comparator, sensor_front, kit buffers |
+| shutdown after the second of two readings at 125 C, level at 110 C, persist 2 | at least 1 | 1 |  | ff_hot | met | extracted capacitor_dac, comparator, sensor_front, kit buffers |
+| warn at any time over two readings at 125 C, level at 140 C | at most 0 | 0 |  | ff_hot | met | extracted capacitor_dac, comparator, sensor_front, kit buffers |
 | error flag of a reading with no bias current or 10 nA at the pin | at least 1 | 1 |  | tt bias_current=0 | met | extracted capacitor_dac, comparator, sensor_front, kit buffers |
 | bias-present output between the first sample and the end of the reading | at most 0 | 0 |  | tt bias_current=0 | met | extracted capacitor_dac, comparator, sensor_front, kit buffers |
 | valid flag of a reading with the bias current 20 % low | at least 1 | 1 |  | tt bias_current=0.4u | met | extracted capacitor_dac, comparator, sensor_front, kit buffers |
@@ -101,12 +106,14 @@ Run: clean-clone CI run of commit 3bab102 on 2026-12-22 (.ci/run, empty HOME, 8 
 | controller pins over a slew, capacitance or fanout limit at the slow corner | at most 0 | 0 |  | tt | met | controller routed by the stock OpenROAD flow, extracted parasitics |
 | controller pins over a slew, capacitance or fanout limit at the fast corner | at most 0 | 0 |  | tt | met | controller routed by the stock OpenROAD flow, extracted parasitics |
 
-One reading on transistors with the controller in d_cosim took 183 s of analysis time at tt (ngspice rusage).
-The whole CI run took 23.9 minutes of wall time.
+One reading on transistors with the controller in d_cosim took 319 s of analysis time at tt (ngspice rusage).
+The whole CI run took 43.8 minutes of wall time.
 <!-- results end -->
 
 In the same run every planted fault was caught. current_order_unswapped (the
-current order of conversion 2 left unswapped) gave 6 failures of logic_bench,
+current order of conversion 2 left unswapped) gave 27 failures of logic_bench,
+monitor_hysteresis_ignored (a monitor flag that falls at the first valid reading
+below its level) gave 2,
 preamp_cross_load raised comparator_noise to 170.6 uV to 220.7 uV at the three
 corners, and capacitor_dac_bit8_unit (one bit-8 unit of array A drawn on the
 bit-7 line) moved model_inl to -1.131 LSB to +1.136 LSB at the three corners.
@@ -127,7 +134,11 @@ the other on the quiet 8-core machine on 2026-12-22, on the circuits of commit
 reading --corner tt --samples 0 --at bias_current=0.5u -j 1`), the second with
 the layout keys of sensor_front and comparator removed from a copy of the
 configuration. Within CI the readings take longer because the other benches
-share the cores.
+share the cores. The machine of the CI run above is slower: there the same
+reading took 222 s of analysis time on commit b7a768d, before the thermal
+monitor, and 212 s on this work's circuits, run side by side on 2026-12-22,
+so the monitor costs a reading no time and the CI run's 43.8 minutes exceed
+the 30 minutes planned for the earlier machine.
 
 ## Sign-off
 
