@@ -460,6 +460,14 @@ bench, row or pending item that covers it in this project.
 2 Open items
 ============
 
+The averaged mode of ``make accuracy`` (tree of commit a903ae8, 2026-12-22,
+on the model) reads 0.49 C, 0.26 C and 0.72 C (3 sigma after trim) at -40 C,
+27 C and 125 C, so the plan's aim of 0.5 C is missed at 125 C. Averaging
+removes the noise within a part by about four, and what remains is the
+spread of the parts' own means, mostly the sensing node's 1x-to-16x ratio
+(datasheet, section 11). It stays in signoff/pending until the dynamic
+element matching of the 1x unit is built.
+
 The periodic timer and the thermal monitor draw 0.263 uA at tt with periodic
 on (supply bench, timer 0.196 uA, monitor and its clock gate 0.068 uA, run
 with `signoff sim signoff/autoswapthermometer.toml supply --corner tt` on
