@@ -255,20 +255,20 @@ module sensor_controller (
   logic [9:0]  code;
   logic [9:0]  first_code_q;
   logic [11:0] difference;
+  logic        straddles;
   logic        in_range;
   logic        over_range;
   logic        passed;
 
   assign code       = {down, decision};
   assign difference = {2'b00, first_code_q} - {2'b00, code};
-  assign in_range   = (first_code_q > Zero) && (code < Zero)
-                   && !difference[11] && (difference >= LowEnd) && (difference <= HighEnd);
+  assign straddles  = (first_code_q > Zero) && (code < Zero) && !difference[11];
+  assign in_range   = straddles && (difference >= LowEnd) && (difference <= HighEnd);
   assign passed     = in_range && !bias_lost_d;
 
   // Both codes on their own side of zero, the bias present, and the
   // difference above the range's top: a die hotter than about 152 C.
-  assign over_range = (first_code_q > Zero) && (code < Zero) && !bias_lost_d
-                   && !difference[11] && (difference > HighEnd);
+  assign over_range = straddles && !bias_lost_d && (difference > HighEnd);
 
   always_ff @(posedge result_clk or negedge rst_n)
     if (!rst_n) begin

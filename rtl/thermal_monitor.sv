@@ -35,29 +35,27 @@ module thermal_monitor (
   // Flag 0 is warn and flag 1 is shutdown. persist + 1 readings in a row at
   // or above a level raise its flag.
   logic [10:0] level [2];
-  logic        hot [2];
-  logic        cool [2];
 
   assign level[0] = warn_level;
   assign level[1] = shutdown_level;
 
   for (genvar k = 0; k < 2; k++) begin : flags
     logic [1:0] count;
-    logic       raised;
+    logic       raised, hot, cool;
 
-    assign hot[k]  = over_range || (passed && reading >= level[k]);
-    assign cool[k] = passed && {1'b0, reading} + 12'(hysteresis) < {1'b0, level[k]};
+    assign hot  = over_range || (passed && reading >= level[k]);
+    assign cool = passed && {1'b0, reading} + 12'(hysteresis) < {1'b0, level[k]};
 
     always_ff @(posedge clk or negedge rst_n)
       if (!rst_n) begin
         count  <= '0;
         raised <= 1'b0;
-      end else if (hot[k]) begin
+      end else if (hot) begin
         if (count >= persist) raised <= 1'b1;
         else                  count  <= count + 2'd1;
       end else if (passed) begin
         count <= '0;
-        if (cool[k]) raised <= 1'b0;
+        if (cool) raised <= 1'b0;
       end
   end
 

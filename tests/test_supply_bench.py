@@ -5,8 +5,9 @@
 import pytest
 
 from tsense import FigureError
+from tsense.decks import monitor_line
 from tsense.supply_bench import (
-    SETTINGS, average_current, block_cells, block_watts, deck_settings, decision_file,
+    SETTINGS, average_current, block_cells, block_watts, decision_file,
     instance_watts, liberty_pins, netlist_cells, output_ports, power_watts, sensor_deck,
 )
 
@@ -56,14 +57,14 @@ def test_zero_power_fails():
 
 # ---------------------------------------------------------------- timer deck
 def test_deck_settings_line():
-    assert deck_settings({"periodic": 1, "persist": 0, "warn_level": 761}) == \
+    assert monitor_line({"periodic": 1, "persist": 0, "warn_level": 761}) == \
         ".param periodic = 1 persist = 0 warn_level = 761\n"
 
 
 def test_sensor_deck_lets_the_timer_start_the_reading():
     deck = sensor_deck("corner.lib", "cells.spice")
     assert SETTINGS["periodic"] == 1
-    assert deck_settings(SETTINGS) in deck
+    assert monitor_line(SETTINGS) in deck
     assert ".param periodic = 0 " not in deck
     assert "vstart   start_source  0      0\n" in deck
     assert "{start_time + 1.5u}" not in deck

@@ -51,12 +51,29 @@ def extended_reading(header, netlist, edits):
     return extended_deck("reading.sp", header, netlist, edits)
 
 
-def reading_deck(header, netlist, celsius, volts):
-    """The reading at another temperature and supply. reset restores the
+def operating_point(celsius, volts):
+    """Edit that sets another temperature and supply. reset restores the
     header's temperature, so the new one is set after it."""
-    return extended_reading(header, netlist, [(
-        "set num_threads=1\n",
-        f"set num_threads=1\nalterparam vdd = {volts}\nreset\noption temp = {celsius}\n")])
+    return ("set num_threads=1\n",
+            f"set num_threads=1\nalterparam vdd = {volts}\nreset\noption temp = {celsius}\n")
+
+
+# The reading decks run with the thermal monitor off.
+MONITOR_OFF = ".param periodic = 0 persist = 0 average = 0 hysteresis = 0 warn_level = 0 shutdown_level = 0\n"
+
+
+def monitor_line(settings):
+    return ".param " + " ".join(f"{name} = {value}" for name, value in settings.items()) + "\n"
+
+
+def monitor_settings(settings):
+    """Edit that gives the controller's monitor inputs these values."""
+    return (MONITOR_OFF, monitor_line(settings))
+
+
+def reading_deck(header, netlist, celsius, volts):
+    """The reading at another temperature and supply."""
+    return extended_reading(header, netlist, [operating_point(celsius, volts)])
 
 
 def front_deck(header, netlist, celsius, volts):
@@ -64,8 +81,7 @@ def front_deck(header, netlist, celsius, volts):
     low, so that no decision is taken, printing the sensing node at the four
     sampling instants."""
     return extended_reading(header, netlist, [
-        ("set num_threads=1\n",
-         f"set num_threads=1\nalterparam vdd = {volts}\nreset\noption temp = {celsius}\n"),
+        operating_point(celsius, volts),
         ("down0_l strobe_l\n", "down0_l vss\n"),
         ("rusage time\n", "print sense_a1 sense_b1 sense_a2 sense_b2\nrusage time\n")])
 

@@ -11,7 +11,7 @@ import os
 import sys
 
 from .conversion import temperature_to_level
-from .decks import extended_reading, run_decks
+from .decks import extended_reading, monitor_settings, operating_point, run_decks
 from .logfile import FigureError, read_figures
 
 CELSIUS          = 125.0
@@ -63,17 +63,15 @@ echo "fault_high = $&fault_high"
 
 
 def monitor_deck(header, netlist, volts, shutdown_level, warn_level):
-    settings = (f".param periodic = 0 persist = {PERSIST} average = 0 hysteresis = 0 "
-                f"warn_level = {warn_level} shutdown_level = {shutdown_level}\n")
+    settings = {"periodic": 0, "persist": PERSIST, "average": 0, "hysteresis": 0,
+                "warn_level": warn_level, "shutdown_level": shutdown_level}
     second = f"{SECOND_START_US}u"
     return extended_reading(header, netlist, [
-        (".param periodic = 0 persist = 0 average = 0 hysteresis = 0 warn_level = 0 shutdown_level = 0\n",
-         settings),
+        monitor_settings(settings),
         ("{start_time + 1.502u} 0)",
          f"{{start_time + 1.502u}} 0 {second} 0 {{{second} + 2n}} {{vdd}} {{{second} + 1.5u}} {{vdd}}"
          f" {{{second} + 1.502u}} 0)"),
-        ("set num_threads=1\n",
-         f"set num_threads=1\nalterparam vdd = {volts}\nreset\noption temp = {CELSIUS}\n"),
+        operating_point(CELSIUS, volts),
         ("+ v(valid) v(error) v(busy)", "+ v(valid) v(error) v(busy) v(warn) v(shutdown) v(fault)"),
         ("tran 100n 72.5u\n", f"tran 100n {STOP_US}u\n"),
         ("rusage time\n", MEASURES + f'echo "shutdown_level = {shutdown_level}"\n'

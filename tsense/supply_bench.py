@@ -19,7 +19,7 @@ import subprocess
 import sys
 
 from .conversion import temperature_to_level
-from .decks import ROOT, extended_reading, run_decks
+from .decks import ROOT, extended_reading, monitor_settings, run_decks
 from .logfile import FigureError, read_figures
 
 PERIOD_US    = 1000.0
@@ -45,9 +45,8 @@ SETTINGS = {
     "shutdown_level": temperature_to_level(125.0),
 }
 
-DECK_SETTINGS = ".param periodic = 0 persist = 0 average = 0 hysteresis = 0 warn_level = 0 shutdown_level = 0\n"
-DECK_START    = ("vstart   start_source  0      pwl(0 0 {start_time} 0 {start_time + 2n} {vdd} "
-                 "{start_time + 1.5u} {vdd} {start_time + 1.502u} 0)\n")
+DECK_START = ("vstart   start_source  0      pwl(0 0 {start_time} 0 {start_time + 2n} {vdd} "
+              "{start_time + 1.5u} {vdd} {start_time + 1.502u} 0)\n")
 
 # ---------------------------------------------------------------- timer and monitor cells
 # The flattened netlist keeps the hierarchical names of the timer's and the
@@ -85,10 +84,6 @@ print reading_pc idle_pc window_us reading_us simulated_us begun_us
 FIGURES = ["reading_pc", "idle_pc", "window_us", "reading_us", "simulated_us", "begun_us"]
 
 
-def deck_settings(settings):
-    return ".param " + " ".join(f"{name} = {value}" for name, value in settings.items()) + "\n"
-
-
 def sensor_deck(header, netlist):
     """The reading deck, run into the idle cycles with periodic high and
     start low, with the sensor's supply windows and the decision and bias_ok
@@ -99,7 +94,7 @@ def sensor_deck(header, netlist):
                       f"meas tran bias_ok_{k} find v(bias_ok_buffered) at={FIRST_EDGE + k * CLOCK_US}u\n"
                       f"print decision_{k} bias_ok_{k}\n" for k in range(EDGES))
     return extended_reading(header, netlist, [
-        (DECK_SETTINGS, deck_settings(SETTINGS)),
+        monitor_settings(SETTINGS),
         (DECK_START, "vstart   start_source  0      0\n"),
         ("tran 100n 72.5u", f"tran 100n {STOP_US}u"),
         ("save v(clk)", "save v(decision_buffered) v(bias_ok_buffered) v(clk)"),
