@@ -171,11 +171,11 @@ run named in the README, with the bench sink delivering 0.5 uA at the pin.
 Consumer                               Budget (uA)  Run (uA)
 =====================================  ===========  ===========
 sensor, comparator, control buffers    0.67         0.707
-controller without timer and monitor   0.19         0.194
+controller without timer and monitor   0.19         0.193
 periodic timer                                      0.196
-thermal monitor and its clock gate                  0.068
+thermal monitor and its clock gate                  0.067
 timer and monitor together             0.10         0.263
-total                                  0.96         1.164
+total                                  0.96         1.162
 =====================================  ===========  ===========
 
 The figure below gives the sensor and the controller, each split into the
@@ -187,11 +187,11 @@ drawn by tsense/plots.py from that run's supply log).
 
 The total is 42 % under the specification's 2 uA. The sensor exceeds its
 budget because the preamp is biased for the whole reading of 68 us rather
-than for the 25 us that the budget allowed. The controller draws 2.14 uA
-while a reading runs and 323 nA for the rest of the period. The timer and
+than for the 25 us that the budget allowed. The controller draws 2.13 uA
+while a reading runs and 322 nA for the rest of the period. The timer and
 monitor cells are found in the flattened netlist from the nets and the clock
 gate that keep their names (timer.*, monitor.*, monitor_gate) and the cells
-that only they drive or feed, 50 and 405 cells. The monitor's share is
+that only they drive or feed, 51 and 408 cells. The monitor's share is
 almost all leakage. In the timer 91 % of the power is in its 12 flip-flops,
 and the three divide-by-two stages take 97 nW, 49 nW and 26 nW, so the
 stages behind the first cost about as much again as the first. Together
@@ -411,13 +411,13 @@ logic_bench failures            0               0 of 42 cases
 reset_test unknown outputs      0               0
 routing violations              0               0
 setup slack, slow               0 ns or more    198.14 ns
-hold slack, slow                0 ns or more    0.25 ns
+hold slack, slow                0 ns or more    0.32 ns
 setup slack, fast               0 ns or more    199.21 ns
-hold slack, fast                0 ns or more    0.10 ns
+hold slack, fast                0 ns or more    0.13 ns
 ==============================  ==============  ====================
 
 The routed controller contains 120 flip-flops (sg13g2_dfrbpq_1, 5,879 um2)
-and 4 clock gates in 1,299 cells of 18,057 um2, or 38,872 um2 in 7,229
+and 4 clock gates in 1,278 cells of 17,863 um2, or 37,662 um2 in 6,925
 instances with the filler cells (logs/6_report.json of the flow bench in the
 clean-clone CI run named in the README, which also gives the figures of the
 table). The stages of the periodic timer are timed as generated clocks of

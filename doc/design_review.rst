@@ -408,7 +408,7 @@ bench, row or pending item that covers it in this project.
        comes from a running sum cleared after each block.
      - the supply bench with periodic on, which prints the timer and
        monitor share against 0.1 uA; the flow rows at both corners. The
-       share reads 0.263 uA (timer 0.196 uA, monitor 0.068 uA) at tt, over
+       share reads 0.263 uA (timer 0.196 uA, monitor 0.067 uA) at tt, over
        the budget, as the open items say.
    * - F5
      - A transistor row with both levels below the 125 C reading passes
@@ -469,7 +469,7 @@ spread of the parts' own means, mostly the sensing node's 1x-to-16x ratio
 element matching of the 1x unit is built.
 
 The periodic timer and the thermal monitor draw 0.263 uA at tt with periodic
-on (supply bench, timer 0.196 uA, monitor and its clock gate 0.068 uA, run
+on (supply bench, timer 0.196 uA, monitor and its clock gate 0.067 uA, run
 with `signoff sim signoff/autoswapthermometer.toml supply --corner tt` on
 2026-12-22 and in the clean-clone CI run named in the README), against the
 plan's 0.1 uA. A ripple divider on the 1 MHz clock costs at least about
@@ -477,7 +477,7 @@ twice one toggling flip-flop, 52 nA by hand from the Liberty's tables and
 81 nA as OpenSTA prices it, so the budget cannot be met with a 1 MHz count,
 and the monitor's 404 cells leak 57 nA. The budget stands changed to the
 measured figure in the datasheet's supply section, the total stays at
-1.164 uA against the specification's 2 uA, and the item stays in
+1.162 uA against the specification's 2 uA, and the item stays in
 signoff/pending. Clocking each stage on the rising edge of the one before
 would save about 10 nA of inverters, and one comparison a flag against a
 threshold that moves by the hysteresis while the flag is high would cut the

@@ -60,7 +60,7 @@ Every row that is not measured or not met stands in signoff/pending with its
 reason.
 
 <!-- results begin -->
-Run: clean-clone CI run of commit 3b2a5a0 on 2026-12-22 (.ci/run, empty HOME, 8 cores). Verdict: SIGNOFF PASS.
+Run: clean-clone CI run of commit 340a42f on 2026-12-22 (.ci/run, empty HOME, 8 cores). Verdict: SIGNOFF PASS.
 
 | Row | Limit | Worst | Unit | Where | Status | Source |
 |---|---|---|---|---|---|---|
@@ -72,7 +72,7 @@ Run: clean-clone CI run of commit 3b2a5a0 on 2026-12-22 (.ci/run, empty HOME, 8 
 | trim_error_125_stretch | at least -2, at most 2 | 0.3519 | degC | tt | met (stretch) | extracted capacitor_dac, comparator, sensor_front, kit buffers |
 | standard deviation of the untrimmed 27 C reading over mismatch | at most 1.5 | 0.79687 | degC | tt, sigma of 20 samples | met | extracted capacitor_dac, comparator, sensor_front, kit buffers |
 | sensing node error 4 us after each 1x or 16x current step, at -40 C | at most 0.05 | 0.0007 | mV | ss_cold temp=-40 | met | extracted capacitor_dac, comparator, sensor_front, kit buffers |
-| average supply current at one reading per millisecond | at most 2 | 1.1637 | uA | tt | met | extracted capacitor_dac, comparator, sensor_front, kit buffers |
+| average supply current at one reading per millisecond | at most 2 | 1.1623 | uA | tt | met | extracted capacitor_dac, comparator, sensor_front, kit buffers |
 | comparator input-referred noise, an estimate from .noise of the preamplifier at its decision point | at most 100 | 62.262 | uV | ff_hot | met on the schematic | extracted kit buffers, schematic elsewhere |
 | INL over +-100 mV, on the model | at least -0.5, at most 0.5 | -0.1902 | LSB | ss_cold | met on the schematic | model, bit capacitances from mismatch runs of the extracted capacitor_dac |
 | model code minus transistor code at -40 C | at least -1, at most 1 | 1 | LSB | ss_cold | met | model against transistors, extracted capacitor_dac and sensor_front in both |
@@ -84,9 +84,9 @@ Run: clean-clone CI run of commit 3b2a5a0 on 2026-12-22 (.ci/run, empty HOME, 8 
 | controller outputs still unknown after reset, in Icarus | at most 0 | 0 |  | tt | met | controller RTL and kit-cell netlist, Icarus |
 | detailed-routing violations of the controller | at most 0 | 0 |  | tt | met | controller routed by the stock OpenROAD flow, extracted parasitics |
 | flow_setup_slow | at least 0 | 198.14 | ns | tt | met | controller routed by the stock OpenROAD flow, extracted parasitics |
-| flow_hold_slow | at least 0 | 0.2505 | ns | tt | met | controller routed by the stock OpenROAD flow, extracted parasitics |
+| flow_hold_slow | at least 0 | 0.3169 | ns | tt | met | controller routed by the stock OpenROAD flow, extracted parasitics |
 | flow_setup_fast | at least 0 | 199.21 | ns | tt | met | controller routed by the stock OpenROAD flow, extracted parasitics |
-| flow_hold_fast | at least 0 | 0.101 | ns | tt | met | controller routed by the stock OpenROAD flow, extracted parasitics |
+| flow_hold_fast | at least 0 | 0.1317 | ns | tt | met | controller routed by the stock OpenROAD flow, extracted parasitics |
 | shutdown after the first of two readings at 125 C, level at 110 C, persist 2 | at most 0 | 0 |  | ff_hot | met | extracted capacitor_dac, comparator, sensor_front, kit buffers |
 | shutdown after the second of two readings at 125 C, level at 110 C, persist 2 | at least 1 | 1 |  | ff_hot | met | extracted capacitor_dac, comparator, sensor_front, kit buffers |
 | warn at any time over two readings at 125 C, level at 140 C | at most 0 | 0 |  | ff_hot | met | extracted capacitor_dac, comparator, sensor_front, kit buffers |
@@ -106,8 +106,8 @@ Run: clean-clone CI run of commit 3b2a5a0 on 2026-12-22 (.ci/run, empty HOME, 8 
 | controller pins over a slew, capacitance or fanout limit at the slow corner | at most 0 | 0 |  | tt | met | controller routed by the stock OpenROAD flow, extracted parasitics |
 | controller pins over a slew, capacitance or fanout limit at the fast corner | at most 0 | 0 |  | tt | met | controller routed by the stock OpenROAD flow, extracted parasitics |
 
-One reading on transistors with the controller in d_cosim took 319 s of analysis time at tt (ngspice rusage).
-The whole CI run took 43.8 minutes of wall time.
+One reading on transistors with the controller in d_cosim took 318 s of analysis time at tt (ngspice rusage).
+The whole CI run took 45.2 minutes of wall time.
 <!-- results end -->
 
 In the same run every planted fault was caught. current_order_unswapped (the
@@ -137,7 +137,7 @@ configuration. Within CI the readings take longer because the other benches
 share the cores. The machine of the CI run above is slower: there the same
 reading took 222 s of analysis time on commit b7a768d, before the thermal
 monitor, and 212 s on this work's circuits, run side by side on 2026-12-22,
-so the monitor costs a reading no time and the CI run's 43.8 minutes exceed
+so the monitor costs a reading no time and the CI run's 45.2 minutes exceed
 the 30 minutes planned for the earlier machine.
 
 ## Sign-off
