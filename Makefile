@@ -118,13 +118,13 @@ setup:
 	@$(PYTHON) -c 'import pytest, numpy' 2> /dev/null || \
 	    $(PYTHON) -m pip install -q --disable-pip-version-check pytest numpy
 
-READING_RUN := build/signoff/autoswapthermometer.sim.reading/spec/reading/tt_bias_current_0.5u
+READING_RUN := build/signoff/autoswapthermometer.sim.one_reading/spec/one_reading/tt
 
-# Only the nominal bias point, so the rows of the other bias points miss here
-# and the command's status is left to the figures below; make test runs them all.
+# one_reading is the reading bench with no row of its own, so nothing is
+# judged here and a failed run stops make.
 reading: setup all
-	-signoff sim signoff/autoswapthermometer.toml reading --corner tt --samples 0 \
-	    --at bias_current=0.5u > build/reading.log
+	signoff sim signoff/autoswapthermometer.toml one_reading --corner tt --samples 0 \
+	    > build/reading.log
 	@grep -E '^(result_code|reading_lsb|valid|error_flag|dvbe_sensed_mv|conversion_error_lsb) = ' $(READING_RUN)/run.log
 	@SIGNOFF_DIR=$(READING_RUN) $(PYTHON) -m tsense.reading_post
 

@@ -4,22 +4,24 @@
 * ============================================================================
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $ROOT/spice/sensor_front.spice
 
-* ---------------------------------------------------------------- supply and reference
+* ---------------------------------------------------------------- supply and controls
+* The buffers have a supply of their own, so that the front's current is read alone.
 vsupply  vdd       0  {vdd}
+vlogic   vdd_logic 0  {vdd}
 vground  vss       0  0
 venable  enable_s  0  {vdd}
-XBENABLE enable    enable_s  vdd  vss  sg13g2_buf_2
-* the sensor's bias reference, fed by the swept pin current
-XMREF    bias_p    bias_p    vdd  vdd  sg13_lv_pmos  w=7u  l=4.5u
-ipin     bias_p    vss       0.5u
-* the front's pull-up, off while enable is high, holds bias_p at vdd when idle
-XMPU     bias_p    enable    vdd  vdd  sg13_lv_pmos  w=0.3u l=4u
+vhigh    high_s    0  0
+XBENABLE enable    enable_s  vdd_logic  vss  sg13g2_buf_2
+XBHIGH   high      high_s    vdd_logic  vss  sg13g2_buf_2
 
-* own supply, so that the check's current is read alone
-vcheck   vdd_check 0  {vdd}
-XDUT     vdd_check  vss  bias_p  enable  bias_ok  bias_check
-XBLOAD   bias_ok_buffered  bias_ok  vdd  vss  sg13g2_buf_1
+* ---------------------------------------------------------------- front
+* The swept current is the chip's bias, sunk from the front's pin. The check
+* copies the reference that this current sets, as in a reading.
+ipin     ibias     vss  0.5u
+XDUT     vdd  vss  ibias  enable  high  sense  bias_p  bias_ok  sensor_front
+XBLOAD   bias_ok_buffered  bias_ok  vdd_logic  vss  sg13g2_buf_1
 
 .control
 set num_threads=1
@@ -36,12 +38,13 @@ let ok_at_400n   = level_400n gt v(vdd)[0] / 2
 print threshold_na ok_at_10n ok_at_400n
 
 * ---------------------------------------------------------------- enable low
-* The reference is idle and pulled to vdd, as between readings.
+* The front is idle and its reference pulled to vdd, as between readings.
+* The check shares the front's supply, so the current is the whole front's.
 alter venable dc = 0
 alter ipin dc = 0
 op
-let idle_current_na = -1e9 * i(vcheck)
+let front_idle_current_na = -1e9 * i(vsupply)
 let ok_idle = v(bias_ok) gt v(vdd) / 2
-print idle_current_na ok_idle
+print front_idle_current_na ok_idle
 .endc
 .end

@@ -5,6 +5,7 @@ dac_block: one passive CDS sequence and two bit steps on capacitor_dac
 * ============================================================================
 
 .include $ROOT/spice/capacitor_dac.spice
+.include $ROOT/spice/comparator.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param t_rise   = 2n
@@ -61,7 +62,14 @@ VMID7_IN      mid7_in      0  pwl(0 {vdd} {t_a} {vdd} {t_a+t_rise} 0 {t_mid} 0 {
 +                                 {t_bit7} {vdd} {t_bit7+t_rise} 0)
 VDOWN8_IN     down8_in     0  pwl(0 0 {t_bit8} 0 {t_bit8+t_rise} {vdd})
 VUP7_IN       up7_in       0  pwl(0 0 {t_bit7} 0 {t_bit7+t_rise} {vdd})
+* strobe in the second half of the cycle after vmid, of both bit cycles and
+* of the last microsecond, as in the bit cycles of a reading
+VSTROBE_IN    strobe_in    0  pwl(0 0 {t_bit8-0.5u} 0 {t_bit8-0.5u+t_rise} {vdd} {t_bit8} {vdd} {t_bit8+t_rise} 0
++                                 {t_bit7-0.5u} 0 {t_bit7-0.5u+t_rise} {vdd} {t_bit7} {vdd} {t_bit7+t_rise} 0
++                                 {t_bit7+0.5u} 0 {t_bit7+0.5u+t_rise} {vdd} {t_bit7+1u} {vdd} {t_bit7+1u+t_rise} 0
++                                 {t_bit7+1.5u} 0 {t_bit7+1.5u+t_rise} {vdd} {t_bit7+2u} {vdd} {t_bit7+2u+t_rise} 0)
 VLOW_IN       low_in       0  0
+VON_IN        on_in        0  {vdd}
 
 XBUF_TOP_A     top_a     top_a_in     vdd vss sg13g2_buf_2
 XBUF_TOP_B     top_b     top_b_in     vdd vss sg13g2_buf_2
@@ -70,6 +78,8 @@ XBUF_SAMPLE_B  sample_b  sample_b_in  vdd vss sg13g2_buf_2
 XBUF_CONNECT_A connect_a connect_a_in vdd vss sg13g2_buf_2
 XBUF_CONNECT_B connect_b connect_b_in vdd vss sg13g2_buf_2
 XBUF_SHORT     short     short_in     vdd vss sg13g2_buf_2
+XBUF_PREAMP    preamp_on on_in        vdd vss sg13g2_buf_2
+XBUF_STROBE    strobe    strobe_in    vdd vss sg13g2_buf_2
 XBUF_MID9      mid9      mid_in       vdd vss sg13g2_buf_2
 XBUF_MID8      mid8      mid8_in      vdd vss sg13g2_buf_2
 XBUF_MID7      mid7      mid7_in      vdd vss sg13g2_buf_2
@@ -105,12 +115,21 @@ XDUT plate_a plate_b sense vrefp vrefn vmid sample_a sample_b connect_a connect_
 + up8 up7 up6 up5 up4 up3 up2 up1 up0 down8 down7 down6 down5 down4 down3
 + down2 down1 down0 vdd vss capacitor_dac
 
-* ----------------------------------------------------------- comparator side
-* top-plate switches to vcm and the comparator input as its next stage
-XTOPA_0 vcm plate_a top_a vdd vss transmission_gate  $ 6 kOhm at vcm, ss cold
-XTOPB_0 vcm plate_b top_b vdd vss transmission_gate  $ 6 kOhm at vcm, ss cold
-CIN_A   plate_a  vss  20f  $ comparator input
-CIN_B   plate_b  vss  20f  $ comparator input
+* ---------------------------------------------------------------- comparator
+* The top plates go to vcm through the comparator's own switches. The preamp
+* is biased through the whole reading, and each decision clears its outputs
+* until the strobe falls.
+XCOMP   plate_a plate_b vcm top_a top_b preamp_on strobe decision bias_p vdd vss comparator
+XLOAD   decision_out decision vdd vss sg13g2_buf_2
+* estimates, plate routes between the DAC and the comparator
+CWPLATE_A  plate_a  vss  10f
+CWPLATE_B  plate_b  vss  10f
+
+* the sensor's bias diode, copied and fed by the chip's 0.5 uA
+XMBIAS  bias_p bias_p vdd vdd sg13_lv_pmos w=7u l=4.5u
+IBIAS   bias_p vss  0.5u
+* estimate of the mirror gate line
+CBIAS   bias_p vss  9p
 
 * ----------------------------------------------------------- run and figures
 .control
@@ -196,7 +215,7 @@ meas tran plate_a_8      find v(plate_a) at=$&before_up7
 meas tran plate_b_8      find v(plate_b) at=$&before_up7
 let diff8 = plate_a_8 - plate_b_8
 let bit8_step_lsb         = (pcds_diff - diff8)/lsb_top
-let bit8_step_error_lsb   = bit8_step_lsb - 256
+let bit8_swing_error_lsb  = bit8_step_lsb - 256
 let bit8_settle_error_lsb = (plate_a_8check - plate_b_8check - diff8)/lsb_top
 
 let t_check = up7_edge + 500n
@@ -217,10 +236,46 @@ let hold_drift_lsb_per_us  = (plate_a_end - plate_b_end - diff7)/lsb_top
 let common_drift_mv_per_us = 500*(plate_a_end + plate_b_end - plate_a_7 - plate_b_7)
 
 print scale_a scale_b pcds_error_lsb pcds_gain pcds_settle_error_lsb
-print bit8_step_lsb bit8_step_error_lsb bit8_settle_error_lsb
+print bit8_step_lsb bit8_swing_error_lsb bit8_settle_error_lsb
 print bit7_step_lsb bit7_step_error_lsb bit7_settle_error_lsb
 print sample_a_error_uv sample_b_error_uv sense_leak_a_na sense_leak_b_na
 print hold_drift_lsb_per_us common_drift_mv_per_us
+
+* ---------------------------------------------------------------- bit 8 near balance
+* The preamp's input pair loads the plates with a charge that follows their
+* difference far from linearly, so the steps above, taken across tens of
+* millivolts, carry it with the arrays' own weights. A reading decides only
+* near balance, so bit 8 is judged there. An input of 8 LSB leaves its
+* residue after the vmid phase, and one of 264 LSB leaves the same residue
+* after bit 8 down if bit 8 weighs exactly 256 LSB. The 8 LSB keep both
+* decisions on one side of the comparator's offset, since the latch's state
+* couples into the plates. Offsets and injection are alike in both runs and
+* drop out of the difference.
+let vbe_base = v(sense_src)[0]
+let vbe_near = vbe_base + 8*lsb
+let vbe_bit8 = vbe_base + 264*lsb
+set vbe_even = "$&vbe_near"
+set vbe_bit8 = "$&vbe_bit8"
+set even_time = "$&before_down8"
+set bit8_time = "$&before_up7"
+set lsb_top_value = "$&lsb_top"
+
+alterparam vbe2 = $vbe_even
+reset
+tran 1n 21u 0 10n
+let residue = v(plate_a) - v(plate_b)
+meas tran even_residue find residue at=$even_time
+set even_value = "$&even_residue"
+
+alterparam vbe2 = $vbe_bit8
+reset
+tran 1n 21u 0 10n
+let residue = v(plate_a) - v(plate_b)
+meas tran bit8_residue find residue at=$bit8_time
+
+let bit8_step_error_lsb = ($even_value - bit8_residue)/$lsb_top_value
+let near_residue_lsb    = $even_value/$lsb_top_value
+print near_residue_lsb bit8_step_error_lsb
 .endc
 
 .end

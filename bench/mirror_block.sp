@@ -4,6 +4,7 @@
 * ============================================================================
 
 .include $ROOT/spice/sensor_front.spice
+.include $ROOT/spice/capacitor_dac.spice
 .include $ROOT/bench/bias_sink.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
@@ -14,6 +15,8 @@ VDD      vdd    0  {vdd}
 VSS      vss    0  0
 VCM      vcm    0  0.8
 VMID     vmid   0  0.2
+VREFP    vrefp  0  0.264
+VREFN    vrefn  0  0.136
 
 * ---------------------------------------------------------------- bias sink
 * the chip's 0.5 uA, as in the reading bench
@@ -25,23 +28,60 @@ XSINK    bench_supply  ibias  vss  bias_sink  current=0.5u
 VENABLE  enable_s  0  pwl(0 0  {tedge} {vdd})
 VHIGH    high_s    0  pwl(0 0  20u 0  {20u+tedge} {vdd}  30u {vdd}  {30u+tedge} 0
 +                             70u 0  {70u+tedge} {vdd})
-* Array A is on sense from enable and leaves at the 16x step. It rejoins from
-* vmid at 29 us, one cycle before the 1x step and while the current is still
-* 16x, as the controller joins the second array in conversion 2.
+
+* The arrays load the node as in a reading. A joins from vmid after enable
+* and B at the 16x step, as in conversion 1. At 27 us both return to vmid,
+* and then A samples at 16x and B joins one cycle before the 1x step, as in
+* conversion 2. B stays on the node through both holds.
+VSAMPA   sampa_s   0  pwl(0 0  50n 0  {50n+tedge} {vdd}  27u {vdd}  {27u+tedge} 0
++                             28u 0  {28u+tedge} {vdd})
 VCONA    cona_s    0  pwl(0 0  50n 0  {50n+tedge} {vdd}  20u {vdd}  {20u+tedge} 0
++                             28u 0  {28u+tedge} {vdd}  29u {vdd}  {29u+tedge} 0)
+VSAMPB   sampb_s   0  pwl(0 0  20u 0  {20u+tedge} {vdd}  27u {vdd}  {27u+tedge} 0
 +                             29u 0  {29u+tedge} {vdd})
-VMIDA    mida_s    0  pwl(0 {vdd}  {tedge} 0  20.5u 0  {20.5u+tedge} {vdd}
-+                             28.9u {vdd}  {28.9u+tedge} 0)
-* array B joins from vmid at the 16x step and leaves at the 1x step
-VCONB    conb_s    0  pwl(0 0  20u 0  {20u+tedge} {vdd}  30u {vdd}  {30u+tedge} 0)
-VMIDB    midb_s    0  pwl(0 {vdd}  19.9u {vdd}  {19.9u+tedge} 0  30.5u 0  {30.5u+tedge} {vdd})
+VCONB    conb_s    0  pwl(0 0  20u 0  {20u+tedge} {vdd}  27u {vdd}  {27u+tedge} 0
++                             29u 0  {29u+tedge} {vdd})
+* Every bit is at vmid exactly while A does not sample, as the controller's
+* mid lines are, since the two arrays share them.
+VMIDS    mid_s     0  pwl(0 {vdd}  50n {vdd}  {50n+tedge} 0  27u 0  {27u+tedge} {vdd}
++                             28u {vdd}  {28u+tedge} 0)
+VLOW     low_s     0  0
 
 XBENABLE enable    enable_s  vdd  vss  sg13g2_buf_2
 XBHIGH   high      high_s    vdd  vss  sg13g2_buf_2
+XBSAMPA  sample_a  sampa_s   vdd  vss  sg13g2_buf_2
 XBCONA   connect_a cona_s    vdd  vss  sg13g2_buf_2
-XBMIDA   mid_a     mida_s    vdd  vss  sg13g2_buf_2
+XBSAMPB  sample_b  sampb_s   vdd  vss  sg13g2_buf_2
 XBCONB   connect_b conb_s    vdd  vss  sg13g2_buf_2
-XBMIDB   mid_b     midb_s    vdd  vss  sg13g2_buf_2
+XBSHORT  short     low_s     vdd  vss  sg13g2_buf_2
+XBMID9   mid9      mid_s     vdd  vss  sg13g2_buf_2
+XBMID8   mid8      mid_s     vdd  vss  sg13g2_buf_2
+XBMID7   mid7      mid_s     vdd  vss  sg13g2_buf_2
+XBMID6   mid6      mid_s     vdd  vss  sg13g2_buf_2
+XBMID5   mid5      mid_s     vdd  vss  sg13g2_buf_2
+XBMID4   mid4      mid_s     vdd  vss  sg13g2_buf_2
+XBMID3   mid3      mid_s     vdd  vss  sg13g2_buf_2
+XBMID2   mid2      mid_s     vdd  vss  sg13g2_buf_2
+XBMID1   mid1      mid_s     vdd  vss  sg13g2_buf_2
+XBMID0   mid0      mid_s     vdd  vss  sg13g2_buf_2
+XBUP8    up8       low_s     vdd  vss  sg13g2_buf_2
+XBUP7    up7       low_s     vdd  vss  sg13g2_buf_2
+XBUP6    up6       low_s     vdd  vss  sg13g2_buf_2
+XBUP5    up5       low_s     vdd  vss  sg13g2_buf_2
+XBUP4    up4       low_s     vdd  vss  sg13g2_buf_2
+XBUP3    up3       low_s     vdd  vss  sg13g2_buf_2
+XBUP2    up2       low_s     vdd  vss  sg13g2_buf_2
+XBUP1    up1       low_s     vdd  vss  sg13g2_buf_2
+XBUP0    up0       low_s     vdd  vss  sg13g2_buf_2
+XBDOWN8  down8     low_s     vdd  vss  sg13g2_buf_2
+XBDOWN7  down7     low_s     vdd  vss  sg13g2_buf_2
+XBDOWN6  down6     low_s     vdd  vss  sg13g2_buf_2
+XBDOWN5  down5     low_s     vdd  vss  sg13g2_buf_2
+XBDOWN4  down4     low_s     vdd  vss  sg13g2_buf_2
+XBDOWN3  down3     low_s     vdd  vss  sg13g2_buf_2
+XBDOWN2  down2     low_s     vdd  vss  sg13g2_buf_2
+XBDOWN1  down1     low_s     vdd  vss  sg13g2_buf_2
+XBDOWN0  down0     low_s     vdd  vss  sg13g2_buf_2
 
 * ---------------------------------------------------------------- device under test
 * The sensing node leaves the block through an ammeter, since a drawn block
@@ -62,15 +102,12 @@ XMTAIL1  vdd  bias_p  vdd  vdd  sg13_lv_pmos  w=7u  l=4.5u
 XMTAIL2  vdd  bias_p  vdd  vdd  sg13_lv_pmos  w=7u  l=4.5u
 XMTAIL3  vdd  bias_p  vdd  vdd  sg13_lv_pmos  w=7u  l=4.5u
 
-* ---------------------------------------------------------------- array stand-ins
-* 47 x 47 um cap_cmim, about 3.3 pF, as one array of 512 units
-* switches are the transmission_gate leaf, as in the sampling path
-XTGA     sense  bus_a  connect_a  vdd  vss  transmission_gate
-XTMA     bus_a  vmid   mid_a      vdd  vss  transmission_gate
-XCA      vcm    bus_a  cap_cmim   w=47u  l=47u
-XTGB     sense  bus_b  connect_b  vdd  vss  transmission_gate
-XTMB     bus_b  vmid   mid_b      vdd  vss  transmission_gate
-XCB      vcm    bus_b  cap_cmim   w=47u  l=47u
+* ---------------------------------------------------------------- arrays
+* The top plates sit at vcm, as while the arrays sample.
+XDAC     vcm  vcm  sense  vrefp  vrefn  vmid  sample_a  sample_b  connect_a  connect_b
++        short  mid9  mid8  mid7  mid6  mid5  mid4  mid3  mid2  mid1  mid0
++        up8  up7  up6  up5  up4  up3  up2  up1  up0
++        down8  down7  down6  down5  down4  down3  down2  down1  down0  vdd  vss  capacitor_dac
 
 .control
 set num_threads=1

@@ -7,7 +7,9 @@
 .include $ROOT/spice/control_buffers.spice
 
 .param bias_current = 0.5u
-.param ramp         = 0.5u
+* A 0.5 us ramp stalled QS at ss_cold on 0.5 uA, 0.35 us into the ramp,
+* with the mirror still off and QS at almost no current.
+.param ramp         = 0.6u
 .param reset_time   = 1u
 .param start_time   = 1.3u
 
@@ -24,6 +26,7 @@ set num_threads=1
 save v(clk) v(xcore.sense) v(top_a) v(top_b) v(result10) v(result9) v(result8) v(result7)
 + v(result6) v(result5) v(result4) v(result3) v(result2) v(result1) v(result0)
 + v(valid) v(error) v(busy) i(vsupply) i(vibias) v(bias_ok)
++ v(strobe) v(decision) v(xcore.plate_a) v(xcore.plate_b)
 tran 100n 72.5u
 
 * sampling instants: a top-plate switch opening
@@ -86,6 +89,26 @@ echo "dvbe_conversion1_mv = $&sensed_1_mv"
 echo "dvbe_conversion2_mv = $&sensed_2_mv"
 echo "dvbe_sensed_mv = $&sensed_mv"
 echo "conversion_error_lsb = $&error_lsb"
+
+* ---------------------------------------------------------------- bit cycles
+* Plate differential 5 ns before each strobe rises, the residue that the
+* strobe decides, and the decision 20 ns before the strobe falls.
+let strobes = 20
+let n = 1
+while n <= strobes
+  meas tran strobe_rise when v(strobe)=0.5 rise=$&n
+  meas tran strobe_fall when v(strobe)=0.5 fall=$&n
+  let at_rise = strobe_rise - 5n
+  let at_fall = strobe_fall - 20n
+  meas tran rise_a find v(xcore.plate_a) at=$&at_rise
+  meas tran rise_b find v(xcore.plate_b) at=$&at_rise
+  meas tran decided find v(decision) at=$&at_fall
+  let plate_uv = 1e6 * (rise_a - rise_b)
+  let decided_bit = decided gt 0.5
+  echo "plate_uv_$&n = $&plate_uv"
+  echo "decision_$&n = $&decided_bit"
+  let n = n + 1
+end
 rusage time
 .endc
 .end

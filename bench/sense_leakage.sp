@@ -6,6 +6,7 @@ sense_leakage: leakage into the sensing node in the four sampling states of a re
 
 .include $ROOT/spice/sensor_front.spice
 .include $ROOT/spice/capacitor_dac.spice
+.include $ROOT/spice/comparator.spice
 .include $ROOT/bench/bias_sink.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
@@ -56,6 +57,7 @@ VCONNECT_B_IN connect_b_in 0  pwl(0 0 28u 0 {28u+t_rise} {vdd} 44u {vdd} {44u+t_
 VMID_IN       mid_in       0  pwl(0 {vdd} 2u {vdd} {2u+t_rise} 0 44u 0 {44u+t_rise} {vdd}
 +                                 46u {vdd} {46u+t_rise} 0)
 VLOW_IN       low_in       0  0
+VON_IN        on_in        0  {vdd}
 
 XBUF_ENABLE    enable    enable_in    vdd vss sg13g2_buf_2
 XBUF_HIGH      high      high_in      vdd vss sg13g2_buf_2
@@ -66,6 +68,8 @@ XBUF_SAMPLE_B  sample_b  sample_b_in  vdd vss sg13g2_buf_2
 XBUF_CONNECT_A connect_a connect_a_in vdd vss sg13g2_buf_2
 XBUF_CONNECT_B connect_b connect_b_in vdd vss sg13g2_buf_2
 XBUF_SHORT     short     low_in       vdd vss sg13g2_buf_2
+XBUF_PREAMP    preamp_on on_in        vdd vss sg13g2_buf_2
+XBUF_STROBE    strobe    low_in       vdd vss sg13g2_buf_2
 XBUF_MID9      mid9      mid_in       vdd vss sg13g2_buf_2
 XBUF_MID8      mid8      mid_in       vdd vss sg13g2_buf_2
 XBUF_MID7      mid7      mid_in       vdd vss sg13g2_buf_2
@@ -111,11 +115,14 @@ XDAC plate_a plate_b dac_sense vrefp vrefn vmid sample_a sample_b connect_a conn
 + up8 up7 up6 up5 up4 up3 up2 up1 up0 down8 down7 down6 down5 down4 down3
 + down2 down1 down0 vdd vss capacitor_dac
 
-* ---------------------------------------------------------------- comparator side
-XTOP_A  plate_a  vcm  top_a  vdd  vss  transmission_gate
-XTOP_B  plate_b  vcm  top_b  vdd  vss  transmission_gate
-CIN_A   plate_a  vss  20f
-CIN_B   plate_b  vss  20f
+* ---------------------------------------------------------------- comparator
+* The preamp is biased through the whole reading, from the front's bias_p,
+* and no strobe comes while the arrays sample.
+XCOMP   plate_a  plate_b  vcm  top_a  top_b  preamp_on  strobe  decision  bias_p  vdd  vss  comparator
+XLOAD   decision_out  decision  vdd  vss  sg13g2_buf_2
+* estimates, plate routes between the DAC and the comparator
+CWPLATE_A  plate_a  vss  10f
+CWPLATE_B  plate_b  vss  10f
 
 .control
 set num_threads=1

@@ -154,6 +154,19 @@ dVBE of 56.439, 73.455 and 99.033 mV. Untrimmed, g is 1. The one-point trim
 reads the part at 27 C and 1.2 V and sets g so that this reading converts to
 27 C.
 
+The result moves in steps of half an LSB, so the benches also give each
+reading before quantisation. For each conversion the DAC state after its last
+switching, which is the code less its last decision, is added to the plate
+differential left at the last decision in units of the bit-0 step of the same
+conversion. Adding the differential to the whole code would count the last
+decision twice. Both plate figures are read 5 ns before a strobe rises,
+because the decided latch shorts the preamplifier's outputs, which takes the
+input pair's Miller capacitance off the plates and scales their differential
+by 3 % to 8 %. The reading before quantisation is half the difference of the
+two conversions, and its error is that reading less the sensed dVBE over the
+LSB of 0.25 mV (tsense/residue.py). The model gives the same figure from its
+own plates (doc/model.rst).
+
 6 Supply current
 ================
 
@@ -266,7 +279,9 @@ the rows are joined by Metal4 columns. The input pair (eight 5 um by 1 um
 fingers each) is interdigitated A B B A A B B A about one centre in its own
 n-well on the common node, with a dummy finger at each end. The loads are
 placed as matched pairs mirrored about the axis, with the clear gate on the
-axis between them.
+axis between them. The second clear, gated by top_b, is drawn as two 0.5 um
+halves on either side of it, which LVS joins into one 1 um device, so that
+it loads pre_p and pre_n alike.
 
 .. image:: comparator_layout.png
    :width: 60 %
@@ -280,14 +295,43 @@ because the StrongARM's regenerative nodes carry little more than wiring
 and a fraction of a femtofarad between oa and ob outweighs the preamplifier's
 output. The plates rise to the pair's gates between Metal4 columns on vss
 and run on their own tracks between three vss shields, away from the strobe
-and the logic. In the extracted netlist plate_a and plate_b carry 21.6 fF and
-21.4 fF, and oa and ob 12.77 fF and 12.73 fF.
+and the logic. They swap track levels at a crossover on the axis, so that
+each plate runs on the lower level on its own switch's side, and top_a and
+top_b, with top_b's branch to the second clear and an unconnected twin of it
+on top_a's side, are routed as mirror images. Metal2 fences on vss stand
+between the pair's end fingers and the switches. In the extracted netlist
+plate_a and plate_b carry 22.7 fF and 22.5 fF of wiring, and oa and ob
+12.77 fF and 12.73 fF.
+
+The extracted couplings of each plate are given in the next table, with the
+partner of each net (top_b for top_a on plate_b) and their difference. They
+come from ``python3 layout/plate_couplings.py`` on the netlist of ``signoff
+extract signoff/comparator.toml comparator``, run on 2026-12-23 on the
+layout of this release. Every control line couples to the two plates within
+0.31 aF of each other. The 149 aF more of plate_a to vss comes from the
+pair's finger order, which puts plate_a's fingers at both ends (the order
+B A A B moved it to plate_b), and the common node's 21 aF from the same
+fingers. Both are offsets that the swap of the current order cancels.
+
+========================  ============  ============  ===============
+Net (plate_a / plate_b)   plate_a (aF)  plate_b (aF)  Difference (aF)
+========================  ============  ============  ===============
+top_a / top_b                    22.08         22.39            -0.31
+top_b / top_a                     0.00          0.00            +0.00
+strobe                            0.00          0.00            +0.00
+pair's common node             6031.87       6010.52           +21.35
+vdd                             132.34        135.32            -2.98
+vss                           12526.70      12377.50          +149.20
+other plate                    1000.52       1000.52            +0.00
+pre_n / pre_p                  1249.92       1249.47            +0.45
+vcm                            1694.78       1694.77            +0.01
+========================  ============  ============  ===============
 
 The configuration signoff/comparator.toml checks the layout with the kit's
 KLayout rules (zero errors), matches it against spice/comparator.spice and
 its xschem leaves with Magic and netgen, extracts its capacitance, and holds
 the wrong decisions of comparator_block on the extracted comparator at 0
-at every corner. The block is 54.5 um by 72.0 um (3923 um2).
+at every corner. The block is 54.5 um by 72.6 um (3955 um2).
 
 sensor_front is drawn by layout/sensor_front.tcl (`make layout`), shown in
 the figure below (doc/sensor_front_layout.png). The bias reference, the

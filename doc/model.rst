@@ -108,6 +108,29 @@ sees capacitor_dac, the comparator's loads and the leakage of a reading. It
 runs without noise or offset. model_error is the model's reading minus the
 transistor reading in LSB of the reading.
 
+Every reading of model/reading_bench.sv is also given before quantisation,
+because the reading itself moves in half-LSB steps. The model records the
+plate difference (plate A less plate B, without the comparator's offset and
+noise) at each strobe, and the move of that difference as bit 0 leaves vmid
+at the start of the last bit cycle. For each conversion the bench takes the
+DAC state after its last switching, which is the code less its last
+decision, and adds the difference left at the last strobe in units of that
+bit-0 step. A positive difference decides 1. Adding the difference to the
+whole code would count the last decision twice. With nominal parameters
+u1 = 511 + D and u2 = 511 - D, where D is the sensed dVBE over the LSB of
+0.25 mV, so the figure returns D while the quantised reading falls on
+k + 0.5. A comparator offset moves the quantised reading by 0 or 0.5 LSB,
+depending on which codes it carries across an edge, and leaves the figure
+before quantisation unchanged. The figures printed for each reading are
+given in the next table.
+
+==============  ======  ===================================================
+Figure          Unit    Meaning
+==============  ======  ===================================================
+u1, u2          code    conversion 1 and 2 before quantisation
+reading_lsb     LSB     (u1 - u2) / 2, the reading before quantisation
+==============  ======  ===================================================
+
 ``make accuracy`` runs the model over 40 parts (seeds 101 to 140) at tt and
 1.2 V, outside CI. Each part takes its bit capacitances and comparator offset
 as model_inl does, and its sensing node at 1x and 16x at each temperature

@@ -60,6 +60,9 @@ foreach unit {a b b a a b b a} {
 }
 lappend pair dummy common
 
+# The sampling clear (gate top_b) is drawn as two halves that flank the
+# decision clear, so that it loads pre_p and pre_n alike.
+#
 # Rows from south to north; the island marked * is centred on the axis, or
 # else the gap marked axis. The rows named in mirrored are drawn as mirror
 # images about the axis, each net against its partner, down to the tracks.
@@ -97,7 +100,9 @@ set rows {
     loads {
         {cross_load_b     n  1.75 10   {vss pre_n pre_p}}
         {diode_load_b     n  2.0  10   {pre_p pre_p vss}}
+        {clear_west       n  0.5  0.13 {pre_p top_b pre_n}}
         {*clear           n  1.0  0.13 {pre_p decided pre_n}}
+        {clear_east       n  0.5  0.13 {pre_p top_b pre_n}}
         {diode_load_a     n  2.0  10   {vss pre_n pre_n}}
         {cross_load_a     n  1.75 10   {pre_n pre_p vss}}
     }
@@ -256,10 +261,19 @@ foreach p $pins {
 
 # ---------------------------------------------------------------- Metal4 columns
 # Fixed columns: vss on both sides of each plate column, vdd at the outer
-# edges, the pair's common node and the clear line on the axis, and the
-# latch's and preamp's nodes in mirrored pairs beside it.
+# edges, the clear line on the axis, the pair's common node in a mirrored
+# pair beside it to leave the axis to the plate crossover, top_b one pitch
+# inside vdd, and the latch's and preamp's nodes in mirrored pairs.
 # The plates rise to the pair's gates in the gap between switch and pair, so
 # that they cross nothing but vss.
+# The common node's columns stand clear of the plate crossover on the axis,
+# whose Metal4 half would couple them to plate_a more than to plate_b, over
+# plate_b's outermost gates.
+set common_x 0
+foreach part [parts input_pair] {
+    lassign $part kind net x
+    if {$kind eq "gate" && $net eq "plate_b"} { set common_x [expr {max($common_x, abs($x))}] }
+}
 set west_switch [island_end switch_a_n]
 set east_switch [lindex $device(switch_b_n) 5]
 set west 1e9
@@ -276,7 +290,8 @@ set fixed_columns [list \
     plate_a [expr {$west_switch + 1.5}]  plate_b [expr {$east_switch - 1.5}] \
     vss     [expr {$east_switch - 0.7}]  vss     [expr {$east_switch - 2.3}] \
     vdd     $west                        vdd     $east \
-    common  0.0                          decided 0.0 \
+    common  -$common_x                   common  $common_x \
+    decided 0.0                          top_b   [expr {$east - $vertical_pitch}] \
     strobe_b -4.8                        strobe_b 4.8 \
     pre_p   -1.2                         pre_n   1.2 \
     latch_source -1.8                    latch_source 1.8 \
@@ -320,16 +335,29 @@ foreach net [lsort [dict keys $presence]] {
 
 # ---------------------------------------------------------------- tracks
 # One track a net in each channel it uses, from its westmost to its
-# eastmost pin or column. The plates take fixed tracks next to the pair,
-# each between two vss shields that span all four vss columns.
+# eastmost pin or column. A fixed level lists its segments {net x1 x2},
+# where 0 0 takes the net's span.
+#
+# The plates take two levels next to the pair, between vss shields that
+# span all four vss columns. Each plate runs on the lower level on its own
+# switch's side and on the upper one beyond the axis, where they cross, so
+# that the two plates are mirror images. Both reach out to the columns and in
+# to the outermost gate of either plate.
 set shield_east [expr {$east_switch - 0.7}]
 set shield_west [expr {-$shield_east}]
+set plate_outer [expr {$east_switch - 1.5}]
+set plate_inner 0
+foreach p $pins {
+    lassign $p channel net x
+    if {$channel eq "pair.g" && $net in {plate_a plate_b}} { set plate_inner [expr {max($plate_inner, abs($x))}] }
+}
+set crossover 0.26
 array set fixed [list pair.g [list \
-    [list vss $shield_west $shield_east] \
-    [list plate_a 0 0] \
-    [list vss $shield_west $shield_east] \
-    [list plate_b 0 0] \
-    [list vss $shield_west $shield_east]]]
+    [list [list vss $shield_west $shield_east]] \
+    [list [list plate_a -$plate_outer -$crossover] [list plate_b $crossover $plate_outer]] \
+    [list [list vss $shield_west $shield_east]] \
+    [list [list plate_b -$plate_inner -$crossover] [list plate_a $crossover $plate_inner]] \
+    [list [list vss $shield_west $shield_east]]]]
 
 foreach channel $channels {
     set index [channel_index $channel]
@@ -354,13 +382,15 @@ foreach channel $channels {
     set level 0
     set ends {}
     if {[info exists fixed($channel)]} {
-        foreach entry $fixed($channel) {
-            lassign $entry net x1 x2
-            if {$net ne "vss"} {
-                lassign $span($net) x1 x2
-                unset span($net)
+        foreach segments $fixed($channel) {
+            foreach segment $segments {
+                lassign $segment net x1 x2
+                if {$x1 == 0 && $x2 == 0} { lassign $span($net) x1 x2 }
+                lappend list [list $net $x1 $x2 $level]
             }
-            lappend list [list $net $x1 $x2 $level]
+            foreach segment $segments {
+                if {[lindex $segment 0] ne "vss"} { unset -nocomplain span([lindex $segment 0]) }
+            }
             incr level
         }
     }
@@ -616,7 +646,57 @@ foreach column $columns {
     }
     set ys [lsort -real $ys]
     vline m4 $x [lindex $ys 0] [lindex $ys end] 0.15
+    set column_ys($net) [list [lindex $ys 0] [lindex $ys end]]
 }
+
+# top_a gets a column of its own that ends unconnected, the mirror image of
+# top_b's branch down to the sampling clear, so that both plates see both
+# controls alike
+set x [expr {-($east - $vertical_pitch)}]
+lassign $column_ys(top_b) y1 y2
+vline m4 $x $y1 $y2 0.15
+via via3 $x [net_track pair.g top_a $x]
+
+# Plate crossover on the axis: plate_a climbs on Metal4 and plate_b drops
+# on Metal2, over and under the middle vss shield
+set low  [track_y pair.g 1]
+set mid  [track_y pair.g 2]
+set high [track_y pair.g 3]
+set c $crossover
+via via3 -$c $low
+via via3 $c $high
+rect m4 [expr {-$c - 0.15}] [expr {$low - 0.15}] [expr {-$c + 0.15}] [expr {$mid + 0.15}]
+rect m4 [expr {-$c - 0.15}] [expr {$mid - 0.15}] [expr {$c + 0.15}]  [expr {$mid + 0.15}]
+rect m4 [expr {$c - 0.15}]  [expr {$mid - 0.15}] [expr {$c + 0.15}]  [expr {$high + 0.15}]
+via via2 -$c $high
+via via2 $c $low
+rect m2 [expr {-$c - 0.1}] [expr {$mid - 0.1}] [expr {-$c + 0.1}] [expr {$high + 0.15}]
+rect m2 [expr {-$c - 0.1}] [expr {$mid - 0.1}] [expr {$c + 0.1}]  [expr {$mid + 0.1}]
+rect m2 [expr {$c - 0.1}]  [expr {$low - 0.15}] [expr {$c + 0.1}] [expr {$mid + 0.1}]
+
+# vss fences on Metal2 under the inner vss columns, from the top vss track
+# under the pair to the top shield over it, tied to every vss track they
+# cross, and joined under that shield. The pair's end fingers are plate_a's,
+# and without the fences their gates would couple to both switches'
+# controls. The strip under the top shield screens the plates from the tail
+# row, whose well reaches farther east than west.
+set fence [grid [expr {$east_switch - 2.3}]]
+set gate_channel [track_y pair.g 0]
+set top_shield [track_y pair.g 4]
+foreach x [list -$fence $fence] {
+    set ys {}
+    foreach channel {pair.t pair.g} {
+        foreach entry $tracks($channel) {
+            lassign $entry net x1 x2 level
+            if {$net eq "vss" && $x >= $x1 && $x <= $x2} { lappend ys [track_y $channel $level] }
+        }
+    }
+    set ys [lsort -real $ys]
+    foreach y $ys { if {$y < $gate_channel} { set start $y } }
+    vline m2 $x $start $top_shield
+    foreach y $ys { if {$y >= $start} { via via2 $x $y } }
+}
+rect m2 [expr {-$fence - 0.1}] [expr {$top_shield - 0.1}] [expr {$fence + 0.1}] [expr {$top_shield + 0.1}]
 
 # ---------------------------------------------------------------- ports
 # Labelled on the first track of each port's net, in the subcircuit's order

@@ -337,10 +337,33 @@ module sensor_model (
     end
   endtask
 
+  // ---------------------------------------------------------------- conversion record
+  // Plate difference (A less B) at every strobe of the conversion in
+  // progress, without the comparator's offset and noise, and the move of
+  // that difference as bit 0 leaves vmid. The first strobe of a conversion
+  // is the one with every bit at vmid.
+  localparam int Decisions = 10;
+
+  real strobe_difference [Decisions];
+  bit  strobe_decision   [Decisions];
+  int  strobes;
+  real bit0_step;
+  bit  bit0_switched;
+
+  function automatic real plate_difference();
+    return voltage[TopA] - voltage[TopB];
+  endfunction
+
   // ---------------------------------------------------------------- events
   // Switch signals that move on one clock edge are taken together, 1 ps
   // after the first, so that no passing state of a single edge is solved.
   initial begin
+    real previous;
+    bit  leaving;
+
+    strobes       = 0;
+    bit0_step     = 0.0;
+    bit0_switched = 0;
     #0;
     build_capacitance();
     for (int node = 0; node < Nodes; node++) begin
@@ -354,7 +377,14 @@ module sensor_model (
       @(enable, high, top_a, top_b, sample_a, sample_b, connect_a, connect_b, short_bus,
         mid, up, down, celsius, bias_ua);
       #0.001;
+      previous = plate_difference();
+      leaving  = !bit0_switched && (up[0] || down[0]);
       settle();
+      if (leaving) begin
+        bit0_step = plate_difference() - previous;
+        if (bit0_step < 0.0) bit0_step = -bit0_step;
+      end
+      bit0_switched = up[0] || down[0];
     end
   end
 
@@ -365,10 +395,17 @@ module sensor_model (
 
   always @(posedge strobe) begin : compare
     real difference;
-    difference = preamp_on ? voltage[TopA] - voltage[TopB] : 0.0;
+    difference = preamp_on ? plate_difference() : 0.0;
     difference += 1e-6 * comparator_offset_uv
                 + 1e-6 * comparator_noise_uv * $dist_normal(seed, 0, 1000000) / 1.0e6;
     decision <= (difference > 0.0);
+
+    if (up == '0 && down == '0) strobes = 0;
+    if (strobes < Decisions) begin
+      strobe_difference[strobes] = plate_difference();
+      strobe_decision[strobes]   = (difference > 0.0);
+    end
+    strobes++;
   end
 
 endmodule

@@ -7,7 +7,8 @@ import pathlib
 import pytest
 
 from tsense.model_inl_bench import (
-    LSB_MV, check_own_draws, mismatch_header, model_parameters, static, sweep,
+    LSB_MV, SEEDS, block_decks, check_own_draws, mismatch_header, model_parameters, static,
+    sweep,
 )
 
 LIBRARY = pathlib.Path("tests/cases/corner_fake.lib").resolve()
@@ -94,3 +95,20 @@ def test_sweep_covers_100_mv_at_8_points_an_lsb():
     assert LSB_MV == pytest.approx(0.25)
     assert -100.0 < first < -100.0 + step
     assert 100.0 - step < last < 100.0
+
+
+def test_block_runs_on_the_drawn_blocks(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/pdk")
+    corner = tmp_path / "header.spice"
+    corner.write_text(header())
+    netlist = tmp_path / "cells.spice"
+    decks = block_decks(tmp_path, corner, netlist, 27.0)
+
+    # no noise run: the INL sweep is noiseless and the noise row has its own bench
+    expected = {f"{name}_seed{seed}" for name in ("dac_weights", "comparator_offset") for seed in SEEDS}
+    assert set(decks) == expected | {"bias_check_block"}
+
+    # the threshold comes from the front, whose drawn netlist is read first
+    check = decks["bias_check_block"]
+    assert check.index(f".include {netlist}") < check.index("sensor_front")
+    assert "XDUT     vdd  vss  ibias  enable  high  sense  bias_p  bias_ok  sensor_front" in check

@@ -71,6 +71,61 @@ def monitor_settings(settings):
     return (MONITOR_OFF, monitor_line(settings))
 
 
+# A second start as the first reading ends, the run lengthened to hold it,
+# the bit cycles of both measured, and the second result and sensed dVBE.
+SECOND_START_US = 75.3
+SECOND_STOP_US  = 147.5
+
+SECOND_READING = """\
+* ---------------------------------------------------------------- second reading
+meas tran done_2 when v(busy)=0.5 fall=2
+let finish_2 = done_2 + 0.5u
+meas tran second_bit10 find v(result10) at=finish_2
+meas tran second_bit9  find v(result9)  at=finish_2
+meas tran second_bit8  find v(result8)  at=finish_2
+meas tran second_bit7  find v(result7)  at=finish_2
+meas tran second_bit6  find v(result6)  at=finish_2
+meas tran second_bit5  find v(result5)  at=finish_2
+meas tran second_bit4  find v(result4)  at=finish_2
+meas tran second_bit3  find v(result3)  at=finish_2
+meas tran second_bit2  find v(result2)  at=finish_2
+meas tran second_bit1  find v(result1)  at=finish_2
+meas tran second_bit0  find v(result0)  at=finish_2
+meas tran second_valid find v(valid)    at=finish_2
+meas tran sample_a3 when v(top_a)=0.5 fall=3
+meas tran sample_b3 when v(top_b)=0.5 fall=3
+meas tran sample_a4 when v(top_a)=0.5 fall=4
+meas tran sample_b4 when v(top_b)=0.5 fall=4
+meas tran sense_a3 find v(xcore.sense) at=sample_a3
+meas tran sense_b3 find v(xcore.sense) at=sample_b3
+meas tran sense_a4 find v(xcore.sense) at=sample_a4
+meas tran sense_b4 find v(xcore.sense) at=sample_b4
+let code_2 = 1024 * (second_bit10 gt 0.5) + 512 * (second_bit9 gt 0.5) + 256 * (second_bit8 gt 0.5)
++ + 128 * (second_bit7 gt 0.5) + 64 * (second_bit6 gt 0.5) + 32 * (second_bit5 gt 0.5)
++ + 16 * (second_bit4 gt 0.5) + 8 * (second_bit3 gt 0.5) + 4 * (second_bit2 gt 0.5)
++ + 2 * (second_bit1 gt 0.5) + (second_bit0 gt 0.5)
+let valid_2 = second_valid gt 0.5
+let sensed_second = ((sense_b3 - sense_a3) + (sense_a4 - sense_b4)) / 2
+let sensed_second_mv = 1000 * sensed_second
+echo "result_code_2 = $&code_2"
+echo "valid_2 = $&valid_2"
+echo "dvbe_sensed_2_mv = $&sensed_second_mv"
+"""
+
+
+def second_reading():
+    """Edits that run a second reading straight after the first."""
+    second = f"{SECOND_START_US}u"
+    return [
+        ("{start_time + 1.502u} 0)",
+         f"{{start_time + 1.502u}} 0 {second} 0 {{{second} + 2n}} {{vdd}} {{{second} + 1.5u}} {{vdd}}"
+         f" {{{second} + 1.502u}} 0)"),
+        ("tran 100n 72.5u\n", f"tran 100n {SECOND_STOP_US}u\n"),
+        ("let strobes = 20\n", "let strobes = 40\n"),
+        ("rusage time\n", SECOND_READING + "rusage time\n"),
+    ]
+
+
 def reading_deck(header, netlist, celsius, volts):
     """The reading at another temperature and supply."""
     return extended_reading(header, netlist, [operating_point(celsius, volts)])
@@ -83,6 +138,7 @@ def front_deck(header, netlist, celsius, volts):
     return extended_reading(header, netlist, [
         operating_point(celsius, volts),
         ("down0_l strobe_l\n", "down0_l vss\n"),
+        ("let strobes = 20\n", "let strobes = 0\n"),
         ("rusage time\n", "print sense_a1 sense_b1 sense_a2 sense_b2\nrusage time\n")])
 
 

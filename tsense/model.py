@@ -105,30 +105,44 @@ def run_benches(compiled, runs, work, limit):
 
 _READING = re.compile(r"^reading (\d+): result_code = (-?\d+) valid = ([01]) error = ([01])"
                       r" result_fine = (\d+) fine_valid = ([01])$")
+_NUMBER = r"(-?\d+\.\d+)"
+_UNQUANTISED = re.compile(rf"^reading (\d+) before quantisation: u1 = {_NUMBER} u2 = {_NUMBER}"
+                          rf" reading_lsb = {_NUMBER}$")
 
 
-def read_readings(text, count, fine=False):
-    """(result_code, valid, error) of each reading that reading_bench printed,
-    with (result_fine, fine_valid) after them when fine is set."""
+def _by_reading(pattern, text, count, convert):
     found = {}
     for line in text.splitlines():
-        match = _READING.match(line.strip())
+        match = pattern.match(line.strip())
         if match:
-            fields = tuple(int(group) for group in match.groups()[1:])
-            found[int(match.group(1))] = fields if fine else fields[:3]
+            found[int(match.group(1))] = tuple(convert(group) for group in match.groups()[1:])
     if sorted(found) != list(range(count)):
         raise RuntimeError(f"reading_bench printed readings {sorted(found)}, not 0 to {count - 1}")
     return [found[k] for k in range(count)]
 
 
-def model_readings(parameters, celsius, work, readings=1, bias_ua=0.5, seed=1):
-    """Whole readings of the model driven by the controller, in Icarus."""
+def read_readings(text, count, fine=False, unquantised=False):
+    """(result_code, valid, error) of each reading that reading_bench printed,
+    with (result_fine, fine_valid) after them when fine is set, and then
+    (u1, u2, reading_lsb) before quantisation when unquantised is set."""
+    readings = [fields if fine else fields[:3] for fields in _by_reading(_READING, text, count, int)]
+    if unquantised:
+        levels = _by_reading(_UNQUANTISED, text, count, float)
+        readings = [fields + level for fields, level in zip(readings, levels)]
+    return readings
+
+
+def model_readings(parameters, celsius, work, readings=1, bias_ua=0.5, seed=1, unquantised=False):
+    """Whole readings of the model driven by the controller, in Icarus. With
+    unquantised set, each reading also gives u1, u2 (both conversions before
+    quantisation, in codes) and reading_lsb, (u1 - u2) / 2."""
     work = pathlib.Path(work)
     compiled = compile_bench("reading_bench", work / "reading_bench.vvp")
     run_benches(compiled, {"readings": {
         "model_parameters": pathlib.Path(parameters).resolve(), "model_seed": seed,
         "celsius": celsius, "bias_ua": bias_ua, "readings": readings}}, work, 1)
-    return read_readings((work / "readings" / "vvp.log").read_text(), readings)
+    return read_readings((work / "readings" / "vvp.log").read_text(), readings,
+                         unquantised=unquantised)
 
 
 def main():

@@ -110,30 +110,39 @@ def sweep():
     return first, first + (points - 1) * step, points
 
 
+def block_decks(work, header, netlist, celsius):
+    """Block runs of the corner on the drawn blocks: the bits and the offset
+    of each mismatch seed, and the bias-present threshold."""
+    decks = {}
+    for seed in SEEDS:
+        path = work / f"header_seed{seed}.spice"
+        path.write_text(mismatch_header(pathlib.Path(header).read_text(), seed))
+        decks[f"dac_weights_seed{seed}"] = extended_deck("dac_weights.sp", path, netlist)
+        decks[f"comparator_offset_seed{seed}"] = extended_deck(
+            "comparator_offset.sp", path, netlist,
+            [(".param common_mode = 0.35", f".param common_mode = {common_mode(celsius):.4f}")])
+    decks["bias_check_block"] = extended_deck("bias_check_block.sp", header, netlist)
+    return decks
+
+
 def main():
     header  = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     work    = pathlib.Path(os.environ["SIGNOFF_DIR"])
     celsius = float(os.environ["SIGNOFF_TEMP"])
 
+    # The comparator noise is an estimate on the preamp and latch schematics
+    # that has its own row. The INL sweep runs without noise, so the parameter
+    # files take the model's nominal value rather than rerun it here.
+    noise_uv = NOMINAL["comparator_noise_uv"]
+
     try:
-        # block runs: bits and offset of each sample, noise and threshold of the corner
-        decks = {}
-        for seed in SEEDS:
-            path = work / f"header_seed{seed}.spice"
-            path.write_text(mismatch_header(pathlib.Path(header).read_text(), seed))
-            decks[f"dac_weights_seed{seed}"] = extended_deck("dac_weights.sp", path, netlist)
-            decks[f"comparator_offset_seed{seed}"] = extended_deck(
-                "comparator_offset.sp", path, netlist,
-                [(".param common_mode = 0.35", f".param common_mode = {common_mode(celsius):.4f}")])
-        decks["comparator_noise"] = extended_deck("comparator_noise.sp", header, netlist)
-        decks["bias_check_block"] = extended_deck("bias_check_block.sp", header, netlist)
+        decks = block_decks(work, header, netlist, celsius)
         logs = run_decks(decks, work, LIMIT)
 
         weights = [read_figures(logs[f"dac_weights_seed{seed}"], WEIGHT_NAMES) for seed in SEEDS]
         trips = [read_figures(logs[f"comparator_offset_seed{seed}"], ["trip_uv"])["trip_uv"]
                  for seed in SEEDS]
-        noise_uv = read_figures(logs["comparator_noise"], ["input_rms_uv"])["input_rms_uv"]
         threshold_na = read_figures(logs["bias_check_block"], ["threshold_na"])["threshold_na"]
         spread = check_own_draws(weights)
 
@@ -165,9 +174,8 @@ def main():
     print("INL of the first conversion over +-100 mV against the least-squares line, "
           "sampling and comparator noise off, one sample a mismatch seed")
     print(f"bit_ratio_spread = {spread:.3e}")
-    print("comparator_noise_uv is an estimate from .noise of the preamplifier, kept in the "
-          "model_seed parameter files and left out of the INL sweep")
-    print(f"comparator_noise_uv = {noise_uv:.2f}")
+    print(f"comparator noise in the model_seed parameter files: {noise_uv:.2f} uV, the model's "
+          "nominal value, since the INL sweep runs without noise")
     print(f"bias_threshold_na = {threshold_na:.2f}")
     for seed, weight, trip in zip(SEEDS, weights, trips):
         step8 = weight["cap_a_8"] / sum(weight[f"cap_a_{bit}"] for bit in range(10))

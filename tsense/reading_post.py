@@ -8,14 +8,26 @@ import sys
 
 from .conversion import reading_to_temperature
 from .logfile import FigureError, read_figures
+from .residue import checked_readings, error_lsb
 
 
 def main():
     log = pathlib.Path(os.environ["SIGNOFF_DIR"]) / "run.log"
     try:
-        figures = read_figures(log.read_text(errors="replace"), ["reading_lsb", "valid"])
-    except (OSError, FigureError) as problem:
+        text = log.read_text(errors="replace")
+        figures = read_figures(text, ["reading_lsb", "valid", "result_code", "dvbe_sensed_mv"])
+        reading = checked_readings(text, [int(figures["result_code"])])[0]
+    except (OSError, RuntimeError, ValueError) as problem:
         sys.exit(f"reading_post: {problem}")
+
+    for index in (1, 2):
+        conversion = reading[f"conversion_{index}"]
+        print(f"conversion_{index}_code = {conversion['code']}")
+        print(f"conversion_{index}_unquantised = {conversion['unquantised']:.4f}")
+        print(f"conversion_{index}_residue_uv = {conversion['residue_uv']:.3f}")
+        print(f"conversion_{index}_bit0_step_uv = {conversion['step_uv']:.3f}")
+    print(f"reading_before_quantisation_lsb = {reading['reading_lsb']:.4f}")
+    print(f"error_before_quantisation_lsb = {error_lsb(reading, figures['dvbe_sensed_mv']):.4f}")
 
     # An invalid reading has no temperature; the rows that need one then fail
     # for want of a value.

@@ -42,10 +42,8 @@ sign-off run named under it. sensor_front, capacitor_dac and comparator are draw
 (`make layout`), and every bench that holds one of them runs on its extracted
 layout (capacitance only), as do the kit's buffer cells. signoff reports a row
 "met" when every block of its bench is drawn, and "met on the schematic" when one
-leaf is still a schematic (the preamp and latch leaves of comparator_noise and
-model_inl, the bias_check leaf of bias_check_block, and the transmission_gate
-leaf that stands in for the comparator's top-plate switches in mirror_block,
-sense_leakage, dac_block and switch_block); the Source column names the
+leaf is still a schematic. Only comparator_noise is, since the specification
+takes the noise from the preamp and latch leaves. The Source column names the
 extracted blocks of each row. model_inl is
 a figure of the real-number model (model/sensor_model.sv) with bit capacitances
 from mismatch runs of the extracted DAC, and the model_agreement rows compare the
@@ -154,7 +152,7 @@ On a fresh machine with the design tools, two commands do all the set-up:
 
 | Command | What it does |
 |---|---|
-| `make reading` | builds the netlists, the d_cosim controller and the layout, runs one reading at the typical corner on transistors with the drawn sensor front, capacitor DAC and comparator, and prints the code and the untrimmed temperature |
+| `make reading` | builds the netlists, the d_cosim controller and the layout, runs one reading at the typical corner on transistors with the drawn sensor front, capacitor DAC and comparator, and prints the code, the reading before quantisation and the untrimmed temperature; it judges no row, and a failed reading stops make |
 | `make test` | runs everything that CI runs: pytest, then `signoff run` on each configuration in signoff/ |
 
 `make layout` draws the capacitor DAC, the sensor front and the comparator
