@@ -5,6 +5,7 @@
 
 .include $ROOT/spice/sensor_front.spice
 .include $ROOT/spice/capacitor_dac.spice
+.include $ROOT/spice/comparator.spice
 .include $ROOT/bench/bias_sink.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
@@ -95,19 +96,23 @@ CWSENSE  sense   vss  100f
 * estimate, gate line out to the preamp tail
 CWBIAS   bias_p  vss  100f
 
-* ---------------------------------------------------------------- preamp tail load
-* Three unit-size tail gates of the comparator, drains at vdd as when the preamp
-* is off, which gives the largest gate capacitance during warm-up.
-XMTAIL1  vdd  bias_p  vdd  vdd  sg13_lv_pmos  w=7u  l=4.5u
-XMTAIL2  vdd  bias_p  vdd  vdd  sg13_lv_pmos  w=7u  l=4.5u
-XMTAIL3  vdd  bias_p  vdd  vdd  sg13_lv_pmos  w=7u  l=4.5u
-
-* ---------------------------------------------------------------- arrays
-* The top plates sit at vcm, as while the arrays sample.
-XDAC     vcm  vcm  sense  vrefp  vrefn  vmid  sample_a  sample_b  connect_a  connect_b
+* ---------------------------------------------------------------- arrays and comparator
+* The top plates sit at vcm through the comparator's own switches, as while
+* the arrays sample, and the preamp is on from enable, as in a reading, so
+* bias_p carries the tail's own gate.
+XDAC     plate_a  plate_b  sense  vrefp  vrefn  vmid  sample_a  sample_b  connect_a  connect_b
 +        short  mid9  mid8  mid7  mid6  mid5  mid4  mid3  mid2  mid1  mid0
 +        up8  up7  up6  up5  up4  up3  up2  up1  up0
 +        down8  down7  down6  down5  down4  down3  down2  down1  down0  vdd  vss  capacitor_dac
+* estimate, each top plate from the DAC to the comparator's switches
+CWPLATE_A  plate_a  vss  10f
+CWPLATE_B  plate_b  vss  10f
+VTOP     top_s     0  {vdd}
+XBTOPA   top_a     top_s     vdd  vss  sg13g2_buf_2
+XBTOPB   top_b     top_s     vdd  vss  sg13g2_buf_2
+XBPRE    preamp_on enable_s  vdd  vss  sg13g2_buf_2
+XBSTROBE strobe    low_s     vdd  vss  sg13g2_buf_2
+XCMP     plate_a  plate_b  vcm  top_a  top_b  preamp_on  strobe  decision  bias_p  vdd  vss  comparator
 
 .control
 set num_threads=1

@@ -673,9 +673,10 @@ from the reading (design review, open items).
 The results of the last sign-off run are in the README, each marked with its
 source. Rows whose benches contain sensor_front, capacitor_dac or
 comparator come from their extracted layouts, with the kit's buffer cells
-extracted too. A leaf stays a schematic in comparator_noise (the preamp and
-latch), bias_check_block (bias_check), and mirror_block, sense_leakage,
-dac_block and switch_block (the transmission gate that stands in for the
-comparator's top-plate switches). model_inl comes from the
+extracted too. Only comparator_noise keeps schematic leaves (the preamp and
+latch), since the specification takes the noise from the schematic. Every
+block bench holds the drawn blocks themselves: capacitor_dac for the bus and
+mid switches, the comparator for the top-plate switches and sensor_front for
+the bias check. model_inl comes from the
 model, the flow rows from the routed controller, and logic_bench and
 reset_test from logic simulation.

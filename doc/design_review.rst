@@ -11,8 +11,10 @@ second review of the plan added two cases (S), and the reviews of the
 first circuit (C), of the plan for the drawn DAC (D) and of the model and
 controller with their netlists, benches and routed layout (M) added more. The
 review of the model and logic landing (E) and of the plan for the drawn
-front and comparator and the thermal monitor (F) added more, and the
-thermal monitor's own benches (K) the last. The
+front and comparator and the thermal monitor (F) added more, as did the
+thermal monitor's own benches (K), the review of the drawn front and
+comparator landing (G), the review of the plan for the cleared memory and
+the assembled macro (H), and the work that cleared the memory (L). The
 table below gives each finding, the fix taken in the design, and the
 bench, row or pending item that covers it in this project.
 
@@ -456,6 +458,116 @@ bench, row or pending item that covers it in this project.
        and widths that vlnggen gives them after each build.
      - make cosim; every transistor bench with the controller in d_cosim,
        the monitor rows among them.
+   * - G1
+     - The preamplifier remembers. While the plates sit at vcm at ss,
+       1.08 V and -40 C the input pair is nearly off, so pre_p and pre_n
+       keep the level of the last decision or the idle cycle, and each
+       plate's coupling to its own input device's drain carries it into the
+       sampled charge, differently in the two conversions. Before the fix
+       the reading at ss_cold read 449, -0.640 LSB before quantisation.
+     - high
+     - A second clear, an NMOS of the first clear's size (1 um by
+       0.13 um), joins pre_p and pre_n while top_b is high, drawn as two
+       mirrored halves on the comparator's axis. The reading at ss_cold now
+       reads 451, +0.026 LSB before quantisation.
+     - own rows function_before_quantisation at every corner and
+       back_to_back at ss_cold; function_corners and model_agreement_m40;
+       comparator_block's wrong decisions in the comparator's own
+       configuration; doc/failures/preamp_memory.rst.
+   * - G2
+     - result comes in half-LSB steps, so a row on it cannot see a
+       fraction of an LSB.
+     - medium
+     - The reading bench gives the conversion before quantisation from the
+       residue at each conversion's last decision (H1), and the locked rows
+       keep their figures.
+     - own row function_before_quantisation (within 0.3 LSB at every
+       corner); tests/test_residue.py.
+   * - G3
+     - The drawn comparator's plates were not mirror images in their
+       couplings (plate_a to top_a 41 aF against plate_b to top_b 24.5 aF,
+       plate_a to top_b 18 aF against none).
+     - low
+     - The plates swap track levels at a crossover on the axis, the
+       top-plate controls and top_b's branch to the new clear are routed as
+       mirror images, and vss fences stand between the pair's end fingers
+       and the switches. Every control line now couples to both plates
+       within 0.31 aF.
+     - the datasheet's table of the extracted plate couplings
+       (layout/plate_couplings.py); the comparator's own configuration.
+   * - G4
+     - While B samples, bus A floats and drifts, which fed G1 at every
+       corner and masked another term at ff_hot.
+     - low
+     - The clear removes G1's path. The term left at ff_hot, -0.114 LSB
+       before quantisation at 125 C, grows with temperature and is absent
+       from the model; its mechanism stays untraced (Open items).
+     - the reading at ff_hot before quantisation (function_before_quantisation).
+   * - G5
+     - `make reading` printed an ignored error on every good run, because
+       signoff judged the missing-bias rows at the nominal bias, and the
+       leading '-' hid real failures.
+     - low
+     - `make reading` runs the bench one_reading, which no row reads, so
+       nothing is judged, and a failed run stops make.
+     - `make reading` at tt on 2026-12-23: result 587, no error line, exit
+       0; a deck that ngspice cannot run gives signoff sim exit 1.
+   * - H1
+     - The error before quantisation as first worded counts the last
+       decision twice.
+     - high
+     - The residue is added to the code less its last decision, in units of
+       the bit-0 step measured in the same conversion.
+     - tests/test_residue.py (inputs of 0.3, 0.8, 1.3 and 1.8 LSB in both
+       conversions return each input, and the figure is continuous across a
+       code edge); tests/test_model_unquantised.py for the model.
+   * - H2
+     - Margins judged on half-LSB steps are luck, since the model's D falls
+       on k + 0.5 and the transistors' grid sits where their offset puts it.
+     - high
+     - The function and model-agreement margins are judged before
+       quantisation; the locked rows are judged against their limits.
+     - own rows function_before_quantisation and
+       model_agreement_before_quantisation_m40, _27 and _125 (within
+       0.3 LSB at every corner); tests/test_model_unquantised.py (a model
+       offset of 62.5 uV moves its quantised D by 0.5 LSB and leaves the
+       figure before quantisation unchanged).
+   * - L1
+     - Found in this work. The plate differential scales by 3 % to 8 %
+       when the decided latch shorts the preamplifier's outputs, since that
+       takes the input pair's Miller capacitance off the plates. A bit-0
+       step read across that change moved the ss_cold reading before
+       quantisation from -0.640 LSB to -0.679 LSB, and more where the ninth
+       residue is large.
+     - medium
+     - Residue and step are both read 5 ns before a strobe rises, in the
+       same state of the preamplifier.
+     - tsense/residue.py; the reading before the clear gave -0.640 LSB at
+       ss_cold, the review's -0.639 LSB.
+   * - L2
+     - Found in this work. With the new comparator the reading at ss_cold
+       stopped with 'timestep too small' at QS 0.35 us into the supply
+       ramp, with the mirror still off and QS at almost no current.
+     - medium
+     - The reading's supply ramp is 0.6 us. Eight ss_cold decks (four
+       bias points, three operating points of the temperature bench and the
+       back-to-back length), each run for 75 s, well past the ramp, ran
+       without a stop with it, and with a 20 ns step limit; with 0.5 us two
+       of them stopped at 0.35 us. It moves the
+       stall rather than proving it gone, as doc/failures/reading_qs_stall.rst
+       records.
+     - every reading at ss_cold in CI; a reading that stops fails its rows.
+   * - L3
+     - Found in this work. With the drawn comparator on the plates, the
+       block bench's bit-8 step taken over a plate swing of tens of
+       millivolts read -5.8 LSB to -9.1 LSB, because the input pair's
+       charge moves with the plate differential.
+     - medium
+     - dac_block takes the bit-8 step near balance, from two inputs 256 LSB
+       apart whose residues are read while the strobe is high. The wide
+       figure is still printed as bit8_swing_error_lsb.
+     - the capacitor DAC's own row bit8_weight and its planted plate_route
+       fault.
 
 2 Open items
 ============
@@ -506,25 +618,25 @@ wider switch lowers the drop but adds off-state leakage, which reads
 budgets of the plan are recorded here as missed by the front rather than
 traded against the leakage row.
 
-The drawn blocks lower the reading at ss_cold. In the sign-off run of
-2026-12-22 on commit 194f6ba, and with the same figures in the clean-clone
-CI run named in the README, the rows of reading minus sensed dVBE read
--0.034, -0.942 and -0.205 LSB at tt, ss_cold and ff_hot, and model code
-minus transistor code at -40 C reads +1 LSB at ss_cold, both against a bound
-of 1 LSB. The error after trim at -40 C reads -0.96 C at ss_cold, against
-0.04 C at tt and ff_hot. The same reading at ss_cold (`signoff sim
-signoff/autoswapthermometer.toml reading --corner ss_cold --samples 0 --at
-bias_current=0.5u -j 1`, on copies of the configuration) gave a result of
-451 (-0.033 LSB) with sensor_front and comparator as schematics, 450
-(-0.443 LSB) with the front drawn alone, 450 (-0.531 LSB) with the
-comparator drawn alone, and 449 (-0.942 LSB) with both drawn. The result is
-c1 - c2 in steps of half an LSB, and the swap of the current order cancels
-any offset, so the error is not an offset. Each drawn block takes about one
-step, near 0.2 % of the reading, from the result at ss_cold. Its cause
-has not been traced. The extracted comparator couples each plate to its own
-and the other top-plate control by 18 aF to 48 aF, unequally, and to the
-preamplifier's opposite output by 1.25 fF, which are the first suspects. The
-rows are met, with 0.06 LSB of margin on the first.
+The loss of the drawn blocks at ss_cold, untraced in the last release, was
+the preamplifier's memory (G1) and is cleared. Before quantisation the
+reading at ss_cold read -0.640 LSB before the second clear and +0.026 LSB
+after it (doc/failures/preamp_memory.rst).
+
+The term at ff_hot that G1 had masked stays untraced in its mechanism. With
+the clear in, the temperature bench at ff_hot gives the transistor reading
+before quantisation +0.048 LSB, +0.003 LSB and -0.114 LSB from the sensed
+dVBE at -40 C, 27 C and 125 C. The model, built from the extracted DAC's
+capacitances and the front's sensing node at the same corner, reads
+-0.048, -0.034 and +0.081 LSB against the transistors, so at 125 C it sits
+only -0.033 LSB from the sensed dVBE (`signoff sim
+signoff/autoswapthermometer.toml temperature --corner ff_hot --samples 0`,
+2026-12-23). The term therefore grows with temperature and is absent from
+a model that holds every capacitance but no leakage, which points to a
+leakage on the held plates that follows their signal, such as the off
+top-plate switches conducting towards vcm, rather than to the arrays or the
+comparator's offset. No run isolated it. At -0.114 LSB it is within the
+0.3 LSB of the own row.
 
 On the extracted capacitor_dac the reading at ff_hot converted 0.77 LSB under
 the sensed dVBE before the cosimulated controller was reset from power-up

@@ -38,3 +38,15 @@ A second clear device, an NMOS of the first clear's size (1 um by 0.13 um),
 joins pre_p and pre_n while top_b is high. It holds the outputs together
 through both samples and releases them as B's top plate opens, before the
 short and the first decision. It is drawn on the comparator's axis.
+
+4 Runs
+------
+
+After the fix the reading at ss_cold reads 451 and +0.026 LSB before
+quantisation, and the reading at tt reads 587 and +0.015 LSB (+0.110 LSB
+before the fix). Two readings in a row at ss_cold read +0.026 LSB and
++0.039 LSB, a difference of +0.013 LSB. All were run with `signoff sim
+signoff/autoswapthermometer.toml one_reading` and `back_to_back`, `--samples
+0`, on 2026-12-23, with the drawn comparator holding the new device. The
+comparator's own configuration still ends SIGNOFF PASS with no wrong decision
+at any corner and its planted plate_route fault caught.

@@ -63,3 +63,23 @@ and the reruns above were made from the same deck with one option or
 parameter changed. The abstol trial on the current tree was
 ``signoff sim signoff/autoswapthermometer.toml reading --corner ss_cold
 --samples 0 --at bias_current=0.5u`` with the option in bench/reading.sp.
+
+5 Second instance, at start-up
+------------------------------
+
+With the second preamplifier clear in the comparator, the nominal reading at
+ss_cold (0.5 uA) stopped the same way at 0.351 us, 0.35 us into the supply
+ramp, with enable low, the mirror off and the sensing node at 0.18 V, so QS
+carried almost no current at -40 C. The back-to-back deck stopped at the same
+instant. Neither the new device nor the reading's own sequence is involved:
+top_b was still low then. A reltol of 0.95e-4, gmin = 1e-13, trtol = 1 or a
+step limit of 50 ns or 100 ns did not help on the full deck, while a step
+limit of 20 ns or a supply ramp of 0.4 us or 0.6 us ran through. The reading
+deck now ramps over 0.6 us (reset and start are unchanged at 1 us and
+1.3 us). Eight ss_cold decks, the four bias points, the temperature bench's
+27 C and 125 C at 1.08 V and its trim at 1.2 V, and the back-to-back length,
+each run for 75 s from the failing run's deck with only the ramp or
+the step limit edited, ran without a stop; with the 0.5 us ramp the nominal
+reading and the back-to-back deck stopped. As with the first instance, this
+moves the stall rather than proving it gone, and a reading that stops still
+fails its rows in CI.
