@@ -127,18 +127,18 @@ conversion 2. One
 low sample leaves valid low and raises error at the end of the reading.
 Between readings the copy is off with its gate at vdd, the stack is off and
 bias_ok is low, so the check draws only leakage. Its threshold, the pin
-current at which bias_ok rises, is given in the next table. The figures come
-from the schematic, with the front's pull-up on bias_p, each run by
-``signoff sim signoff/autoswapthermometer.toml bias_check_block --corner
-CORNER`` on 2026-12-22.
+current at which bias_ok rises, is given in the next table, with the whole
+front's current while enable is low. The figures come from the drawn
+sensor_front, with the sink at its ibias pin, in the clean-clone CI run of
+commit c214cd6 on 2026-12-23 (bias_check_block).
 
-===========  =====================  ==========================
-Corner       Threshold (nA)         Current drawn, enable low
-===========  =====================  ==========================
-tt           82.3                   0.05 nA
-ss_cold      82.1                   0.001 nA
-ff_hot       44.5                   12.1 nA
-===========  =====================  ==========================
+===========  =====================  ===============================
+Corner       Threshold (nA)         Front's current, enable low
+===========  =====================  ===============================
+tt           82.3                   0.33 nA
+ss_cold      82.1                   0.02 nA
+ff_hot       44.5                   66.0 nA
+===========  =====================  ===============================
 
 5 Conversion and trim
 =====================
@@ -166,6 +166,19 @@ by 3 % to 8 %. The reading before quantisation is half the difference of the
 two conversions, and its error is that reading less the sensed dVBE over the
 LSB of 0.25 mV (tsense/residue.py). The model gives the same figure from its
 own plates (doc/model.rst).
+
+The reading at the three corners gave the figures of the next table in the
+same CI run (reading bench, 0.5 uA), and two readings in a row at ss_cold
+read +0.026 LSB and +0.039 LSB before quantisation (back_to_back).
+
+===========  ======  ==================  ====================  ====================
+Corner       result  Error of result     Before quantisation   Error before
+                     (LSB)               (LSB)                 quantisation (LSB)
+===========  ======  ==================  ====================  ====================
+tt           587     -0.028              293.540               +0.012
+ss_cold      451     +0.071              225.455               +0.026
+ff_hot       791     -0.211              395.597               -0.114
+===========  ======  ==================  ====================  ====================
 
 6 Supply current
 ================

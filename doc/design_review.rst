@@ -635,8 +635,28 @@ signoff/autoswapthermometer.toml temperature --corner ff_hot --samples 0`,
 a model that holds every capacitance but no leakage, which points to a
 leakage on the held plates that follows their signal, such as the off
 top-plate switches conducting towards vcm, rather than to the arrays or the
-comparator's offset. No run isolated it. At -0.114 LSB it is within the
-0.3 LSB of the own row.
+comparator's offset. At tt and 125 C, with slower devices at 1.2 V, the
+same figure reads +0.006 LSB in the clean-clone CI run named in the README,
+which fits a leakage of the fast corner. No run isolated it. At -0.114 LSB it
+is within the 0.3 LSB of the own row.
+
+The comparator offsets that model_inl draws for its four mismatch seeds
+changed with the comparator's new layout. In the CI run named in the README
+they read -92, -702, +626 and +79 uV at tt (mean -22 uV), against -985,
+-907, -887 and -907 uV in the run of the last release. The mean of about
+-0.9 mV then came from the unequal plate couplings of G3, which are now
+mirrored. The spread of the seeds is now about 0.6 mV, close to what the
+input pair's size gives for threshold mismatch, while it was under 0.1 mV
+at tt before. Why the draws spread so little then is untraced. The INL row
+does not depend on the offset, and every reading's swap cancels it.
+
+The locked warm-up row reads -0.0388 mV at ff_hot against its 0.05 mV, met,
+but its margin fell from 34.6 % (-0.0327 mV in the last release) to 22.4 %
+with the new comparator, more than the 30 % of a row's margin that this
+release may lose. The sensing node's first sample moved by 2 uV to 6 uV at
+every corner, and only the comparator changed in that bench's cells. The
+mechanism is untraced, and the item stands in signoff/pending as
+warmup_margin.
 
 On the extracted capacitor_dac the reading at ff_hot converted 0.77 LSB under
 the sensed dVBE before the cosimulated controller was reset from power-up

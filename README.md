@@ -58,26 +58,26 @@ Every row that is not measured or not met stands in signoff/pending with its
 reason.
 
 <!-- results begin -->
-Run: clean-clone CI run of commit 340a42f on 2026-12-22 (.ci/run, empty HOME, 8 cores). Verdict: SIGNOFF PASS.
+Run: clean-clone CI run of commit c214cd6 on 2026-12-23 (.ci/run, empty HOME, 8 cores). Verdict: SIGNOFF PASS.
 
 | Row | Limit | Worst | Unit | Where | Status | Source |
 |---|---|---|---|---|---|---|
-| error after one-point gain trim at 27 C and 1.2 V, read at -40 C | at least -3, at most 3 | -0.9583 | degC | ss_cold | met | extracted capacitor_dac, comparator, sensor_front, kit buffers |
-| error after one-point gain trim at 27 C and 1.2 V, read at 27 C | at least -3, at most 3 | -0 | degC | tt | met | extracted capacitor_dac, comparator, sensor_front, kit buffers |
-| error after one-point gain trim at 27 C and 1.2 V, read at 125 C | at least -3, at most 3 | 0.3519 | degC | tt | met | extracted capacitor_dac, comparator, sensor_front, kit buffers |
-| trim_error_m40_stretch | at least -2, at most 2 | -0.9583 | degC | ss_cold | met (stretch) | extracted capacitor_dac, comparator, sensor_front, kit buffers |
-| trim_error_27_stretch | at least -2, at most 2 | -0 | degC | tt | met (stretch) | extracted capacitor_dac, comparator, sensor_front, kit buffers |
-| trim_error_125_stretch | at least -2, at most 2 | 0.3519 | degC | tt | met (stretch) | extracted capacitor_dac, comparator, sensor_front, kit buffers |
-| standard deviation of the untrimmed 27 C reading over mismatch | at most 1.5 | 0.79687 | degC | tt, sigma of 20 samples | met | extracted capacitor_dac, comparator, sensor_front, kit buffers |
+| error after one-point gain trim at 27 C and 1.2 V, read at -40 C | at least -3, at most 3 | -0.3446 | degC | ss_cold | met | extracted capacitor_dac, comparator, sensor_front, kit buffers |
+| error after one-point gain trim at 27 C and 1.2 V, read at 27 C | at least -3, at most 3 | -0.4864 | degC | ss_cold | met | extracted capacitor_dac, comparator, sensor_front, kit buffers |
+| error after one-point gain trim at 27 C and 1.2 V, read at 125 C | at least -3, at most 3 | -0.2847 | degC | ss_cold | met | extracted capacitor_dac, comparator, sensor_front, kit buffers |
+| trim_error_m40_stretch | at least -2, at most 2 | -0.3446 | degC | ss_cold | met (stretch) | extracted capacitor_dac, comparator, sensor_front, kit buffers |
+| trim_error_27_stretch | at least -2, at most 2 | -0.4864 | degC | ss_cold | met (stretch) | extracted capacitor_dac, comparator, sensor_front, kit buffers |
+| trim_error_125_stretch | at least -2, at most 2 | -0.2847 | degC | ss_cold | met (stretch) | extracted capacitor_dac, comparator, sensor_front, kit buffers |
+| standard deviation of the untrimmed 27 C reading over mismatch | at most 1.5 | 0.78115 | degC | tt, sigma of 20 samples | met | extracted capacitor_dac, comparator, sensor_front, kit buffers |
 | sensing node error 4 us after each 1x or 16x current step, at -40 C | at most 0.05 | 0.0007 | mV | ss_cold temp=-40 | met | extracted capacitor_dac, comparator, sensor_front, kit buffers |
-| average supply current at one reading per millisecond | at most 2 | 1.1623 | uA | tt | met | extracted capacitor_dac, comparator, sensor_front, kit buffers |
+| average supply current at one reading per millisecond | at most 2 | 1.1624 | uA | tt | met | extracted capacitor_dac, comparator, sensor_front, kit buffers |
 | comparator input-referred noise, an estimate from .noise of the preamplifier at its decision point | at most 100 | 62.262 | uV | ff_hot | met on the schematic | extracted kit buffers, schematic elsewhere |
-| INL over +-100 mV, on the model | at least -0.5, at most 0.5 | -0.1902 | LSB | ss_cold | met on the schematic | model, bit capacitances from mismatch runs of the extracted capacitor_dac |
-| model code minus transistor code at -40 C | at least -1, at most 1 | 1 | LSB | ss_cold | met | model against transistors, extracted capacitor_dac and sensor_front in both |
+| INL over +-100 mV, on the model | at least -0.5, at most 0.5 | 0.1935 | LSB | ss_cold | met | model, bit capacitances from mismatch runs of the extracted capacitor_dac |
+| model code minus transistor code at -40 C | at least -1, at most 1 | 0 | LSB | tt | met | model against transistors, extracted capacitor_dac and sensor_front in both |
 | model code minus transistor code at 27 C | at least -1, at most 1 | 0 | LSB | tt | met | model against transistors, extracted capacitor_dac and sensor_front in both |
-| model code minus transistor code at 125 C | at least -1, at most 1 | -0.5 | LSB | tt | met | model against transistors, extracted capacitor_dac and sensor_front in both |
-| reading minus sensed dVBE, typical corner | at least -1, at most 1 | -0.0338 | LSB | tt | met | extracted capacitor_dac, comparator, sensor_front, kit buffers |
-| reading minus sensed dVBE, every corner | at least -1, at most 1 | -0.9424 | LSB | ss_cold | met | extracted capacitor_dac, comparator, sensor_front, kit buffers |
+| model code minus transistor code at 125 C | at least -1, at most 1 | -0.5 | LSB | ss_cold | met | model against transistors, extracted capacitor_dac and sensor_front in both |
+| reading minus sensed dVBE, typical corner | at least -1, at most 1 | -0.0282 | LSB | tt | met | extracted capacitor_dac, comparator, sensor_front, kit buffers |
+| reading minus sensed dVBE, every corner | at least -1, at most 1 | -0.2106 | LSB | ff_hot | met | extracted capacitor_dac, comparator, sensor_front, kit buffers |
 | self-checking controller bench around the model | at most 0 | 0 |  | tt | met | controller RTL around the model, Icarus |
 | controller outputs still unknown after reset, in Icarus | at most 0 | 0 |  | tt | met | controller RTL and kit-cell netlist, Icarus |
 | detailed-routing violations of the controller | at most 0 | 0 |  | tt | met | controller routed by the stock OpenROAD flow, extracted parasitics |
@@ -88,55 +88,66 @@ Run: clean-clone CI run of commit 340a42f on 2026-12-22 (.ci/run, empty HOME, 8 
 | shutdown after the first of two readings at 125 C, level at 110 C, persist 2 | at most 0 | 0 |  | ff_hot | met | extracted capacitor_dac, comparator, sensor_front, kit buffers |
 | shutdown after the second of two readings at 125 C, level at 110 C, persist 2 | at least 1 | 1 |  | ff_hot | met | extracted capacitor_dac, comparator, sensor_front, kit buffers |
 | warn at any time over two readings at 125 C, level at 140 C | at most 0 | 0 |  | ff_hot | met | extracted capacitor_dac, comparator, sensor_front, kit buffers |
+| reading before quantisation minus sensed dVBE | at least -0.3, at most 0.3 | -0.114 | LSB | ff_hot | met | extracted capacitor_dac, comparator, sensor_front, kit buffers |
+| model reading minus transistor reading before quantisation at -40 C | at least -0.3, at most 0.3 | -0.0701 | LSB | tt | met | model against transistors, extracted capacitor_dac and sensor_front in both |
+| model reading minus transistor reading before quantisation at 27 C | at least -0.3, at most 0.3 | -0.0405 | LSB | tt | met | model against transistors, extracted capacitor_dac and sensor_front in both |
+| model reading minus transistor reading before quantisation at 125 C | at least -0.3, at most 0.3 | 0.0814 | LSB | ff_hot | met | model against transistors, extracted capacitor_dac and sensor_front in both |
+| second of two readings in a row less the first, both before quantisation | at least -0.1, at most 0.1 | 0.0125 | LSB | ss_cold | met | extracted capacitor_dac, comparator, sensor_front, kit buffers |
 | error flag of a reading with no bias current or 10 nA at the pin | at least 1 | 1 |  | tt bias_current=0 | met | extracted capacitor_dac, comparator, sensor_front, kit buffers |
 | bias-present output between the first sample and the end of the reading | at most 0 | 0 |  | tt bias_current=0 | met | extracted capacitor_dac, comparator, sensor_front, kit buffers |
 | valid flag of a reading with the bias current 20 % low | at least 1 | 1 |  | tt bias_current=0.4u | met | extracted capacitor_dac, comparator, sensor_front, kit buffers |
-| pin current at which the bias-present check rises | at least 20, at most 200 | 44.548 | nA | ff_hot | met on the schematic | extracted kit buffers, schematic elsewhere |
+| pin current at which the bias-present check rises | at least 20, at most 200 | 44.454 | nA | ff_hot | met | extracted sensor_front, kit buffers |
 | sink current minus its set value, pin from 0.3 V to vdd | at least -2, at most 2 | -0.36195 | % | ff_hot | met | kit devices of the bench alone |
-| bit 8 error 500 ns after its reference switch closes | at least -0.25, at most 0.25 | -0.00032928 | LSB | ff_hot | met on the schematic | extracted kit buffers, schematic elsewhere |
+| bit 8 error 500 ns after its reference switch closes | at least -0.25, at most 0.25 | 0.00098744 | LSB | ff_hot | met | extracted capacitor_dac, comparator, kit buffers |
 | wrong decisions at +-0.125 mV and common modes 0.26 V and 0.51 V | at most 0 | 0 |  | tt | met | extracted comparator, kit buffers |
-| leakage of the off steering switches into the sensing node | at least -0.5, at most 0.5 | 0.25108 | nA | ff_hot | met on the schematic | extracted sensor_front, kit buffers, schematic elsewhere |
-| sensing node error at the first sample after enable | at least -0.05, at most 0.05 | -0.0327 | mV | ff_hot | met | extracted capacitor_dac, comparator, sensor_front, kit buffers |
-| summed leakage into the sensing node while an array samples | at least -0.5, at most 0.5 | 0.24886 | nA | ff_hot | met on the schematic | extracted capacitor_dac, sensor_front, kit buffers, schematic elsewhere |
-| bottom plates of A against the sensing node when top_a opens | at least -10, at most 10 | -1.494 | uV | ff_hot | met on the schematic | extracted capacitor_dac, kit buffers, schematic elsewhere |
-| bottom plates of B against the sensing node when top_b opens | at least -10, at most 10 | -2.4389 | uV | ff_hot | met on the schematic | extracted capacitor_dac, kit buffers, schematic elsewhere |
-| bottom plates of A at ss, 1.08 V, 27 C with VBE of that temperature | at least -10, at most 10 | -4.4847 | uV | ss_cold temp=27 vbe1=0.62 vbe2=0.69 | met on the schematic | extracted capacitor_dac, kit buffers, schematic elsewhere |
+| leakage of the off steering switches into the sensing node | at least -0.5, at most 0.5 | 0.24636 | nA | ff_hot | met | extracted capacitor_dac, comparator, sensor_front, kit buffers |
+| sensing node error at the first sample after enable | at least -0.05, at most 0.05 | -0.0388 | mV | ff_hot | met | extracted capacitor_dac, comparator, sensor_front, kit buffers |
+| summed leakage into the sensing node while an array samples | at least -0.5, at most 0.5 | 0.25268 | nA | ff_hot | met | extracted capacitor_dac, comparator, sensor_front, kit buffers |
+| bottom plates of A against the sensing node when top_a opens | at least -10, at most 10 | -1.4941 | uV | ff_hot | met | extracted capacitor_dac, comparator, kit buffers |
+| bottom plates of B against the sensing node when top_b opens | at least -10, at most 10 | -2.4391 | uV | ff_hot | met | extracted capacitor_dac, comparator, kit buffers |
+| bottom plates of A at ss, 1.08 V, 27 C with VBE of that temperature | at least -10, at most 10 | -4.481 | uV | ss_cold temp=27 vbe1=0.62 vbe2=0.69 | met | extracted capacitor_dac, comparator, kit buffers |
 | controller pins over a slew, capacitance or fanout limit at the slow corner | at most 0 | 0 |  | tt | met | controller routed by the stock OpenROAD flow, extracted parasitics |
 | controller pins over a slew, capacitance or fanout limit at the fast corner | at most 0 | 0 |  | tt | met | controller routed by the stock OpenROAD flow, extracted parasitics |
 
-One reading on transistors with the controller in d_cosim took 318 s of analysis time at tt (ngspice rusage).
-The whole CI run took 45.2 minutes of wall time.
+One reading on transistors with the controller in d_cosim took 463 s of analysis time at tt (ngspice rusage).
+The whole CI run took 66.1 minutes of wall time.
 <!-- results end -->
 
 In the same run every planted fault was caught. current_order_unswapped (the
 current order of conversion 2 left unswapped) gave 27 failures of logic_bench,
 monitor_hysteresis_ignored (a monitor flag that falls at the first valid reading
-below its level) gave 2,
-preamp_cross_load raised comparator_noise to 170.6 uV to 220.7 uV at the three
-corners, and capacitor_dac_bit8_unit (one bit-8 unit of array A drawn on the
-bit-7 line) moved model_inl to -1.131 LSB to +1.136 LSB at the three corners.
-The configurations of the drawn blocks each ended SIGNOFF PASS, with zero DRC
-errors and LVS matched:
+below its level) gave 2, preamp_cross_load raised comparator_noise to 170.6 uV
+to 220.7 uV at the three corners, and capacitor_dac_bit8_unit (one bit-8 unit of
+array A drawn on the bit-7 line) moved model_inl to +1.121 LSB to +1.153 LSB at
+the three corners. The configurations of the drawn blocks each ended SIGNOFF
+PASS, with zero DRC errors and LVS matched. Each block's bench holds the other
+drawn blocks it needs (the DAC's the comparator, the front's the DAC and the
+comparator):
 
 | Block | Area | Own row | Worst, three corners | Planted layout fault |
 |---|---|---|---|---|
-| capacitor_dac | 36035 um2 | bit 8 step of the extracted arrays, within 0.25 LSB | -0.024 LSB at tt | plate_route, caught: -0.54 LSB to -0.76 LSB |
-| sensor_front | 4950 um2 | steering leakage of mirror_block, within 0.5 nA | 0.251 nA at ff_hot | none; the comparator holds the layout fault of the two new blocks |
-| comparator | 3923 um2 | wrong decisions at +-0.125 mV, both common modes, none | 0 | plate_route, caught: 9 wrong decisions at each corner |
+| capacitor_dac | 36035 um2 | bit 8 step of the extracted arrays near balance, within 0.25 LSB | -0.073 LSB at tt | plate_route, caught: -0.74 LSB to -1.02 LSB |
+| sensor_front | 4950 um2 | steering leakage of mirror_block, within 0.5 nA | 0.246 nA at ff_hot | none; the comparator holds the layout fault of the two new blocks |
+| comparator | 3955 um2 | wrong decisions at +-0.125 mV, both common modes, none | 0 | plate_route, caught: 9 wrong decisions at each corner |
+
+Before quantisation the reading is within 0.114 LSB of the sensed dVBE at every
+corner (-0.114 LSB at ff_hot, +0.026 LSB at ss_cold, where it read -0.640 LSB
+before the preamplifier's second clear), the model within 0.081 LSB of the
+transistors, and two readings in a row at ss_cold within 0.013 LSB of each
+other (doc/datasheet.rst, section 5).
 
 A reading on the drawn core took 105.5 s of CPU time (user and system, ngspice
-included), and the same reading with only capacitor_dac drawn took 101.2 s, so
-the drawn sensor_front and comparator cost 1.04 times as much. Both ran one after
-the other on the quiet 8-core machine on 2026-12-22, on the circuits of commit
-194f6ba, with the same command (`signoff sim signoff/autoswapthermometer.toml
-reading --corner tt --samples 0 --at bias_current=0.5u -j 1`), the second with
-the layout keys of sensor_front and comparator removed from a copy of the
-configuration. Within CI the readings take longer because the other benches
-share the cores. The machine of the CI run above is slower: there the same
-reading took 222 s of analysis time on commit b7a768d, before the thermal
-monitor, and 212 s on this work's circuits, run side by side on 2026-12-22,
-so the monitor costs a reading no time and the CI run's 45.2 minutes exceed
-the 30 minutes planned for the earlier machine.
+included) on the quiet 8-core machine of 2026-12-22, on the circuits of commit
+194f6ba (`signoff sim signoff/autoswapthermometer.toml reading --corner tt
+--samples 0 --at bias_current=0.5u -j 1`). The machine of the CI run above is
+slower. There a reading took 222 s of analysis time alone on commit b7a768d and
+212 s on the thermal monitor's circuits, run side by side on 2026-12-22, and the
+tt reading within the CI run above took 463 s while every other bench shared the
+cores. The CI run's 66.1 minutes exceed the 30 minutes planned for the earlier
+machine. This release adds the back-to-back bench (two readings at ss_cold),
+the comparator as a cell of the DAC's and the front's configurations, and
+longer block benches on the drawn blocks; no run compared its CPU time with the
+last release on the same machine.
 
 ## Sign-off
 
