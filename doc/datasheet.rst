@@ -106,7 +106,9 @@ top_b opens. The comparator strobes in the second half of each bit cycle.
 Its preamp is biased through the whole reading, because a preamp switched
 off at the idle cycle leaves its source node floating, and the drift of that
 node couples onto plate A alone while A holds and B samples in
-conversion 2. The result, valid and error change at the start of the idle
+conversion 2. While top_b is high, through both samples, a second clear
+holds the preamp's outputs together, so that they carry no level of the last
+decision or the idle cycle into the sampled charge. The result, valid and error change at the start of the idle
 cycle of conversion 2, one cycle before busy falls.
 
 Between readings enable is low, the top plates stay at vcm, every bottom

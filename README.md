@@ -200,7 +200,7 @@ whose figures the datasheet gives:
 | model/ | the real-number model and its Icarus benches |
 | bench/ | ngspice decks and harnesses |
 | tsense/ | conversion, trim, INL, bench and plot scripts in Python |
-| layout/ | the Magic scripts of the capacitor DAC, the sensor front and the comparator, the front's npn13G2 cells, and the plot script |
+| layout/ | the Magic scripts of the capacitor DAC, the sensor front and the comparator, the front's npn13G2 cells, the plot script and the comparator's plate-coupling table |
 | flow/ | synthesis, power pricing and the OpenROAD flow of the controller |
 | signoff/ | configurations, locked limits and the pending list |
 | corners/ | the crossing configuration, run outside CI |
