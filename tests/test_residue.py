@@ -4,7 +4,9 @@
 
 import pytest
 
-from tsense.residue import BITS, conversion_code, reading, readings, unquantised_code
+from tsense.residue import (
+    BITS, conversion_code, logged_readings, reading, readings, unquantised_code,
+)
 
 STEP_UV = 104.0
 
@@ -90,3 +92,12 @@ def test_missing_strobe_fails():
                     if name != "decision_20")
     with pytest.raises(RuntimeError):
         readings(log)
+
+
+def test_logged_readings_check_the_result():
+    figures = figures_of(bit_cycles(512.8), bit_cycles(511.2))
+    log = "\n".join(f"{name} = {value:.6g}" for name, value in figures.items())
+    good = logged_readings(log + "\nresult_code = 1\ndvbe_sensed_mv = 0.2\n")[0]
+    assert good["error_lsb"] == pytest.approx(0.0, abs=1e-4)
+    with pytest.raises(RuntimeError):
+        logged_readings(log + "\nresult_code = 3\ndvbe_sensed_mv = 0.2\n")

@@ -11,7 +11,7 @@ import sys
 
 from .decks import extended_reading, run_decks, second_reading
 from .logfile import FigureError, read_figures
-from .residue import checked_readings, error_lsb
+from .residue import logged_readings
 
 FIGURES = ("result_code", "valid", "dvbe_sensed_mv", "result_code_2", "valid_2", "dvbe_sensed_2_mv")
 
@@ -24,18 +24,16 @@ def main():
     try:
         logs = run_decks({"back_to_back": extended_reading(header, netlist, second_reading())}, work)
         figures = read_figures(logs["back_to_back"], FIGURES)
-        first, second = checked_readings(logs["back_to_back"],
-                                         [int(figures["result_code"]), int(figures["result_code_2"])])
+        first, second = logged_readings(logs["back_to_back"], 2)
     except (RuntimeError, ValueError, FigureError) as problem:
         sys.exit(f"back_to_back: {problem}")
 
-    errors = [error_lsb(first, figures["dvbe_sensed_mv"]), error_lsb(second, figures["dvbe_sensed_2_mv"])]
     for name in FIGURES:
         print(f"{name} = {figures[name]:g}")
-    for index, (reading, error) in enumerate(zip((first, second), errors), start=1):
+    for index, reading in enumerate((first, second), start=1):
         print(f"reading_{index}_before_quantisation_lsb = {reading['reading_lsb']:.4f}")
-        print(f"error_{index}_before_quantisation_lsb = {error:.4f}")
-    print(f"difference_lsb = {errors[1] - errors[0]:.4f}")
+        print(f"error_{index}_before_quantisation_lsb = {reading['error_lsb']:.4f}")
+    print(f"difference_lsb = {second['error_lsb'] - first['error_lsb']:.4f}")
 
 
 if __name__ == "__main__":

@@ -8,15 +8,15 @@ import sys
 
 from .conversion import reading_to_temperature
 from .logfile import FigureError, read_figures
-from .residue import checked_readings, error_lsb
+from .residue import logged_readings
 
 
 def main():
     log = pathlib.Path(os.environ["SIGNOFF_DIR"]) / "run.log"
     try:
         text = log.read_text(errors="replace")
-        figures = read_figures(text, ["reading_lsb", "valid", "result_code", "dvbe_sensed_mv"])
-        reading = checked_readings(text, [int(figures["result_code"])])[0]
+        figures = read_figures(text, ["reading_lsb", "valid"])
+        reading = logged_readings(text)[0]
     except (OSError, RuntimeError, ValueError) as problem:
         sys.exit(f"reading_post: {problem}")
 
@@ -27,7 +27,7 @@ def main():
         print(f"conversion_{index}_residue_uv = {conversion['residue_uv']:.3f}")
         print(f"conversion_{index}_bit0_step_uv = {conversion['step_uv']:.3f}")
     print(f"reading_before_quantisation_lsb = {reading['reading_lsb']:.4f}")
-    print(f"error_before_quantisation_lsb = {error_lsb(reading, figures['dvbe_sensed_mv']):.4f}")
+    print(f"error_before_quantisation_lsb = {reading['error_lsb']:.4f}")
 
     # An invalid reading has no temperature; the rows that need one then fail
     # for want of a value.

@@ -70,17 +70,22 @@ def readings(log, count=1):
     return [reading(figures, 1 + 2 * BITS * index) for index in range(count)]
 
 
-def checked_readings(log, codes):
-    """readings(), each checked against the result code that the
-    controller gave, so that a strobe read at the wrong time cannot pass."""
-    found = readings(log, len(codes))
-    for index, (reading_found, code) in enumerate(zip(found, codes)):
+# The reading deck's result and sensed dVBE of its first and second reading
+RESULT_NAMES = ("result_code", "result_code_2")
+SENSED_NAMES = ("dvbe_sensed_mv", "dvbe_sensed_2_mv")
+
+
+def logged_readings(log, count=1):
+    """readings() of a reading deck's log, each checked against the result
+    code that the controller gave, so that a strobe read at the wrong time
+    cannot pass, and each with error_lsb, its D before quantisation less the
+    sensed dVBE in LSB of 0.25 mV."""
+    figures = read_figures(log, list(RESULT_NAMES[:count] + SENSED_NAMES[:count]))
+    found = readings(log, count)
+    for index, (reading_found, result, sensed) in enumerate(zip(found, RESULT_NAMES, SENSED_NAMES)):
+        code = int(figures[result])
         if reading_found["result_code"] != code:
             raise RuntimeError(f"reading {index + 1}: the decisions give {reading_found['result_code']}, "
                                f"the controller's result is {code}")
+        reading_found["error_lsb"] = reading_found["reading_lsb"] - 1e-3 * figures[sensed] / LSB_VOLT
     return found
-
-
-def error_lsb(reading_found, sensed_mv):
-    """D before quantisation less the sensed dVBE, in LSB of 0.25 mV."""
-    return reading_found["reading_lsb"] - 1e-3 * sensed_mv / LSB_VOLT

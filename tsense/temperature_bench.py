@@ -13,7 +13,7 @@ from .decks import (
 from .logfile import FigureError, read_figures
 from .model import NOMINAL, model_readings, write_parameters
 from .model_inl_bench import WEIGHT_NAMES, model_parameters, static
-from .residue import checked_readings, error_lsb
+from .residue import logged_readings
 
 TRIM_CELSIUS = 27.0
 TRIM_VOLTS   = 1.2
@@ -66,12 +66,7 @@ def main():
         logs = run_decks(decks, work, LIMIT)
         figures = {name: reading_figures(log) for name, log in logs.items()
                    if name.startswith("read_") or name == "trim"}
-        unquantised = {}
-        for label in READINGS:
-            log = logs[f"read_{label}"]
-            sensed_mv = read_figures(log, ["dvbe_sensed_mv"])["dvbe_sensed_mv"]
-            reading = checked_readings(log, [round(2 * figures[f"read_{label}"]["reading_lsb"])])[0]
-            unquantised[label] = (reading["reading_lsb"], error_lsb(reading, sensed_mv))
+        unquantised = {label: logged_readings(logs[f"read_{label}"])[0] for label in READINGS}
 
         models = {}
         for label, celsius in READINGS.items():
@@ -105,8 +100,8 @@ def main():
         print(f"reading_{label}_lsb = {readings[label][0]}")
         print(f"conversion_error_{label}_lsb = {figures[f'read_{label}']['conversion_error_lsb']:.4f}")
         print(f"trim_error_{label}_c = {errors[label]:.4f}")
-        print(f"reading_before_quantisation_{label}_lsb = {unquantised[label][0]:.4f}")
-        print(f"error_before_quantisation_{label}_lsb = {unquantised[label][1]:.4f}")
+        print(f"reading_before_quantisation_{label}_lsb = {unquantised[label]['reading_lsb']:.4f}")
+        print(f"error_before_quantisation_{label}_lsb = {unquantised[label]['error_lsb']:.4f}")
     for label in READINGS:
         model_reading, dvbe_mv, model_unquantised = models[label]
         print(f"front_dvbe_{label}_mv = {dvbe_mv:.5f}")
@@ -114,7 +109,7 @@ def main():
         print(f"model_error_{label}_lsb = {model_reading - readings[label][0]}")
         print(f"model_before_quantisation_{label}_lsb = {model_unquantised:.4f}")
         print(f"model_error_before_quantisation_{label}_lsb = "
-              f"{model_unquantised - unquantised[label][0]:.4f}")
+              f"{model_unquantised - unquantised[label]['reading_lsb']:.4f}")
 
 
 if __name__ == "__main__":
