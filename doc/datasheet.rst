@@ -18,7 +18,8 @@ the difference of the two codes cancels the comparator offset.
 
 The sensor reads -40 C to 125 C and targets an error within 3 C after a
 one-point gain trim at 27 C, at most 2 uA of average supply current at one
-reading per millisecond, and 1.08 V to 1.32 V of supply.
+reading per millisecond, and 1.08 V to 1.32 V of supply. The accuracy holds
+for a supply held steady during each reading.
 
 2 Blocks
 ========
@@ -55,7 +56,7 @@ a real source impedance by the testbench.
 ==============================  =========  ====================================================
 Port                            Direction  Description
 ==============================  =========  ====================================================
-vdd, vss                        supply     1.08 V to 1.32 V
+vdd, vss                        supply     1.08 V to 1.32 V, steady during a reading
 clk                             input      1 MHz clock
 rst_n                           input      asynchronous reset, active low
 start                           input      requests one reading on its rising edge, launched on clk and ignored while busy
@@ -117,6 +118,14 @@ the start request opens. The range check requires c1 above 512, c2 below 512
 and a result from 400 to 850 (50 mV to 106 mV). A reading that fails it
 leaves valid low and raises error, so a missing bias current cannot look like
 a cold die.
+
+The mirror's reference is a diode-connected PMOS of the units' size from
+vdd, whose gate line bias_p every unit shares, and it carries the current
+sunk at ibias through an NMOS pass device gated by enable. A supply that
+moves during a reading adds the bias line's capacitance to ground times
+dVDD/dt to every unit's current, which the current swap does not cancel, and
+a supply rippling inside 1.08 V to 1.32 V during a reading can move the
+trimmed reading outside 3 C.
 
 The range check alone does not catch a missing bias current when the die is
 hot, because leakage can still bias the mirror in the right ratio. The

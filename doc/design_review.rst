@@ -14,7 +14,8 @@ review of the model and logic landing (E) and of the plan for the drawn
 front and comparator and the thermal monitor (F) added more, as did the
 thermal monitor's own benches (K), the review of the drawn front and
 comparator landing (G), the review of the plan for the cleared memory and
-the assembled macro (H), and the work that cleared the memory (L). The
+the assembled macro (H), the work that cleared the memory (L), and a
+reading of the accuracy statement against a moving supply (P). The
 table below gives each finding, the fix taken in the design, and the
 bench, row or pending item that covers it in this project.
 
@@ -568,6 +569,12 @@ bench, row or pending item that covers it in this project.
        figure is still printed as bit8_swing_error_lsb.
      - the capacitor DAC's own row bit8_weight and its planted plate_route
        fault.
+   * - P1
+     - A supply moving during a reading adds the bias line's capacitance
+       times dVDD/dt to every unit's current, uncancelled by the swap.
+     - medium
+     - Accuracy stated for a steady supply.
+     - datasheet, sections 1, 3 and 4; no bench moves the supply.
 
 2 Open items
 ============

@@ -1,8 +1,9 @@
 # autoswapthermometer
 
 autoswapthermometer is a die-temperature sensor IP for a power-management chip
-on IHP SG13G2. It reads -40 °C to 125 °C within ±3 °C after a one-point trim and
-draws at most 2 µA on average at one reading per millisecond. A switched PMOS
+on IHP SG13G2. It reads -40 °C to 125 °C within ±3 °C after a one-point trim,
+on a supply of 1.08 V to 1.32 V held steady during each reading, and draws at
+most 2 µA on average at one reading per millisecond. A switched PMOS
 mirror forces 0.5 µA, then 8 µA, into one npn13G2. Two cap_cmim arrays sample
 both base-emitter voltages and subtract them by passive correlated double
 sampling, and a 10-bit SAR converts the difference twice, with the current order
