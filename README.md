@@ -59,7 +59,7 @@ Every row that is not measured or not met stands in signoff/pending with its
 reason.
 
 <!-- results begin -->
-Run: clean-clone CI run of commit c6150a8 on 2026-12-23 (.ci/run, empty HOME, 8 cores). Verdict: SIGNOFF PASS.
+Run: clean-clone CI run of commit 08811f9 on 2026-12-23 (.ci/run, empty HOME, 8 cores). Verdict: SIGNOFF PASS.
 
 | Row | Limit | Worst | Unit | Where | Status | Source |
 |---|---|---|---|---|---|---|
@@ -110,8 +110,8 @@ Run: clean-clone CI run of commit c6150a8 on 2026-12-23 (.ci/run, empty HOME, 8 
 | controller pins over a slew, capacitance or fanout limit at the slow corner | at most 0 | 0 |  | tt | met | controller routed by the stock OpenROAD flow, extracted parasitics |
 | controller pins over a slew, capacitance or fanout limit at the fast corner | at most 0 | 0 |  | tt | met | controller routed by the stock OpenROAD flow, extracted parasitics |
 
-One reading on transistors with the controller in d_cosim took 370 s of analysis time at tt (ngspice rusage).
-The whole CI run took 59.0 minutes of wall time.
+One reading on transistors with the controller in d_cosim took 199 s of analysis time at tt (ngspice rusage).
+The whole CI run took 29.7 minutes of wall time.
 <!-- results end -->
 
 In the same run every planted fault was caught. current_order_unswapped (the
@@ -143,9 +143,11 @@ included) on the quiet 8-core machine of 2026-12-22, on the circuits of commit
 --samples 0 --at bias_current=0.5u -j 1`). The machine of the CI run above is
 slower. There a reading took 222 s of analysis time alone on commit b7a768d and
 212 s on the thermal monitor's circuits, run side by side on 2026-12-22, and the
-tt reading within the CI run above took 370 s while every other bench shared the
-cores. The CI run's 59.0 minutes exceed the 30 minutes planned for the earlier
-machine. This release adds the back-to-back bench (two readings at ss_cold),
+tt reading within the CI run above took 199 s while every other bench shared the
+cores. The CI run took 29.7 minutes, within the 30 minutes planned for the
+earlier machine; the two CI runs before it, on commits c214cd6 and c6150a8 with
+the same figures, took 66.1 and 59.0 minutes, and no run traced the difference
+to the circuits or to the load on the machine. This release adds the back-to-back bench (two readings at ss_cold),
 the comparator as a cell of the DAC's and the front's configurations, and
 longer block benches on the drawn blocks; no run compared its CPU time with the
 last release on the same machine.
