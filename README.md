@@ -147,10 +147,10 @@ tt reading within the CI run above took 199 s while every other bench shared the
 cores. The CI run took 29.7 minutes, within the 30 minutes planned for the
 earlier machine; the two CI runs before it, on commits c214cd6 and c6150a8 with
 the same figures, took 66.1 and 59.0 minutes, and no run traced the difference
-to the circuits or to the load on the machine. This release adds the back-to-back bench (two readings at ss_cold),
-the comparator as a cell of the DAC's and the front's configurations, and
-longer block benches on the drawn blocks; no run compared its CPU time with the
-last release on the same machine.
+to the circuits or to the load on the machine. This release adds the
+back-to-back bench (two readings at ss_cold), the comparator as a cell of the
+DAC's and the front's configurations, and longer block benches on the drawn
+blocks; no run compared its CPU time with the last release on the same machine.
 
 ## Sign-off
 
